@@ -1,0 +1,99 @@
+tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz tone
+.include spice/lna_amp.spice
+.include spice/lna_top.spice
+.include build/rtl/lna_cal.spice
+.include bench/board.inc
+.option num_threads=1
+
+.param t_release=2u t_read=13.3u t_tone=13.35u t_stop=13.37u
+
+* supply ramp and board decoupling
+vsupply vdd_source 0 pwl(0 0 1u {vdd})
+rsupply vdd_source vdd 0.1
+cboard vdd 0 10n
+
+* reference current, sunk by the bench
+iref iref 0 dc 250u
+rref iref 0 10meg
+cref iref 0 5p
+
+* clock through 50 ohm, stopped once the core current is read
+* RST_N rises with the CLK edge at t_release, the case that the synchroniser is for.
+vclk clk_source 0 pulse(0 {vdd} 1.5u 2n 2n 48n 100n 118)
+rclk clk_source clk 50
+vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd})
+rreset reset_source rst_n 50
+
+* tone from the 100 ohm antenna port, after the core current is read
+vtone tone_source 0 dc 0 sin(0 10m 1.05G {t_tone})
+rsource tone_source port1 100
+rload rfout 0 50
+
+* time marks every 20 ps during the tone, on a resistor of their own
+vmark mark 0 pulse(0 1 {t_tone-2n} 10p 10p 0 20p 1100)
+rmark mark 0 1k
+
+* board and chip
+xlg port1 rfin board_lg
+vcore_sense vdd choke_top dc 0
+xchoke choke_top ld board_choke
+xls ls 0 board_ls
+xdut rfin rfout ls ld iref clk rst_n done code5 code4 code3 code2 code1 code0 vdd 0 lna_top
+
+.control
+save v(done) v(rfout) v(tone_source) i(vcore_sense) i(vsupply) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 1n 13.37u 0 10n
+let t_release = 2u
+let t_read = 13.3u
+let t_average = 12.3u
+let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
+
+* calibration time
+let t_done = -1
+meas tran t_done when v(done) = $&vhalf rise = 1
+if t_done > 0
+  let cycles = (t_done - t_release) / 100n
+  echo "cal_cycles = $&cycles"
+else
+  echo "DONE never rose"
+end
+
+* code and core current at DONE and 30 cycles later
+let code_read = 0
+let weight = 32
+foreach bit 5 4 3 2 1 0
+  let level = -1
+  meas tran level find v(code$bit) at = 13.2u
+  if level > vhalf
+    let code_read = code_read + weight
+  end
+  let weight = weight / 2
+end
+echo "trim_code = $&code_read"
+if t_done > 0
+  let core_done = 0
+  let t_after = t_done + 200n
+  meas tran core_done avg i(vcore_sense) from = $&t_done to = $&t_after
+  let core_done_ma = core_done * 1e3
+  echo "core_at_done_ma = $&core_done_ma"
+end
+let core = 0
+meas tran core avg i(vcore_sense) from = $&t_average to = $&t_read
+let core_ma = core * 1e3
+let error_pct = abs(core_ma - 4.0) / 4.0 * 100
+if core > 0
+  echo "core_ma = $&core_ma"
+  echo "core_error_pct = $&error_pct"
+end
+
+* idle power after calibration
+let supply_current = 0
+meas tran supply_current avg i(vsupply) from = $&t_average to = $&t_read
+let power = -supply_current * vhalf * 2 * 1e3
+if power > 0
+  echo "power_mw = $&power"
+end
+
+wrdata tone.txt v(tone_source) v(rfout)
+.endc
+.end

@@ -1,0 +1,30 @@
+# Yosys synthesis of lna_cal onto sky130_fd_sc_hd (yosys -c flow/synth.tcl, from the repository root)
+yosys -import
+
+set ::env(TMPDIR) /tmp
+set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# Zero-drive cells and clock gates are kept out, together with the low-power and probe cells that the
+# transistor-level runs never need.
+set avoid {-dont_use *_0 -dont_use *dlclkp* -dont_use *lpflow* -dont_use *probe* -dont_use *dlygate* -dont_use *clkdly*}
+
+read_liberty -lib $lib
+yosys read_slang rtl/lna_cal.sv
+synth -top lna_cal -flatten
+
+# mapping
+yosys dfflibmap -liberty $lib {*}$avoid
+yosys abc -liberty $lib {*}$avoid
+opt_clean -purge
+
+# constants, ports and plain wires
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+setundef -zero
+splitnets -ports
+insbuf -buf sky130_fd_sc_hd__buf_1 A X
+opt_clean -purge
+
+check -assert
+tee -o build/rtl/lna_cal.stat stat -liberty $lib
+file mkdir build/rtl
+write_verilog -noattr -noexpr -nohex -nodec build/rtl/lna_cal.v

@@ -1,0 +1,1 @@
+"""Measurements of tenor-lband's benches."""
