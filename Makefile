@@ -26,10 +26,28 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit $* in $@"; exit 1; }
 
+# calibration logic as kit cells
+rtl: build/rtl/lna_cal.spice
+
+build/rtl/lna_cal.v: rtl/lna_cal.sv flow/synth.tcl
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c flow/synth.tcl
+
+build/rtl/lna_cal.spice: build/rtl/lna_cal.v scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $@
+
 # tests and sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lna.toml
+
+# design runs outside CI, recorded in doc/design_notes.md
+sweep: build/xschem/lna_core.spice build/xschem/rf_io.spice
+	$(PYTHON) scripts/rf_sweep.py
+	$(PYTHON) scripts/rf_sweep.py --xschem --point --corners tt,ss_hot,ss_cold,ff_cold --out build/sweep/xschem
+
+mismatch: build/xschem/lna_core.spice build/xschem/rf_io.spice
+	$(PYTHON) scripts/replica_mc.py
 
 # the whole circuit at typical
 main: setup all

@@ -1,5 +1,5 @@
 * Board parts outside the IP: ideal L with the series R of its Q at 1 GHz
-.param lg_nh=18 ls_nh=1.2 ld_nh=12
+.param lg_nh=24 ls_nh=2.2 ld_nh=26
 
 * Lg, Q = 30
 .subckt board_lg a b

@@ -13,7 +13,7 @@ rload rfout 0 50 noisy=0
 .include bench/trim.inc
 .control
 noise v(rfout) vsource lin 29 0.7G 1.4G
-setplot noise1
+setplot previous
 wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -4,6 +4,9 @@ tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz to
 .include build/rtl/lna_cal.spice
 .include bench/board.inc
 .option num_threads=1
+* The standard cells mis-clock with ngspice's default trtol of 7 at a 0.5 ns step (DONE missed
+* its edge and the counter ran on), so the truncation error is held tight.
+.option trtol=1
 
 .param t_release=2u t_read=13.3u t_tone=13.35u t_stop=13.37u
 
@@ -13,7 +16,7 @@ rsupply vdd_source vdd 0.1
 cboard vdd 0 10n
 
 * reference current, sunk by the bench
-iref iref 0 dc 250u
+iref iref 0 pwl(0 0 1u 250u)
 rref iref 0 10meg
 cref iref 0 5p
 
@@ -29,8 +32,8 @@ vtone tone_source 0 dc 0 sin(0 10m 1.05G {t_tone})
 rsource tone_source port1 100
 rload rfout 0 50
 
-* time marks every 20 ps during the tone, on a resistor of their own
-vmark mark 0 pulse(0 1 {t_tone-2n} 10p 10p 0 20p 1100)
+* time marks every 50 ps during the tone, on a resistor of their own, hold the step below 1/20 of a cycle
+vmark mark 0 pulse(0 1 {t_tone-2n} 20p 20p 10p 50p 440)
 rmark mark 0 1k
 
 * board and chip
@@ -42,7 +45,7 @@ xdut rfin rfout ls ld iref clk rst_n done code5 code4 code3 code2 code1 code0 vd
 
 .control
 save v(done) v(rfout) v(tone_source) i(vcore_sense) i(vsupply) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 13.37u 0 10n
+tran 0.5n 13.37u 0 0.5n
 let t_release = 2u
 let t_read = 13.3u
 let t_average = 12.3u

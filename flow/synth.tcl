@@ -2,7 +2,8 @@
 yosys -import
 
 set ::env(TMPDIR) /tmp
-set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+if {![info exists ::env(PDK)]} { set ::env(PDK) sky130A }
+set lib $::env(PDK_ROOT)/$::env(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # Zero-drive cells and clock gates are kept out, together with the low-power and probe cells that the
 # transistor-level runs never need.
@@ -25,6 +26,6 @@ insbuf -buf sky130_fd_sc_hd__buf_1 A X
 opt_clean -purge
 
 check -assert
-tee -o build/rtl/lna_cal.stat stat -liberty $lib
 file mkdir build/rtl
+tee -q -o build/rtl/lna_cal.stat stat -liberty $lib
 write_verilog -noattr -noexpr -nohex -nodec build/rtl/lna_cal.v

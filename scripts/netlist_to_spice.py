@@ -111,7 +111,7 @@ class Parser:
         self.index += 1
         return token_value
 
-    def range(self):
+    def bit_range(self):
         if self.peek() != "[":
             return None
         self.take(value="[")
@@ -164,7 +164,7 @@ class Parser:
 
     def declaration(self, module):
         direction = self.take("name")
-        bits = self.range()
+        bits = self.bit_range()
         while True:
             name = self.take("name")
             if bits:

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-work=${BUILD_DIR:-$root/build/logic}
+work=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$work"
 
 iverilog -g2012 -o "$work/tb_lna_cal.vvp" "$root/rtl/lna_cal.sv" "$root/tests/logic/tb_lna_cal.sv"

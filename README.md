@@ -1,0 +1,78 @@
+# tenor-lband
+
+tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for 0.7 to 1.4 GHz. It takes its signal from a 100 ohm antenna port and drives a 50 ohm load. The amplifier is an inductively degenerated cascode with a MIM capacitor CL from the cascode node to ground, which adds a second input resonance near the lower band edge through Cgd. At start-up a six-step SAR trims the bias with a 6-bit current DAC, comparing a 1:16 replica of the core against a 250 uA bench reference, so that the core draws 4.0 mA at every corner.
+
+```
+             Lg (board)                                   choke (board) to VDD
+ 100 ohm ─────┤├── RFIN ─ Cin ─┬─ G ──┐                LD ─┬─ Cout ─ RFOUT ── 50 ohm
+                               Rb     │  M1 x16 ─ X ─ M2 ───┘
+                               │      │   │       │
+                  NB ──────────┴ MB/MBC  LS ─ Ls (board) to ground; MB, MR sources on LS
+    bias_ref ─ PB,PC ─ trim_dac ─► NB        CL to VSS
+    VCAS ───────────────────────────────── M2, MBC, MRC gates
+    IREF pin ─ trim_sense ─► REP ◄─ MRC ─ MR (one M1 unit, gate NB)
+                  VMID ─┐     │
+                      strongarm ─ CMP ─► lna_cal (SAR) ─ CODE[5:0] ─► trim_dac
+             CLK, RST_N ─────────────────┘           └─ CMP_CLK, DONE (half-LSB unit on)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands set up a fresh machine and do the work:
+
+| Command | What it does |
+|---|---|
+| `make main` | installs the Python packages, builds the netlists and runs the whole circuit at typical: power-up, calibration, then a 1.05 GHz tone. It prints the trim code, the core current and the gain. |
+| `bash .ci/run` | installs what is missing, builds everything from source and runs the tests (`make test`: pytest, then `signoff run signoff/lna.toml`). |
+
+The project needs the `signoff` command, which is installed on the project's machines, and the tools that it drives (ngspice, xschem, Yosys, Icarus Verilog). Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason. Those rows are open work, not a sign-off.
+
+## Board parts
+
+Lg, Ls and the load choke are not part of the IP. The benches model each as an ideal inductor in series with R = 2 pi f L / Q at f = 1 GHz (bench/board.inc). The fixed R makes Q grow with frequency, and Ls keeps its R at DC.
+
+| Part | Value | Q at 1 GHz | Series R |
+|---|---|---|---|
+| Lg | 24 nH | 30 | 5.03 ohm |
+| Ls | 2.2 nH | 15 | 0.92 ohm |
+| Load choke | 26 nH | 10 | 16.3 ohm |
+
+## Ports of lna_top
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | RF input, after the board's Lg, DC-blocked on chip |
+| LS | analog | M1 source, to the board's Ls and ground |
+| LD | analog | cascode drain, to the board's choke and VDD |
+| RFOUT | output | RF output into 50 ohm, DC-blocked on chip |
+| IREF | input | 250 uA reference current, sunk by the bench |
+| CLK | input | 10 MHz calibration clock |
+| RST_N | input | active-low reset, calibration starts when it rises |
+| DONE | output | high once the code is final |
+| CODE5..CODE0 | output | trim code, for test |
+| VDD, VSS | supply | 1.71 to 1.89 V |
+
+## How it is built
+
+The leaf cells (lna_core, rf_io, bias_ref, trim_dac, trim_sense, strongarm) are xschem schematics in xschem/, netlisted by the Makefile with the kit's xschemrc into build/xschem/. The levels above are hand-written SPICE: spice/lna_amp.spice holds the analog blocks with the code as inputs, and spice/lna_top.spice adds the comparator and the logic.
+
+The calibration logic is rtl/lna_cal.sv. Yosys maps it onto sky130_fd_sc_hd (flow/synth.tcl) and scripts/netlist_to_spice.py writes the gate netlist as a SPICE subcircuit of kit cells, build/rtl/lna_cal.spice. That file is what the whole-circuit bench simulates, so the logic runs as the kit's transistors. The sign-off tool adds the kit's standard-cell netlists to the deck.
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics and symbols, xschemrc |
+| spice/ | lna_amp and lna_top |
+| rtl/ | lna_cal.sv |
+| bench/ | ngspice decks, the board parts and the design sweeps' templates |
+| meas/ | Python measurements (numpy, scikit-rf) that the benches' post steps run |
+| tests/ | pytest tests, the logic testbench, cases/ and fixtures/ |
+| flow/ | Yosys synthesis script |
+| scripts/ | netlist writer, RF sweep and replica mismatch run |
+| signoff/ | configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review table |
+
+Design runs outside CI are make targets: `make sweep` (RF sweep at tt and ss_hot) and `make mismatch` (200 samples of the replica ratio at tt and ss_hot). Their results are in doc/design_notes.md.
