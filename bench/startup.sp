@@ -23,8 +23,13 @@ rhalf low_source half 1k
 xref vdd pb pc vcas 0 bias_ref
 xdac vdd_dac pb pc b5 b4 b3 b2 b1 b0 half nb 0 trim_dac
 
-* NB load: one M1 unit as a diode, standing in until lna_core is drawn
-xmb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* NB load: the core's bias diode and M1's gates through Rb, as in lna_amp
+xcore g nb 0 vdd vcas rep 0 lna_core
+xio 0 g nb vdd rfout vcas vmid 0 rf_io
+xsense vdd iref rep vmid 0 trim_sense
+iref iref 0 pwl(0 0 {tramp} 250u)
+rref iref 0 10meg
+rload rfout 0 50
 
 .control
 save vdac#branch

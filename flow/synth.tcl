@@ -18,6 +18,12 @@ yosys dfflibmap -liberty $lib {*}$avoid
 yosys abc -liberty $lib {*}$avoid
 opt_clean -purge
 
+# clock buffer
+# Every flip-flop must see one sharp CLK edge. Behind a 2 ns input edge alone, mismatch moved the
+# flip-flops' switching points apart by more than a clock-to-Q delay, and the count broke.
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A
+
 # constants, ports and plain wires
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero

@@ -1,0 +1,338 @@
+# Design notes
+
+These notes follow the first cut of tenor-lband, in which every analog block is on transistors and the calibration logic runs as the kit's standard cells. Each figure names the run that made it. All of them are from schematics with estimated wire loads, since no block is drawn yet.
+
+## Whole circuit
+
+lna_amp joins the five analog blocks with the code as inputs, and lna_top adds the strongarm and the synthesised lna_cal. HALF, the DAC's half-LSB unit, is driven by DONE, so it is off while the SAR searches and on once the code is final. The search therefore truncates and the final current rounds to the nearer code.
+
+The small-signal benches (sparam and noise) run lna_amp. Before their analysis they trim the code with the SAR's own search on operating points (bench/trim.inc): each bit from the MSB down is set, an operating point is solved, and the bit is kept when REP is above VMID. HALF is then switched on, as DONE does in the whole circuit. The whole bench runs lna_top on transistors from a VDD ramp of 1 us: RST_N rises together with a CLK rising edge at 2 us, the SAR trims, the core current is read 30 cycles after DONE (averaged over the last microsecond before 13.3 us), CLK stops, and a 10 mV tone at 1.05 GHz is applied from the 100 ohm source for 20 ns. Its gain is the transducer gain 2 |V(RFOUT)| / |Vs| sqrt(100/50), the same definition as S21, fitted over the last ten cycles.
+
+At tt without mismatch (`signoff sim signoff/lna.toml whole --corner tt --samples 0`, one ngspice run of about 11 minutes):
+
+| Figure | Value |
+|---|---|
+| cal_cycles, RST_N release to DONE | 81.0 |
+| trim code | 35 |
+| core current at DONE | 3.978 mA |
+| core current 30 cycles after DONE | 3.996 mA (error 0.11 %) |
+| supply power after calibration | 8.68 mW |
+| gain at 1.05 GHz | 17.51 dB |
+
+The small-signal bench's own search finds the same code (35) at tt, and its S21 at 1.05 GHz is 17.51 dB, equal to the tone's gain. The core current rises by 0.5 % after DONE, which is the half-LSB unit coming on and M1's gate following NB through Rb.
+
+Note that bias_ref's VCAS is 1.40 V at tt, where the RF sweep assumed the value that puts X at 0.5 V (1.46 to 1.67 V over the corners). X therefore sits at 0.33 to 0.35 V at tt in the full circuit (operating points of the sparam bench after its trim). The match of MR's drain to X and the headroom at the corners follow from it, so VCAS is the first thing to revisit.
+
+## RF path
+
+The core is 16 unit nfet_01v8 cells of 50/0.15 um for M1, a cascode M2 of 40 um in eight parts, and a 1 pF MIM (CL) from X to VSS. M2 is kept small on purpose, because its low gm2 makes the Miller branch of CL strong enough to add the second input resonance near the lower band edge. The board values and the device sizes come from one schematic sweep at tt and ss_hot (`make sweep`, tables below). The sweep trims the core to 4.0 mA with a bench current into NB and sets VCAS so that X sits at 0.5 V. The full circuit trims the current, but its VCAS is lower (see the whole circuit above).
+
+| Part | Value | Where |
+|---|---|---|
+| M1 | 16 x nfet_01v8 W=50 L=0.15 | lna_core |
+| M2 | 8 x nfet_01v8 W=5 L=0.15 | lna_core |
+| MB | 2 x nfet_01v8 W=25 L=0.15 | lna_core |
+| MBC (MB's cascode) | nfet_01v8 W=5 L=0.15, one M2 unit | lna_core |
+| MR, MRC | W=50 L=0.15, W=3.5 L=0.15 | lna_core |
+| Dummies | 4 x W=50 L=0.15 | lna_core |
+| CL | cap_mim_m3_1 22.21 x 22.21 um (1 pF) | lna_core |
+| Cin | cap_mim_m3_1 70.56 x 70.56 um (10 pF) | rf_io |
+| Shunt MIM at RFIN | not fitted (the sweep found no gain from it) | rf_io |
+| Rb | res_high_po W=0.35 L=50 (about 50 kohm) | rf_io |
+| Cout | cap_mim_m3_1 21.06 x 21.06 um (0.9 pF) | rf_io |
+| Decoupling | NB 2 pF, VCAS 4 pF, VMID 3 pF | rf_io |
+| Lg | 24 nH, Q = 30 at 1 GHz | board |
+| Ls | 2.2 nH, Q = 15 at 1 GHz | board |
+| Load choke | 26 nH, Q = 10 at 1 GHz | board |
+
+The board parts are in bench/board.inc as an ideal L with the series R of its Q at 1 GHz. The values are `.param` lines (lg_nh, ls_nh, ld_nh) that a bench can override.
+
+The choke and Cout form a high-pass L-section that raises the drain load above 50 ohm in band. A 0.9 pF Cout with a 26 nH choke peaks the gain near 1.05 GHz and still holds S21 above 10 dB at 1.4 GHz, where the input network gives the least gain.
+
+### Chosen point
+
+Figures from `make sweep` at the chosen point (the xschem netlists of lna_core and rf_io, with their estimated wire loads), worst over 0.7 to 1.4 GHz for S11, S21 and NF and over 0.1 to 10 GHz for K and Delta. In this sweep the bench sets VCAS so that X sits at 0.5 V.
+
+| Corner | S11 max (dB) | S21 min (dB) | NF max (dB) | K min | Delta max |
+|---|---|---|---|---|---|
+| tt | -7.05 | 11.17 | 2.34 | 3.41 | 0.987 |
+| ss_hot | -8.04 | 10.18 | 3.00 | 4.79 | 0.986 |
+| ss_cold | -8.17 | 11.09 | 2.06 | 4.06 | 0.985 |
+| ff_cold | -5.79 | 12.33 | 1.80 | 2.26 | 0.988 |
+
+The worst points are S11 at 0.7 GHz and S21 and NF at 1.4 GHz. The margins at tt and ss_hot are a few hundredths of a dB, so pads and extracted wiring will push S11 at 0.7 GHz and S21 at 1.4 GHz over their limits unless the input network gets more room. Delta stays near 0.99 at the low end of the range, where both ports are almost fully reflective.
+
+Note that the NF here and in the noise bench excludes the receiver. The 50 ohm load is noiseless (`noisy=0`), as for a two-port's noise figure, and the source resistor is held at 290 K.
+
+### Sweep table
+
+The tables below are from `make sweep` (scripts/rf_sweep.py, 580 schematic runs in about 2 minutes on 2 jobs). The full table is written to build/sweep/table.md. In these runs MRC was still 4 um and MB had no cascode, which the sweep's bias (a bench current into NB and VCAS set for X = 0.5 V) does not see.
+
+#### Chosen point at every corner, from the sweep
+
+| M1 unit W/L (um) | M2 W (um) | CL (pF) | Cin (pF) | Csh (pF) | Cout (pF) | Lg (nH) | Ls (nH) | choke (nH) | MRC W (um) | M2 parts | corner | S11 dB at 0.7/1.05/1.4 GHz | S21 dB | NF dB | K min | gm/ID MR | sigma % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 50/0.15 | 40 | 1 | 10 | 0 | 0.9 | 24 | 2.2 | 26 | 4 | 8 | tt | -7.0 / -16.8 / -8.2 | 12.5 / 17.4 / 11.1 | 1.11 / 1.29 / 2.35 | 3.41 | 15.4 | 2.70 |
+| 50/0.15 | 40 | 1 | 10 | 0 | 0.9 | 24 | 2.2 | 26 | 4 | 8 | ss_hot | -8.0 / -20.9 / -8.8 | 13.5 / 16.7 / 10.1 | 1.43 / 1.68 / 3.02 | 4.80 | 14.7 | 2.57 |
+| 50/0.15 | 40 | 1 | 10 | 0 | 0.9 | 24 | 2.2 | 26 | 4 | 8 | ss_cold | -8.1 / -20.8 / -9.0 | 14.4 / 17.5 / 11.0 | 0.93 / 1.13 / 2.08 | 4.07 | 17.2 | 3.02 |
+| 50/0.15 | 40 | 1 | 10 | 0 | 0.9 | 24 | 2.2 | 26 | 4 | 8 | ff_cold | -5.8 / -13.4 / -8.6 | 12.3 / 18.3 / 12.8 | 0.85 / 1.03 / 1.82 | 2.26 | 18.7 | 3.28 |
+
+| corner | delta max | K min at (GHz) | X (V) | MR drain - X (mV) | VCAS (V) |
+|---|---|---|---|---|---|
+| tt | 0.987 | 3.41 at 1.26 | 0.512 | 14.0 | 1.594 |
+| ss_hot | 0.986 | 4.80 at 1.41 | 0.510 | 29.8 | 1.662 |
+| ss_cold | 0.985 | 4.07 at 1.41 | 0.511 | 23.5 | 1.665 |
+| ff_cold | 0.988 | 2.26 at 1.26 | 0.509 | -35.7 | 1.460 |
+
+#### Refined grid, best points by the worse of tt and ss_hot
+
+| M1 unit W/L (um) | M2 W (um) | CL (pF) | Cin (pF) | Csh (pF) | Cout (pF) | Lg (nH) | Ls (nH) | choke (nH) | MRC W (um) | M2 parts | corner | S11 dB at 0.7/1.05/1.4 GHz | S21 dB | NF dB | K min | gm/ID MR | sigma % |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 50/0.15 | 40 | 1 | 10 | 0 | 0.9 | 24 | 2.2 | 26 | 4 | 8 | tt | -7.0 / -16.8 / -8.2 | 12.5 / 17.4 / 11.1 | 1.11 / 1.29 / 2.35 | 3.41 | 15.4 | 2.70 |
+| 50/0.15 | 40 | 1 | 10 | 0 | 0.9 | 24 | 2.2 | 26 | 4 | 8 | ss_hot | -8.0 / -20.9 / -8.8 | 13.5 / 16.7 / 10.1 | 1.43 / 1.68 / 3.02 | 4.80 | 14.7 | 2.57 |
+| 50/0.15 | 40 | 1 | 10 | 0 | 1.1 | 24 | 2.2 | 22 | 4 | 8 | tt | -7.0 / -17.6 / -8.0 | 12.6 / 16.9 / 11.0 | 1.11 / 1.30 / 2.35 | 3.61 | 15.4 | 2.70 |
+| 50/0.15 | 40 | 1 | 10 | 0 | 1.1 | 24 | 2.2 | 22 | 4 | 8 | ss_hot | -8.0 / -21.5 / -8.7 | 13.4 / 16.1 / 10.0 | 1.43 / 1.69 / 3.02 | 5.14 | 14.7 | 2.57 |
+| 55/0.15 | 40 | 1 | 10 | 0 | 0.9 | 24 | 2.2 | 22 | 4 | 8 | tt | -7.8 / -12.9 / -7.1 | 9.9 / 16.5 / 11.3 | 1.12 / 1.41 / 2.65 | 3.69 | 15.7 | 2.61 |
+| 55/0.15 | 40 | 1 | 10 | 0 | 0.9 | 24 | 2.2 | 22 | 4 | 8 | ss_hot | -9.0 / -16.0 / -7.7 | 10.8 / 16.3 / 10.2 | 1.44 / 1.83 / 3.38 | 5.25 | 15.0 | 2.50 |
+| 45/0.15 | 30 | 0.7 | 10 | 0 | 1.1 | 24 | 2 | 22 | 4 | 8 | tt | -7.0 / -15.6 / -7.4 | 12.4 / 16.9 / 11.1 | 1.11 / 1.19 / 2.07 | 3.61 | 15.0 | 2.76 |
+| 45/0.15 | 30 | 0.7 | 10 | 0 | 1.1 | 24 | 2 | 22 | 4 | 8 | ss_hot | -8.2 / -17.8 / -8.1 | 13.2 / 15.9 / 9.9 | 1.43 / 1.54 / 2.63 | 4.88 | 14.3 | 2.64 |
+
+### Trade of the unit length
+
+A longer unit L lowers gm/ID in MR and the kit's mismatch geometry factor, and lowers M1's fT. The geometry factor of nfet_01v8 is (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999), which gives 1.39 at 50/0.15 and 1.19 at 50/0.3. At L = 0.3 um the sigma target is in reach (1.48% at 70/0.3 in the coarse grid), but no point at L = 0.2 um or above meets S11, S21 and NF together. The 0.7 GHz match and the 1.4 GHz gain are the rows it costs. We therefore chose L = 0.15 um and left the replica sigma above its target.
+
+### Rows not met
+
+| Row | Best figure | Run |
+|---|---|---|
+| S11 at ff_cold | -5.79 dB at 0.7 GHz (limit -7 dB) | `make sweep`, chosen point |
+| Replica sigma at 50/0.15 | 2.28% at tt, 2.26% at ss_hot (target 1.5%) | `make mismatch` |
+| Replica sigma, any point that meets the RF rows | 2.48% (formula) | `make sweep` |
+| MR drain against X | -36 to +30 mV over the corners with MRC at 4 um (target 5 mV) | `make sweep`, chosen point |
+
+The MR drain is off because M2 runs at a large overdrive (VCAS of 1.46 to 1.67 V) to keep gm2 low, so MRC at REP = VMID sits close to the edge of saturation. Its drain moves with corner while M2's does not. A longer M2 and MRC, or a wider M2 with a weaker CL branch, would shrink the spread.
+
+### Replica mismatch
+
+`make mismatch` runs 200 operating points of I(M1)/(16 I(MR)) at tt and ss_hot with the combined library's continuous models, MC_MM_SWITCH=1 and `.option seed` from 1 to 200. REP is held at VMID by a bench source and VCAS puts X at 0.5 V. A probe first checks that seeds 1 and 2 differ and that seed 1 repeats. The run below is with MRC at 3.5 um (111 s of CPU time).
+
+| Corner | Mean ratio | Sigma (%) | Min | Max | MR drain - X (mV) |
+|---|---|---|---|---|---|
+| tt | 1.0110 | 2.28 | 0.9489 | 1.0628 | -7.1 |
+| ss_hot | 1.0002 | 2.26 | 0.9383 | 1.0497 | 4.7 |
+
+A sigma of 2.3 % leaves 3 sigma at 6.8 %, against 5 % for the whole trim error, so the trim current row can miss on a few of its mismatch samples.
+
+
+## Bias and trim
+
+### Reference (bias_ref)
+
+The bias starts from a self-biased VGS/R loop. The sense device M1 (nfet_01v8_lvt, 2.25/4 um) sits with its gate on top of R1 (res_high_po, 1 x 268 um), so the loop settles where I·R1 equals VGS of M1, about 9.5 uA and 0.82 V at tt. M1 runs at about 17 uA per square, just above its zero-temperature-coefficient point, where VGS rises by about 2% from -20 to 85 C. That small positive slope offsets part of the resistor's own temperature coefficient (+5.6% over the range in the kit's model).
+
+The follower M2 closes the loop. We use the native nfet_03v3_nvt there because a 1.8 V device with 0.8 V of source bias needs about 0.65 V of VGS. That leaves M5 only 0.27 V of VSD at ss_cold, and its copy then runs 10% low. With the native device, sense_drain sits within 0.2 V of loop_gate, so M5 and M6 see nearly the same VSD. C1 (200 fF MIM) on sense_drain sets the loop's dominant pole.
+
+The start-up is a weak pull-up M7 (pfet_01v8, 0.42/20 um) on node start, which M8 pulls low as soon as sense_gate rises. While the loop is dead, start is high and M9 drags loop_gate down, which turns on the top mirror and lifts sense_gate. In the running state start sits at 10 mV and M9 carries no current. An operating point started from the zero state (loop_gate at VDD, sense_gate and sense_drain at 0 V) lands in the running state at tt, ss_hot, ss_cold and at ff with low resistors, 1.89 V and 85 C.
+
+The DAC's gate lines come from two copies of M1. M3 sinks its current from a diode of four DAC units with their cascodes, so PB carries exactly four LSB of current and the unit mirrors in the DAC see the same VSD as the diode. M4 (half of M1) feeds the long diode M10, which sets PC so that the unit mirrors run at 0.35 to 0.42 V of VSD.
+
+VCAS is a diode-connected nfet_01v8 (M12, 0.6/0.15 um) carrying 9.5 uA on top of R2 (res_high_po, 1 x 166 um). The drop on R2 is I·R2 = VGS(M1)·R2/R1, about 0.48 to 0.50 V at every corner, and M12 adds the VGS of M2 at its own current density (16 uA per um of width at L = 0.15 um). Note that M12 must follow M2's final density. If M2 ends at 80/0.15 um for 4 mA (50 uA/um), M12 needs more current or the same density by a longer L, because the width for 9.5 uA would fall below the kit's minimum.
+
+The whole of bias_ref draws 42.5 uA at tt (36 uA at ss_hot, 51 uA at ff_cold).
+
+### Current DAC (trim_dac)
+
+Every current cell is a unit of a pfet_01v8_lvt mirror (2/2 um, gate PB) under a pfet_01v8_lvt cascode (4/0.5 um), both repeated as instances. The fixed part is 73 units plus a half unit (1/2 um mirror, 2/0.5 um cascode) with cascode gates on PC, so it gives 73.5 LSB. B0 to B5 switch 1 to 32 units and HALF switches one half unit, which gives I(NB) = LSB · (73.5 + code + 0.5·HALF). With PB made from four units, one LSB is a quarter of the reference current, 2.385 uA at tt.
+
+A unit is switched at its cascode gate. A local inverter drives a transmission gate from PC to the cascode gate and a pull-up to VDD, so a unit is either a normal cascode or fully off. The switches carry no DC current and add no error to the unit ratio. The inverters, pass gates and pull-ups are minimum-length pfet_01v8 and nfet_01v8.
+
+The cascoded DAC keeps its current to within 1% down to VDD - NB = 0.45 V at ss_cold (full scale, NB forced by a source), and loses 0.75% at VDD - NB = 0.5 V (run: plain ngspice DC sweep of NB on the netlisted bias_ref and trim_dac at ss_cold). At the other three corners the 1% point sits at 0.51 to 0.52 V. NB itself sits at 0.74 to 0.88 V with one M1 unit as the diode, which leaves at least 0.83 V.
+
+### IREF mirror and VMID (trim_sense)
+
+The current that the bench sinks from IREF flows through ten cascodes (pfet_01v8_lvt, 20/0.5 um) and R1 (res_high_po, 2 x 7 um) into the mirror gate of ten 20/2 um devices. The drop on R1, about 0.33 V at 250 uA, is what the mirror devices get as VSD, so one diode biases both the mirror and its cascodes (a wide-swing cascode). The output copy is identical and drives REP. VMID comes from two equal res_high_po halves (1 x 150 um, about 49 kohm each), which draw 18.5 uA at tt.
+
+| Corner | I(REP)/I(IREF) at REP = VMID | REP upper edge (1% drop) | VMID | IREF pin |
+|---|---|---|---|---|
+| tt | 1.0006 | 1.314 V | 0.900 V | 0.68 V |
+| ss_hot | 1.0005 | 1.194 V | 0.855 V | 0.54 V |
+| ss_cold | 0.9997 | 1.263 V | 0.855 V | 0.42 V |
+| ff_cold | 1.0011 | 1.425 V | 0.945 V | 0.83 V |
+
+Run: plain ngspice DC sweep of REP on the netlisted trim_sense with 250 uA sunk from IREF. The lower edge of the window belongs to the replica (X plus the saturation voltage of MRC), so it is checked with lna_core.
+
+### Results
+
+The corners are those of the specification, with resistors and capacitors skewed as listed there. The kit's .lib sections pair ss and ff with nominal resistors, so for ss_hot, ss_cold and ff_cold the runs include the kit's own parameter files directly (parameters_fet_ss with parameters_res_high and parameters_cap_high, and parameters_fet_ff with the low ones). In every run NB is loaded by one M1 unit (nfet_01v8, 20/0.3 um) as a diode, standing in for lna_core.
+
+I(NB) in uA against the code, with 251.2 uA as the ideal at code 32:
+
+| Corner | code 0 | code 32 | code 32, HALF on | code 63 | error at code 32 | code for 250 uA |
+|---|---|---|---|---|---|---|
+| tt | 175.6 | 251.9 | 253.2 | 325.8 | +0.3% | 30.7 |
+| ss_hot | 150.9 | 216.4 | 217.5 | 279.9 | -13.8% | 47.9 |
+| ss_cold | 151.6 | 217.6 | 218.6 | 281.4 | -13.4% | 47.3 |
+| ff_cold | 208.8 | 299.6 | 301.1 | 387.5 | +19.3% | 14.0 |
+
+Run: plain ngspice operating points of bias_ref and trim_dac (netlisted from xschem) at each corner, code set by sources.
+
+The crossings, from the same deck:
+
+| Crossing | code 0 | code 32 | code 63 | error at code 32 | code for 250 uA |
+|---|---|---|---|---|---|
+| ss, low R, 1.71 V, 85 C | 218.8 | 313.9 | 406.0 | +25.0% | 10.0 |
+| ss, low R, 1.71 V, -20 C | 214.4 | 307.7 | 398.0 | +22.5% | 11.7 |
+| ff, high R, 1.89 V, -20 C | 148.1 | 212.5 | 274.9 | -15.4% | 50.1 |
+| ff, high R, 1.71 V, 85 C | 144.9 | 204.8 | 262.9 | -18.5% | 55.6 |
+| ff, nominal R, 1.71 V, 85 C | 170.1 | 240.8 | 309.6 | -4.1% | 35.6 |
+| ff, low R, 1.71 V, 85 C | 208.1 | 295.4 | 380.1 | +17.6% | 14.8 |
+| ss, nominal R, 1.71 V, 85 C | 177.9 | 255.3 | 330.1 | +1.6% | 29.3 |
+| ss, nominal R, 1.71 V, -20 C | 177.0 | 254.0 | 328.6 | +1.1% | 29.8 |
+| ff, nominal R, 1.89 V, -20 C | 172.5 | 247.5 | 320.2 | -1.5% | 32.6 |
+
+Start-up from bench/startup.sp, with code 32, HALF off and VDD ramped from 0 V in 1 us and in 1 ms. Its settle_us is the worse of the two ramps.
+
+| Corner | settle_us | I(NB) after both ramps |
+|---|---|---|
+| tt | 0 | 251.9 uA |
+| ss_hot | 0.057 | 216.4 uA |
+| ss_cold | 0.151 | 217.5 uA |
+| ff_cold | 0 | 299.5 uA |
+
+Run: plain ngspice run of bench/startup.sp at each corner, with the models, vdd and temperature added in a scratch copy. A settle time of 0 means that I(NB) was inside the 2% band before the ramp ended. On the 1 ms ramp I(NB) enters the 2% band at 0.92 to 0.94 ms, before the ramp ends, and it never overshoots by 2% on either ramp. With the plain ss and ff sections (nominal resistors) the figures are 0.056 us (ss, 85 C), 0.141 us (ss, -20 C) and 0 (ff, -20 C).
+
+### Known misses
+
+The untrimmed spread misses its aim of -12% to +16% at the corners (we get -13.8% to +19.3%) and of ±20% at the crossings (-18.5% to +25.0%). The cause is the resistor. The kit moves res_high_po by ±14% between its corners, and a VGS/R loop turns that into more than ±14% of current, because VGS of M1 itself grows with the current (the loop's sensitivity to R is about 1/(1 - dlnVGS/dlnI), or 1.33, here). With nominal resistors the device corners stay within ±1.6%, so the pairing of slow devices with high resistors works, but it cannot cancel a resistor error that large. We did not find a fix within a VGS/R reference on res_high_po. The DAC still reaches 250 uA everywhere, with the needed code between 10 and 56.
+
+
+## Calibration logic and comparator
+
+### SAR search
+
+lna_cal trims the bias once after reset. It holds the DAC at mid-scale (code 32) while the bias settles, then tries each bit from the MSB down. A trial bit is kept when the comparator reports REP above VMID (the replica is weaker than the reference), and cleared otherwise. Because the search keeps the largest code whose replica is still weak, it truncates. The half-LSB unit that DONE switches on turns that into rounding.
+
+RST_N is asserted asynchronously and released through a two-stage synchroniser. Every output comes straight from a flip-flop, so the DAC and the comparator never see a glitch.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| CLK | input | 10 MHz calibration clock |
+| RST_N | input | active-low reset, asynchronous assertion |
+| CMP | input | comparator output, 1 keeps the trial bit |
+| CMP_CLK | output | comparator strobe, high for one cycle per bit |
+| DONE | output | high once the code is final, until the next reset |
+| CODE5..CODE0 | output | DAC code, 32 during reset |
+
+The timing below counts rising CLK edges after RST_N rises, for a release that falls between two edges. A release on an edge can be seen one edge later.
+
+| Edge | Event |
+|---|---|
+| 1, 2 | synchroniser, code 32, DONE and CMP_CLK low |
+| 3 to 40 | bias wait with the MSB trial (code 32) |
+| 40 | CMP_CLK rises for bit 5 |
+| 41 | CMP_CLK falls, bit 5 is kept or cleared |
+| 42 | bit 4 trial is set, REP settles for six cycles |
+| 48 to 49 | CMP_CLK high for bit 4, decided at 49 |
+| 40 + 8k, 41 + 8k | strobe and decision of bit 5 - k (k = 0 to 5) |
+| 81 | bit 0 decided |
+| 82 | DONE rises, CMP_CLK stays low |
+
+Calibration therefore takes 82 cycles of the 100 that the specification allows, 80 of them in the search. For example, with the comparator tripping at 45.3 codes, the code goes 32, 48, 32, 40, 44, 46, 44, 45, and 45 is held.
+
+### From RTL to transistors
+
+The netlist that ngspice simulates is made in two steps from the repository root:
+
+```
+TMPDIR=/tmp yosys -c flow/synth.tcl
+python3 scripts/netlist_to_spice.py build/rtl/lna_cal.v build/rtl/lna_cal.spice
+```
+
+Yosys maps the RTL onto sky130_fd_sc_hd at tt_025C_1v80 and writes a flat gate netlist with no assign statements. Zero-drive cells, clock gates and the low-power cells are excluded. The script then writes one X line per cell, with the pins in the order of the kit's own .subckt and VPWR, VPB on VDD and VGND, VNB on VSS. It stops with an error on an unknown cell, an assign, a constant on a pin, an unconnected input or any line that it can't parse. An output that Yosys leaves unconnected (the LO pin of the tie cell) gets its own net. build/rtl/lna_cal.spice contains no cell netlists, so a deck must include the kit's sky130_fd_sc_hd.spice itself.
+
+The synthesised netlist has 79 cells and 765.7 um2 of cell area (Yosys 0.69 stat).
+
+| Cells | Count |
+|---|---|
+| dfrtp_1 (counter, code, strobe, DONE, synchroniser) | 16 |
+| dfstp_1 (CODE5, set during reset) | 1 |
+| conb_1 (the synchroniser's constant 1) | 1 |
+| combinational, drive 1 | 61 |
+
+### Logic results
+
+| Run | Result |
+|---|---|
+| tests/logic/run_logic.sh, Icarus 13, every target from 0 to 65 codes in half-code steps, then -2.5 and 200 | failures = 0 |
+| same run, outputs after reset at power-up, during the synchroniser and mid-search | reset_unknowns = 0 |
+| same run, release on a rising CLK edge | DONE after 82 edges, code 45 |
+| ngspice 45, transistor netlist at tt, stand-in comparator latched by a kit flip-flop on CMP_CLK, target 45.5, release at 1.02 us between edges | code 45, DONE at 9.151 us (82 edges) |
+| same deck, target 63.7, RST_N rising across a CLK rising edge (1.049 us) | code 63, DONE at 9.152 us (82 edges) |
+| ngspice 45, lna_cal and strongarm on transistors at tt, REP from a stand-in of 240 mV per LSB behind 100 kohm and 300 fF, VMID behind 10 kohm and 2 pF, target 45.3 | code 45, DONE at 9.151 us, six strobes |
+
+The testbench's model comparator latches its decision 20 ns after CMP_CLK rises and holds it, like the real one, so a decision taken on the wrong edge fails. Three deliberate slips in a scratch copy of the RTL (decision one cycle early, code 0 during reset, DONE one cycle early) gave 2689, 1612 and 133 failures. Note that Icarus 13 evaluates $isunknown wrongly on a concatenation, so the testbench checks unknowns with a reduction XOR instead.
+
+The ngspice runs above are scratch decks, not part of the repository. They drive CLK and RST_N through 50 ohm with 1.5 ns edges, load every output with 5 fF and use a 0.5 ns maximum step.
+
+Note that the standard cells need a small time step. With a 1 ns maximum step and the default trtol, the first deck raised DONE at 5.95 us, 32 cycles early, with code 58 instead of 45, and method=gear did the same. The RTL and the finer runs agree, so this points at flip-flops that the integrator resolves wrongly. A 0.5 ns maximum step, or .option trtol=1 at 1 ns, gave the right result. A bench that runs lna_cal on transistors must use one of these.
+
+### Comparator
+
+strongarm compares REP (INP) with VMID (INN) once per strobe. It evaluates while CLK is high and precharges while CLK is low, and a NOR SR latch holds OUT through the precharge. OUT is high when INP is above INN.
+
+A resistor-loaded NMOS preamp sits in front of the latch. REP is a 50 to 100 kohm node, and without the preamp the latch's channel charge pulled it down by 11 mV at every strobe (an input pair of 2/0.5 um against 300 fF at tt). This is more than the 5 mV that must be resolved, and VMID with its 2 pF barely moves, so the kick acted as an offset. The preamp's own channel charge is static, and its gain of 6 to 9 divides the latch's offset. Its MIM loads of about 50 fF soak up the latch's kickback.
+
+Inverters sit between the latch nodes and the SR latch, so that the SR latch's state does not change the load on the latch nodes.
+
+The 50 fF capacitors on the latch nodes (Cslow_p, Cslow_n) slow the regeneration to decisions of about 1 ns. Without them, a 0.1 ns time step gave the opposite decision for 5 mV inputs at ff_cold and ss_cold, while a 5 ps step gave the right one. The trapezoidal rule turns an unstable mode with a time constant below half the step into a sign flip. The same inputs are now decided correctly with a 5 ns maximum step, so the comparator sets no limit of its own on the step.
+
+| Device | W/L (um) | Purpose |
+|---|---|---|
+| Mamp_p, Mamp_n | 4 / 1 | preamp pair |
+| Rload_p, Rload_n | res_high_po_0p35, L = 144 | preamp loads, about 150 kohm |
+| Rtail | res_high_po_0p35, L = 38 | preamp tail, about 40 kohm |
+| Cload_p, Cload_n | cap_mim_m3_1, 5 x 5 | preamp outputs |
+| Min_p, Min_n | 2 / 0.5 | latch input pair |
+| Mcross_np, Mcross_nn, Mcross_pp, Mcross_pn | 2 / 0.3 | cross-coupled pairs |
+| Cslow_p, Cslow_n | cap_mim_m3_1, 5 x 5 | latch nodes |
+| Mtail | 2 / 0.15 | clocked tail |
+| Mpre_lp, Mpre_ln, Mpre_dp, Mpre_dn | 0.5 / 0.15 (pfet) | precharge |
+| Minv_* | 0.84 / 0.42 (pfet / nfet), L = 0.15 | buffers to the SR latch |
+| Mnor_* | 1 / 0.42 (pfet / nfet), L = 0.15 | NOR SR latch |
+
+In the resolution runs, INP comes from 100 kohm with 300 fF and INN from 10 kohm with 2 pF, both at VDD/2. The input alternates between +5 mV and -5 mV on successive strobes, CLK comes through 50 ohm with 1.5 ns edges, and OUT drives the D input of a dfxtp_1. Every run used a 1 ns maximum step unless noted.
+
+| Corner | 5 mV decisions | CLK to OUT (ns) | Kick on INP (mV) | Supply current, idle / at 5 MHz (uA) |
+|---|---|---|---|---|
+| tt (1.80 V, 27 C) | 5 of 5 right | 1.06 to 1.09 | below 0.5 | 5.6 / 6.9 |
+| ss_cold (1.71 V, -20 C) | 5 of 5 right | 1.31 to 1.36 | 0.3 | 4.3 / 5.3 |
+| ff_cold (1.89 V, -20 C) | 5 of 5 right | 0.56 to 0.66 | 0.3 | 6.2 / 7.6 |
+| ss_hot (1.71 V, 85 C) | 5 of 5 right | 1.50 to 1.54 | below 0.5 | 5.1 / 6.3 |
+
+Further runs at the same setup: ss_cold with a 5 ps step and ff_cold with a 0.1 ns step give the same decisions. A 2 mV input is resolved at ss_cold and 1 mV at tt and ff_cold. At ss_cold, 1 mV is not resolved (the decision follows the previous one), which is about 0.005 LSB at REP. Input common modes of 0.95 V at ss_cold and 0.85 V at ff_cold also give 5 of 5 right.
+
+The offset was measured at tt with the kit's mismatch models (tt_mm) over 30 seeds. Both inputs came through 50 ohm, and INP was ramped by 0.5 mV per strobe. The trip point had a mean of 0.3 mV, a sigma of 3.7 mV and a largest magnitude of 8 mV. At about 240 mV per LSB on REP (100 kohm), that is below 0.04 LSB.
+
+
+## Design failures
+
+Each entry is a failure met while building this cut, with its cause and the fix.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The trim search ended at code 63 at tt with the core at 3.7 mA. | MB was a plain diode with 0.7 V across it while M1 sat at 0.36 V. At L = 0.15 um the output conductance made each M1 unit run about 30 % below MB, which used up the DAC's range. | MB got its own cascode MBC (one M2 unit, gate on VCAS), so its drain sits near X. The search then ends at code 35 at tt. |
+| The core settled 2 % low after the search, then 3 % high. | MR's drain sits above or below X with MRC's width (4 um gave XR 19 mV above X). | MRC set to 3.5 um, which puts the core at 4.0 mA after trim at tt. The spread over the corners is still open (finding 4). |
+| A 100 ohm shunt at the input of a noiseless amplifier read an NF of 3.40 dB, where 3.01 dB is exact. | ngspice 45 reads a resistor's instance `temp` 27 degrees high in .noise: temp=16.85 gave 317 K at every circuit temperature. | The source resistor takes temp=-10.15, which gives 290.0 K at -20, 27 and 85 C. A pytest case (tests/test_noise.py) holds this. |
+| `setplot noise1` failed in the noise bench. | The trim search's operating points renumber the plots. | `setplot previous` after `.noise`. |
+| A port source could not serve the NF bench. | A `portnum` source carries its z0 at DC and in .noise, without noise. | The noise bench has its own plain source and 100 ohm resistor. |
+| The start-up bench's upper 2 % crossing found nothing. | I(NB) never overshoots by 2 %, so that measure legitimately fails. | The bench lists it as may_fail. A failed lower crossing still fails the run. |
+| The IREF node went to -1.1 V at the start of the whole bench. | The bench's 250 uA sink was on before VDD. | The sink ramps with VDD. |
+| The tone's fit had too few points. | The time step grew to 140 ps during the tone. | A marker source on its own resistor adds breakpoints every 50 ps during the tone. |
+| lna_cal on transistors missed DONE and ran on, and the code ended at 51 where the search had found 35. | With ngspice's default trtol of 7, even a 0.5 ns maximum step let a flip-flop mis-clock. The gate netlist in Icarus and the RTL agree with the intended sequence. | `.option trtol=1` in the whole bench. DONE then rises at the 81st cycle and the code is held. |
+| The strongarm's latch pulled REP down by 11 mV at every strobe. | The latch input pair's channel charge on a 100 kohm node. | A resistor-loaded preamp in front of the latch, 4 to 6 uA. |
+| The strongarm decided 5 mV inputs wrongly at ff_cold and ss_cold with a 0.1 ns step. | The trapezoidal rule turns a regeneration faster than half a step into a sign flip. | 50 fF on the latch nodes, so decisions take about 1 ns and hold with a 5 ns step. |
+| xschem exited with status 10 on lna_core. | Symbol pins declared inout against ipin in the schematic. | Pin directions made equal. |
+
+OPEN_ROWS
+
+RUN_TIMES
