@@ -4,8 +4,8 @@ tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz to
 .include build/rtl/lna_cal.spice
 .include bench/board.inc
 .option num_threads=1
-* The standard cells mis-clock with ngspice's default trtol of 7 at a 0.5 ns step (DONE missed
-* its edge and the counter ran on), so the truncation error is held tight.
+* A tight truncation error, so that the standard cells' sub-nanosecond edges are followed
+* closely at a 0.5 ns maximum step.
 .option trtol=1
 
 .param t_release=2u t_read=13.3u t_tone=13.35u t_stop=13.37u

@@ -18,7 +18,33 @@ tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for
 
 ## Results
 
-RESULTS_TABLE
+The figures are from one whole `signoff run signoff/lna.toml`, made by `bash .ci/run` in a fresh clone on 2026-12-23 (90 minutes on 8 cores). Every analog figure is from the schematics with estimated wire loads, since nothing is drawn or extracted yet. Each is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
+|---|---|---|---|---|---|---|---|
+| nf_corners | at most 4 dB | 2.44 | 3.14 | 2.15 | 1.79 | schematic | met |
+| nf_typical | at most 3.5 dB | 2.44 |  |  |  | schematic | met |
+| s11 | at most -7 dB | -6.89 | -7.72 | -7.97 | -5.89 | schematic | pending |
+| s21 | at least 10 dB | 11.2 | 10.1 | 11.1 | 12.5 | schematic | met |
+| rollett_k | at least 1  | 3.48 | 5.04 | 4.21 | 2.18 | schematic | met |
+| delta | at most 1  | 0.987 | 0.986 | 0.985 | 0.987 | schematic | met |
+| trim_current | at most 5 % | 4.39 (worst of 8) | 3.63 (worst of 8) | 4.26 (worst of 8) | 60.2 (worst of 8) | schematic | pending |
+| cal_cycles | at most 100 cycles | 81 (worst of 8) | 81 (worst of 8) | 81 (worst of 8) | 81 (worst of 8) | schematic | met (see below) |
+| power | at most 18 mW | 8.68 |  |  |  | schematic | met |
+| nf_typical_stretch (stretch) | at most 3 dB | 2.44 |  |  |  | schematic | met |
+| iip3 (stretch) | at least -12 dBm | not run | not run | not run | not run | - | no model yet |
+| function_typical | at least 10 dB | 17.5 |  |  |  | schematic | met |
+| function | at least 10 dB | 17.5 | 16.8 | 17.6 | 18.4 | schematic | met |
+| startup | at most 2 us | 0.00563 | 0.106 | 0.29 | 0 | schematic | met |
+| model_nf | at most 0.3 dB | not run | not run | not run | not run | - | pending |
+| logic_bench | at most 0  | 0 |  |  |  | Icarus | met |
+| logic_reset | at most 0  | 0 |  |  |  | Icarus | met |
+| flow_violations | at most 0  | not run |  |  |  | - | pending |
+| flow_setup | at least 0 ns | not run |  |  |  | - | pending |
+| flow_hold | at least 0 ns | not run |  |  |  | - | pending |
+
+That run ended SIGNOFF FAIL on one pending row that had nothing failing under it (iip3, a stretch row), which was then removed. Every other failing row is listed in signoff/pending with its reason. Note that cal_cycles meets its limit at ff_cold only in number: in some ff_cold samples the logic on transistors raised DONE after 45 to 80 cycles, because its count advanced on a falling CLK edge. This is open (signoff/pending, ff_cold_logic). At the other three corners all 24 samples calibrate in 81 cycles.
+
 
 ## Set-up and use
 

@@ -8,7 +8,7 @@ lna_amp joins the five analog blocks with the code as inputs, and lna_top adds t
 
 The small-signal benches (sparam and noise) run lna_amp. Before their analysis they trim the code with the SAR's own search on operating points (bench/trim.inc): each bit from the MSB down is set, an operating point is solved, and the bit is kept when REP is above VMID. HALF is then switched on, as DONE does in the whole circuit. The whole bench runs lna_top on transistors from a VDD ramp of 1 us: RST_N rises together with a CLK rising edge at 2 us, the SAR trims, the core current is read 30 cycles after DONE (averaged over the last microsecond before 13.3 us), CLK stops, and a 10 mV tone at 1.05 GHz is applied from the 100 ohm source for 20 ns. Its gain is the transducer gain 2 |V(RFOUT)| / |Vs| sqrt(100/50), the same definition as S21, fitted over the last ten cycles.
 
-At tt without mismatch (`signoff sim signoff/lna.toml whole --corner tt --samples 0`, one ngspice run of about 11 minutes):
+At tt without mismatch, in the whole sign-off run (`bash .ci/run`, with the clock buffer in lna_cal; a single `signoff sim signoff/lna.toml whole --corner tt --samples 0` before the buffer gave the same figures):
 
 | Figure | Value |
 |---|---|
@@ -16,7 +16,7 @@ At tt without mismatch (`signoff sim signoff/lna.toml whole --corner tt --sample
 | trim code | 35 |
 | core current at DONE | 3.978 mA |
 | core current 30 cycles after DONE | 3.996 mA (error 0.11 %) |
-| supply power after calibration | 8.68 mW |
+| supply power after calibration | 8.68 mW (about 4.8 mA from 1.8 V) |
 | gain at 1.05 GHz | 17.51 dB |
 
 The small-signal bench's own search finds the same code (35) at tt, and its S21 at 1.05 GHz is 17.51 dB, equal to the tone's gain. The core current rises by 0.5 % after DONE, which is the half-LSB unit coming on and M1's gate following NB through Rb.
@@ -250,13 +250,14 @@ python3 scripts/netlist_to_spice.py build/rtl/lna_cal.v build/rtl/lna_cal.spice
 
 Yosys maps the RTL onto sky130_fd_sc_hd at tt_025C_1v80 and writes a flat gate netlist with no assign statements. Zero-drive cells, clock gates and the low-power cells are excluded. The script then writes one X line per cell, with the pins in the order of the kit's own .subckt and VPWR, VPB on VDD and VGND, VNB on VSS. It stops with an error on an unknown cell, an assign, a constant on a pin, an unconnected input or any line that it can't parse. An output that Yosys leaves unconnected (the LO pin of the tie cell) gets its own net. build/rtl/lna_cal.spice contains no cell netlists, so a deck must include the kit's sky130_fd_sc_hd.spice itself.
 
-The synthesised netlist has 79 cells and 765.7 um2 of cell area (Yosys 0.69 stat).
+The synthesised netlist has 81 cells and 777.0 um2 of cell area (Yosys 0.69 stat, build/rtl/lna_cal.stat).
 
 | Cells | Count |
 |---|---|
 | dfrtp_1 (counter, code, strobe, DONE, synchroniser) | 16 |
 | dfstp_1 (CODE5, set during reset) | 1 |
 | conb_1 (the synchroniser's constant 1) | 1 |
+| clkbuf_4 on CLK, and the buf_1 that splits the CLK port from the buffer's input | 2 |
 | combinational, drive 1 | 61 |
 
 ### Logic results
@@ -274,7 +275,7 @@ The testbench's model comparator latches its decision 20 ns after CMP_CLK rises 
 
 The ngspice runs above are scratch decks, not part of the repository. They drive CLK and RST_N through 50 ohm with 1.5 ns edges, load every output with 5 fF and use a 0.5 ns maximum step.
 
-Note that the standard cells need a small time step. With a 1 ns maximum step and the default trtol, the first deck raised DONE at 5.95 us, 32 cycles early, with code 58 instead of 45, and method=gear did the same. The RTL and the finer runs agree, so this points at flip-flops that the integrator resolves wrongly. A 0.5 ns maximum step, or .option trtol=1 at 1 ns, gave the right result. A bench that runs lna_cal on transistors must use one of these.
+Note that the standard cells need a small time step. With a 1 ns maximum step and the default trtol, the first deck raised DONE at 5.95 us, 32 cycles early, with code 58 instead of 45, and method=gear did the same. The RTL and the finer runs agree. A 0.5 ns maximum step, or .option trtol=1 at 1 ns, gave the right result in that deck. The whole bench later showed a likely cause, a CLK edge slower than the flip-flops' clock-to-Q delay, and synthesis now buffers CLK (see the design failures). That deck was not rerun with the buffer.
 
 ### Comparator
 
@@ -328,11 +329,40 @@ Each entry is a failure met while building this cut, with its cause and the fix.
 | The start-up bench's upper 2 % crossing found nothing. | I(NB) never overshoots by 2 %, so that measure legitimately fails. | The bench lists it as may_fail. A failed lower crossing still fails the run. |
 | The IREF node went to -1.1 V at the start of the whole bench. | The bench's 250 uA sink was on before VDD. | The sink ramps with VDD. |
 | The tone's fit had too few points. | The time step grew to 140 ps during the tone. | A marker source on its own resistor adds breakpoints every 50 ps during the tone. |
-| lna_cal on transistors missed DONE and ran on, and the code ended at 51 where the search had found 35. | With ngspice's default trtol of 7, even a 0.5 ns maximum step let a flip-flop mis-clock. The gate netlist in Icarus and the RTL agree with the intended sequence. | `.option trtol=1` in the whole bench. DONE then rises at the 81st cycle and the code is held. |
+| lna_cal on transistors missed DONE at tt and ran on to code 51 where the search had found 35, and in one mismatch sample at tt raised DONE after 75 cycles. | CLK reached the 17 flip-flops with the bench's 2 ns edge and no buffer. A flip-flop's Q moved 1.2 ns into the edge while CLK was still at 1.24 V of 1.8 V, so a flip-flop that switches later on the ramp (mismatch moves the points) could clock after its input had already changed. The RTL and the gate netlist in Icarus follow the intended sequence. | Synthesis puts a clock buffer (clkbuf_4) on CLK, so every flip-flop sees one sharp edge. The sample that had failed then calibrates in 81 cycles. The whole bench also keeps trtol=1, which had cleared the miss at tt before the buffer was in. |
 | The strongarm's latch pulled REP down by 11 mV at every strobe. | The latch input pair's channel charge on a 100 kohm node. | A resistor-loaded preamp in front of the latch, 4 to 6 uA. |
 | The strongarm decided 5 mV inputs wrongly at ff_cold and ss_cold with a 0.1 ns step. | The trapezoidal rule turns a regeneration faster than half a step into a sign flip. | 50 fF on the latch nodes, so decisions take about 1 ns and hold with a 5 ns step. |
 | xschem exited with status 10 on lna_core. | Symbol pins declared inout against ipin in the schematic. | Pin directions made equal. |
 
-OPEN_ROWS
+## Open rows
 
-RUN_TIMES
+The whole sign-off run of the first cut (`bash .ci/run` in a fresh clone, 2026-12-23) met every row that has a bench except S11 and the trim current. Both stay in signoff/pending with their best figures.
+
+| Row | Worst figure | Where | What it needs |
+|---|---|---|---|
+| s11 | -5.89 dB (limit -7 dB), -6.89 dB at tt | ff_cold and tt, at 0.7 GHz | more input-network margin at the lower band edge (review row 17) |
+| trim_current | 60.2 % (limit 5 %) | ff_cold, sample 6 | the ff_cold logic fault below, and MR's drain held at X (review row 15) |
+
+At tt, ss_hot and ss_cold all 24 mismatch samples calibrate in 81 cycles and end within 4.4 % of 4.0 mA (worst 4.39 % at tt sample 2). At ff_cold the picture is different. Two samples calibrate in 81 cycles and end 10.2 and 14.3 % high, which is MR's drain against X as review row 15 predicted. In the other six the count went wrong, and DONE rose after 45 to 80 cycles. A debug copy of ff_cold sample 6, with the counter's nodes saved, shows the counter advancing on the falling CLK edge too. The LSB of the count rose while the buffered clock was still high, at the moment the raw CLK input crossed its threshold, so a flip-flop changed state without an edge at its own clock pin. The cause is not found yet, and the ff_cold row of cal_cycles (81 at worst) meets its limit only in number. This is listed as ff_cold_logic.
+
+The rows of the model, the flow and the drawn core have no bench yet.
+
+
+## Run times
+
+Wall time of each run in that sign-off, with up to 8 ngspice runs side by side on 8 cores:
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| sparam | 4 | 4 s |
+| noise | 4 | 3 to 4 s |
+| startup | 4 | 46 to 53 s |
+| whole, nominal | 4 | 16 to 18 min |
+| whole, mismatch samples at tt | 8 | 14 to 15 min |
+| whole, samples at ss_hot | 8 | 15 to 16 min |
+| whole, samples at ss_cold | 8 | 21 to 23 min |
+| whole, samples at ff_cold | 8 | 19 to 22 min |
+| logic (Icarus) | 1 | under 1 s |
+
+The sign-off took 89.6 minutes in all, against an aim of 30, and the whole bench is nearly all of it. One whole run at tt alone took about 11 minutes (`signoff sim signoff/lna.toml whole --corner tt --samples 0`). The cold corners take longest. Shortening the whole bench is open work. On a machine with 2 cores the same run would take far longer than CI's two hours.
+
