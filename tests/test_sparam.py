@@ -60,7 +60,8 @@ def test_band_not_covered_fails():
 
 
 def test_resistive_network_file():
-    # series 10 ohm, shunt 200 ohm, series 20 ohm between a 100 ohm and a 50 ohm port
+    # series 10 ohm, shunt 200 ohm, series 20 ohm between a 100 ohm and a 50 ohm port;
+    # tests/cases/sparam_tee.txt is written by ngspice from tests/cases/sparam_tee.sp
     frequency, s = read("tests/cases/sparam_tee.txt", ["s11", "s21", "s12", "s22"], complex_values=True)
     zin = 10 + 200 * 70 / 270
     assert s["s11"][0].real == pytest.approx((zin - 100) / (zin + 100), abs=1e-6)
