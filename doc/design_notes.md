@@ -345,6 +345,8 @@ The whole sign-off run of the first cut (`bash .ci/run` in a fresh clone, 2026-1
 
 At tt, ss_hot and ss_cold all 24 mismatch samples calibrate in 81 cycles and end within 4.4 % of 4.0 mA (worst 4.39 % at tt sample 2). At ff_cold the picture is different. Two samples calibrate in 81 cycles and end 10.2 and 14.3 % high, which is MR's drain against X as review row 15 predicted. In the other six the count went wrong, and DONE rose after 45 to 80 cycles. A debug copy of ff_cold sample 6, with the counter's nodes saved, shows the counter advancing on the falling CLK edge too. The LSB of the count rose while the buffered clock was still high, at the moment the raw CLK input crossed its threshold, so a flip-flop changed state without an edge at its own clock pin. The cause is not found yet, and the ff_cold row of cal_cycles (81 at worst) meets its limit only in number. This is listed as ff_cold_logic.
 
+The fault does not need the analog blocks or mismatch. A scratch deck with lna_cal alone (build/rtl/lna_cal.spice with the kit's cells, combined library at ff, 1.89 V, -20 C, CLK through 50 ohm with 2 ns edges, trtol=1 and a 0.5 ns step, no mismatch) shows the count advancing once on the falling edge at 2.25 us, 0.25 us after the release, and on rising edges only after that. That deck is the place to start.
+
 The rows of the model, the flow and the drawn core have no bench yet.
 
 
