@@ -11,25 +11,16 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rf_sweep import BOARD, CORNERS, ROOT, model_header  # noqa: E402
+from rf_sweep import ROOT, fill_template  # noqa: E402
 
 TEMPLATE = ROOT / "bench" / "sweep" / "replica_mc.sp"
 CELLS = ROOT / "build" / "xschem"
 
 
 def write_deck(folder, corner, seed):
-    c = CORNERS[corner]
-    text = TEMPLATE.read_text()
-    for key, value in (("@SEED@", str(seed)), ("@CORNER@", corner),
-                       ("@MODELS@", model_header(corner, mismatch=True)), ("@BOARD@", str(BOARD)),
-                       ("@CORE@", str(CELLS / "lna_core.spice")), ("@IO@", str(CELLS / "rf_io.spice")),
-                       ("@TEMP@", "{:g}".format(c["temp"])), ("@VDD@", "{:g}".format(c["vdd"])),
-                       ("@VMID@", "{:g}".format(c["vdd"] / 2))):
-        text = text.replace(key, value)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "sample.sp"
-    deck.write_text(text)
-    return deck
+    fields = {"SEED": str(seed), "CORNER": corner,
+              "CORE": str(CELLS / "lna_core.spice"), "IO": str(CELLS / "rf_io.spice")}
+    return fill_template(TEMPLATE, corner, fields, folder, "sample.sp", mismatch=True)
 
 
 def run(job):

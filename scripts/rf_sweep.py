@@ -151,19 +151,25 @@ def xschem_cells():
     return "\n".join(text)
 
 
-def write_deck(folder, name, p, corner, cells):
+def fill_template(template, corner, fields, folder, deck_name, mismatch=False):
+    """Write a deck from a template, with the corner's models, board, supply and temperature."""
     c = CORNERS[corner]
-    params = ".param lg_nh={:g} ls_nh={:g} ld_nh={:g}".format(p["lg"], p["ls"], p["ld"])
-    text = TEMPLATE.read_text()
-    for key, value in (("@NAME@", name), ("@MODELS@", model_header(corner)),
-                       ("@BOARD@", str(BOARD)), ("@PARAMS@", params), ("@CELLS@", cells),
-                       ("@TEMP@", "{:g}".format(c["temp"])), ("@VDD@", "{:g}".format(c["vdd"])),
-                       ("@VMID@", "{:g}".format(c["vdd"] / 2))):
-        text = text.replace(key, value)
+    fields = dict(fields, MODELS=model_header(corner, mismatch=mismatch), BOARD=str(BOARD),
+                  TEMP="{:g}".format(c["temp"]), VDD="{:g}".format(c["vdd"]),
+                  VMID="{:g}".format(c["vdd"] / 2))
+    text = template.read_text()
+    for key, value in fields.items():
+        text = text.replace("@{}@".format(key), value)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "point.sp"
+    deck = folder / deck_name
     deck.write_text(text)
     return deck
+
+
+def write_deck(folder, name, p, corner, cells):
+    params = ".param lg_nh={:g} ls_nh={:g} ld_nh={:g}".format(p["lg"], p["ls"], p["ld"])
+    return fill_template(TEMPLATE, corner, {"NAME": name, "PARAMS": params, "CELLS": cells},
+                         folder, "point.sp")
 
 
 def read_columns(path):
