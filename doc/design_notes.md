@@ -317,7 +317,7 @@ The offset was measured at tt with the kit's mismatch models (tt_mm) over 30 see
 
 ## Design failures
 
-Each entry is a failure met while building this cut, with its cause and the fix.
+Each entry is a failure met while building this cut, with its cause and the fix. Their figures are from schematic runs: single-bench `signoff sim` runs at tt, debug copies of the whole bench with more nodes saved (tt without mismatch, tt sample 2), and the plain pytest deck for the noise source.
 
 | Failure | Cause | Fix |
 |---|---|---|
