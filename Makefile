@@ -4,14 +4,14 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-CELLS := lna_core rf_io bias_ref trim_dac trim_sense strongarm
+CELLS := lna_core rep_reg rf_io bias_ref trim_dac trim_sense strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 PYTHON ?= python3
 
 .PHONY: all setup netlists rtl test pytest signoff main sweep mismatch clean
-all: netlists rtl
+all: netlists rtl layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -39,6 +39,7 @@ build/rtl/lna_cal.spice: build/rtl/lna_cal.v scripts/netlist_to_spice.py
 # tests and sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 
 # design runs outside CI, recorded in doc/design_notes.md
@@ -55,3 +56,15 @@ main: setup all
 
 clean:
 	rm -rf build
+
+# lna_core layout from its Magic script
+.PHONY: layout
+layout: build/layout/lna_core.gds
+
+# Magic reads a cell that is already on disk instead of drawing it anew, so start empty
+build/layout/lna_core.gds: layout/lna_core.tcl
+	rm -rf build/layout
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	  ../../layout/lna_core.tcl < /dev/null > lna_core.log 2>&1
+	@test -s $@ || { cat build/layout/lna_core.log; echo "no $@"; exit 1; }

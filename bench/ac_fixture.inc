@@ -19,8 +19,14 @@ rb1 b1_source b1 1k
 rb0 b0_source b0 1k
 rhalf half_source half 1k
 
-* board and core
+* bypass open and no precharge, as after calibration
+vcontrol control_source 0 dc 0
+rbypass control_source bypass 1k
+rprecharge control_source precharge 1k
+
+* board, pads and chip
 xlg port1 rfin board_lg
-xdut rfin rfout ls ld iref rep vmid b5 b4 b3 b2 b1 b0 half vdd 0 lna_amp
+xpads rfin ls ld bond_pads
+xdut rfin rfout ls ld iref rep vmid b5 b4 b3 b2 b1 b0 half bypass precharge vdd 0 lna_amp
 xls ls 0 board_ls
 xchoke vdd ld board_choke

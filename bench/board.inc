@@ -1,5 +1,5 @@
 * Board parts outside the IP: ideal L with the series R of its Q at 1 GHz
-.param lg_nh=24 ls_nh=2.2 ld_nh=26
+.param lg_nh=26 ls_nh=3.2 ld_nh=20
 
 * Lg, Q = 30
 .subckt board_lg a b
@@ -18,3 +18,10 @@ R1 m b {6.283185*ls_nh/15}
 L1 a m {ld_nh*1e-9}
 R1 m b {6.283185*ld_nh/10}
 .ends board_choke
+
+* bond pads of RFIN, LS and LD
+.subckt bond_pads rfin ls ld
+C1 rfin 0 150f
+C2 ls 0 150f
+C3 ld 0 150f
+.ends bond_pads

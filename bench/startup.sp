@@ -1,17 +1,16 @@
-tenor-lband bias start-up: bias_ref and trim_dac from VDD ramps of 1 us and 1 ms
+tenor-lband bias start-up: the DAC's current after VDD ramps of 1 us and 1 ms
 .option num_threads=1
 .param tramp=1u
 
-* supplies, the DAC on its own source so that its current is I(NB)
+* supply, with the board's decoupling
 vsupply vdd_source 0 pwl(0 0 {tramp} {vdd})
 rsupply vdd_source vdd 0.1
 cboard vdd 0 10n
-vdac dac_source 0 pwl(0 0 {tramp} {vdd})
-rdac dac_source vdd_dac 0.1
 
-* mid-scale code, with B5 rising with the supply as the SAR's reset flop would
+* mid-scale code and Rb bypassed, as the SAR's reset flops hold them while VDD rises
 vb5 b5_source 0 pwl(0 0 {tramp} {vdd})
 rb5 b5_source b5 1k
+rbypass b5_source bypass 1k
 vlow low_source 0 0
 rb4 low_source b4 1k
 rb3 low_source b3 1k
@@ -19,20 +18,24 @@ rb2 low_source b2 1k
 rb1 low_source b1 1k
 rb0 low_source b0 1k
 rhalf low_source half 1k
+rprecharge low_source precharge 1k
 
+* the DAC's current into ND, through an ammeter
 xref vdd pb pc vcas 0 bias_ref
-xdac vdd_dac pb pc b5 b4 b3 b2 b1 b0 half nb 0 trim_dac
+xdac vdd pb pc b5 b4 b3 b2 b1 b0 half nd_dac nb 0 trim_dac
+vnd nd_dac nd 0
 
-* NB load: the core's bias diode and M1's gates through Rb, as in lna_amp
-xcore g nb 0 vdd vcas rep 0 lna_core
-xio 0 g nb vdd rfout vcas vmid 0 rf_io
-xsense vdd iref rep vmid 0 trim_sense
+* NB's load and the loops around it, wired as in lna_amp
+xcore g nb nd 0 vdd vcas x xr vcr rep 0 lna_core
+xio 0 g nb vdd rfout vcas vmid bypass 0 rf_io
+xreg vdd pb pc x xr vcr 0 rep_reg
+xsense vdd iref rep vmid precharge 0 trim_sense
 iref iref 0 pwl(0 0 {tramp} 250u)
 rref iref 0 10meg
 rload rfout 0 50
 
 .control
-save vdac#branch
+save vnd#branch
 let settle_worst = -1
 let failed = 0
 
@@ -46,11 +49,11 @@ foreach ramp 1u 1m
     tran 100n 1.02m
     let t_end = 1m
   end
-  let inb = -vdac#branch
+  let inb = vnd#branch
   let t_stop = time[length(time) - 1]
   let t_from = t_stop - 2u
 
-  * final current, then the last time I(NB) leaves the 2% band
+  * final current, then the last time it leaves the 2% band
   let final = 0
   meas tran final avg inb from = $&t_from to = $&t_stop
   let low_edge = 0.98 * final
@@ -60,9 +63,9 @@ foreach ramp 1u 1m
   meas tran t_low when inb = $&low_edge cross = last
   meas tran t_high when inb = $&high_edge cross = last
   let final_ua = final * 1e6
-  echo "I(NB) at the end of the $ramp ramp: $&final_ua uA"
+  echo "DAC current at the end of the $ramp ramp: $&final_ua uA"
 
-  * a dead reference leaves I(NB) near zero
+  * a dead reference leaves it near zero
   if final < 100u
     let failed = 1
   end

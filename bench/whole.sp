@@ -4,11 +4,9 @@ tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz to
 .include build/rtl/lna_cal.spice
 .include bench/board.inc
 .option num_threads=1
-* A tight truncation error, so that the standard cells' sub-nanosecond edges are followed
-* closely at a 0.5 ns maximum step.
-.option trtol=1
+.option method=gear
 
-.param t_release=2u t_read=13.3u t_tone=13.35u t_stop=13.37u
+.param t_release=1.5u t_read=6.9u t_tone=6.95u t_stop=6.97u
 
 * supply ramp and board decoupling
 vsupply vdd_source 0 pwl(0 0 1u {vdd})
@@ -22,7 +20,7 @@ cref iref 0 5p
 
 * clock through 50 ohm, stopped once the core current is read
 * RST_N rises with the CLK edge at t_release, the case that the synchroniser is for.
-vclk clk_source 0 pulse(0 {vdd} 1.5u 2n 2n 48n 100n 118)
+vclk clk_source 0 pulse(0 {vdd} 1.1u 2n 2n 48n 100n 58)
 rclk clk_source clk 50
 vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd})
 rreset reset_source rst_n 50
@@ -36,8 +34,9 @@ rload rfout 0 50
 vmark mark 0 pulse(0 1 {t_tone-2n} 20p 20p 10p 50p 440)
 rmark mark 0 1k
 
-* board and chip
+* board, pads and chip
 xlg port1 rfin board_lg
+xpads rfin ls ld bond_pads
 vcore_sense vdd choke_top dc 0
 xchoke choke_top ld board_choke
 xls ls 0 board_ls
@@ -45,10 +44,10 @@ xdut rfin rfout ls ld iref clk rst_n done code5 code4 code3 code2 code1 code0 vd
 
 .control
 save v(done) v(rfout) v(tone_source) i(vcore_sense) i(vsupply) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.5n 13.37u 0 0.5n
-let t_release = 2u
-let t_read = 13.3u
-let t_average = 12.3u
+tran 2n 6.97u 0 2n
+let t_release = 1.5u
+let t_read = 6.9u
+let t_average = 6.7u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 
 * calibration time
@@ -61,12 +60,12 @@ else
   echo "DONE never rose"
 end
 
-* code and core current at DONE and 30 cycles later
+* code, and core current at DONE and once settled
 let code_read = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
   let level = -1
-  meas tran level find v(code$bit) at = 13.2u
+  meas tran level find v(code$bit) at = 6.8u
   if level > vhalf
     let code_read = code_read + weight
   end
@@ -75,7 +74,7 @@ end
 echo "trim_code = $&code_read"
 if t_done > 0
   let core_done = 0
-  let t_after = t_done + 200n
+  let t_after = t_done + 100n
   meas tran core_done avg i(vcore_sense) from = $&t_done to = $&t_after
   let core_done_ma = core_done * 1e3
   echo "core_at_done_ma = $&core_done_ma"

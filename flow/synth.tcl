@@ -33,5 +33,22 @@ opt_clean -purge
 
 check -assert
 file mkdir build/rtl
+
+# timing for the benches
+# The transistor-level deck checks the count against the RTL's own wait and slot lengths, so we copy
+# them into a SPICE parameter file next to the netlist.
+set source [open rtl/lna_cal.sv]
+set rtl [read $source]
+close $source
+foreach name {WAIT_CYCLES SLOT_CYCLES} {
+  if {![regexp "localparam\\s+int\\s+$name\\s*=\\s*(\\d+)\\s*;" $rtl -> cycles($name)]} {
+    error "rtl/lna_cal.sv: no localparam int $name = N"
+  }
+}
+set timing [open build/rtl/lna_cal_timing.spice w]
+puts $timing "* lna_cal timing from rtl/lna_cal.sv"
+puts $timing ".param cal_wait_cycles=$cycles(WAIT_CYCLES) cal_slot_cycles=$cycles(SLOT_CYCLES)"
+close $timing
+
 tee -q -o build/rtl/lna_cal.stat stat -liberty $lib
 write_verilog -noattr -noexpr -nohex -nodec build/rtl/lna_cal.v

@@ -1,8 +1,9 @@
 // Successive-approximation trim of the LNA bias, run once after reset.
-// The code starts at mid-scale and, after a 32-cycle wait for the bias, each of the six bits gets an
-// 8-cycle slot: six cycles for REP to settle, one comparator strobe, and one cycle after the decision.
-// A bit is kept when the comparator reports the replica weaker (cmp = 1). DONE then holds the code
-// until the next reset.
+// The code starts at mid-scale and waits WAIT_CYCLES for the bias, then gives each bit from the MSB
+// down a slot of SLOT_CYCLES: one cycle that applies the trial bit and precharges REP, SLOT_CYCLES-2
+// cycles in which REP integrates, and one comparator strobe. The edge after the strobe keeps the bit
+// when the comparator reports the replica weaker (cmp = 1), and starts the next slot. DONE then holds
+// the code, and bypass opens one cycle later.
 
 module lna_cal (
   input  logic       clk,
@@ -10,12 +11,22 @@ module lna_cal (
   input  logic       cmp,
   output logic       cmp_clk,
   output logic       done,
+  output logic       bypass,
+  output logic       precharge,
   output logic [5:0] code
 );
 
-  localparam logic [6:0] WAIT_CYCLES = 7'd32;
-  localparam logic [6:0] LAST_CYCLE  = 7'd79;
-  localparam logic [5:0] MID_SCALE   = 6'd32;
+  localparam int WAIT_CYCLES = 16;
+  localparam int SLOT_CYCLES = 4;
+
+  localparam int COUNT_BITS = $clog2(WAIT_CYCLES > SLOT_CYCLES ? WAIT_CYCLES : SLOT_CYCLES);
+  localparam logic [COUNT_BITS-1:0] WAIT_LAST = COUNT_BITS'(WAIT_CYCLES - 1);
+  localparam logic [COUNT_BITS-1:0] SLOT_LAST = COUNT_BITS'(SLOT_CYCLES - 1);
+  localparam logic [COUNT_BITS-1:0] STROBE_NEXT = COUNT_BITS'(SLOT_CYCLES - 2);
+  localparam logic [5:0] MID_SCALE = 6'd32;
+
+  if (WAIT_CYCLES < 1 || SLOT_CYCLES < 3)
+    $error("lna_cal needs WAIT_CYCLES >= 1 and SLOT_CYCLES >= 3");
 
   // reset synchroniser, asserted asynchronously
   logic [1:0] sync;
@@ -28,36 +39,48 @@ module lna_cal (
 
   assign run_n = sync[1];
 
-  // slot decode
-  logic [6:0] count;
-  logic       searching;
-  logic [2:0] phase;
-  logic [2:0] bit_index;
-
-  assign searching = count >= WAIT_CYCLES;
-  assign phase     = count[2:0];
-  assign bit_index = 3'(4'd9 - count[6:3]);
-
   // search
+  logic                  waiting;
+  logic [COUNT_BITS-1:0] count;
+  logic [5:0]            trial;
+
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
-      count   <= '0;
-      code    <= MID_SCALE;
-      cmp_clk <= 1'b0;
-      done    <= 1'b0;
+      waiting   <= 1'b1;
+      count     <= '0;
+      trial     <= 6'b100000;
+      code      <= MID_SCALE;
+      precharge <= 1'b0;
+      cmp_clk   <= 1'b0;
+      done      <= 1'b0;
     end else if (!done) begin
-      count   <= count + 7'd1;
-      cmp_clk <= searching && phase == 3'd5;
+      precharge <= 1'b0;
+      cmp_clk   <= 1'b0;
 
-      if (searching && phase == 3'd6)
-        code[bit_index] <= cmp;
-
-      if (searching && phase == 3'd7 && bit_index != 3'd0)
-        code[bit_index - 3'd1] <= 1'b1;
-
-      if (count == LAST_CYCLE)
-        done <= 1'b1;
+      if (waiting) begin
+        count <= count + 1'b1;
+        if (count == WAIT_LAST) begin
+          waiting   <= 1'b0;
+          count     <= '0;
+          precharge <= 1'b1;
+        end
+      end else if (count == SLOT_LAST) begin
+        count <= '0;
+        code  <= (code & ~trial) | (cmp ? trial : 6'd0) | (trial >> 1);
+        trial <= trial >> 1;
+        if (trial[0]) done <= 1'b1;
+        else          precharge <= 1'b1;
+      end else begin
+        count   <= count + 1'b1;
+        cmp_clk <= count == STROBE_NEXT;
+      end
     end
+  end
+
+  // Rb bypass, opened one cycle after DONE
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n)    bypass <= 1'b1;
+    else if (done) bypass <= 1'b0;
   end
 
 endmodule

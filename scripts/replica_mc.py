@@ -44,7 +44,7 @@ def sample(out, corner, seeds, jobs):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "mismatch"))
-    parser.add_argument("--corners", default="tt,ss_hot")
+    parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold")
     parser.add_argument("--samples", type=int, default=200)
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
@@ -61,8 +61,8 @@ def main():
         sys.exit("mismatch does not follow the seed: {}".format([r["ratio"] for r in probe]))
 
     before = os.times()
-    lines = ["| corner | samples | mean ratio | sigma (%) | min | max | MR drain - X mean (mV) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| corner | samples | mean ratio | sigma (%) | min | max | outside 5 % | MR drain - X mean (mV) |",
+             "|---|---|---|---|---|---|---|---|"]
     failed = 0
     for corner in args.corners.split(","):
         results = sample(out, corner, range(1, args.samples + 1), args.jobs)
@@ -73,8 +73,9 @@ def main():
         mean = statistics.fmean(ratios)
         sigma = 100 * statistics.stdev(ratios) / mean
         dx = 1000 * statistics.fmean(r["dx"] for r in results if r)
-        lines.append("| {} | {} | {:.4f} | {:.2f} | {:.4f} | {:.4f} | {:.1f} |".format(
-            corner, len(ratios), mean, sigma, min(ratios), max(ratios), dx))
+        outside = sum(abs(x - 1) > 0.05 for x in ratios)
+        lines.append("| {} | {} | {:.4f} | {:.2f} | {:.4f} | {:.4f} | {} of {} | {:.1f} |".format(
+            corner, len(ratios), mean, sigma, min(ratios), max(ratios), outside, len(ratios), dx))
         (out / corner / "ratios.txt").write_text("\n".join("{:.6f}".format(x) for x in ratios) + "\n")
     after = os.times()
     cpu = after.children_user - before.children_user + after.children_system - before.children_system

@@ -36,24 +36,42 @@ S11_LIMIT = -7.0
 S21_LIMIT = 10.0
 SIGMA_TARGET = 1.5
 
+# schematic targets that leave room for the layout
+S11_TARGET = -8.0
+S21_TARGET = 10.7
+NF_TARGET = 3.5
+
 # nfet_01v8 threshold mismatch (V*um) from the kit's models_global.spice
 AVT_NFET = 3.356e-3
 
-# base design point; sizes in um, capacitors in pF, board values in nH
+# base design point; sizes in um, capacitors in pF, board values in nH, drop in mV at 250 uA
 BASE = dict(
-    w1=50.0, l1=0.15, w2=40.0, n2=8, l2=0.15, wrc=4.0, lrc=0.15,
-    cl=1.0, cin=10.0, csh=0.0, cout=0.9, rb_l=50.0,
-    lg=24.0, ls=2.2, ld=26.0,
+    w1=50.0, l1=0.15, w2=42.4, n2=8, l2=0.15, wrc=20.0, lrc=0.15,
+    cl=0.84, cin=12.8, csh=0.0, cout=0.9, rb_l=50.0, drop=30.0, cbyp=72.0, vx=0.45,
+    lg=26.0, ls=3.2, ld=20.0,
 )
 
-# coarse grid at tt, then the refined grid around the best region at tt and ss_hot
-COARSE = dict(w1=[20, 30, 50, 70], l1=[0.15, 0.2, 0.3], ls=[1.5, 2.5], lg=[18, 26],
-              cl=[0.0, 1.0], w2=[80.0], cin=[10.0], csh=[0.0, 0.3], ld=[24.0], cout=[1.5])
-REFINE = dict(w1=[45, 50, 55], l1=[0.15], ls=[2.0, 2.2], lg=[24, 26], cl=[0.7, 1.0],
-              w2=[30.0, 40.0], cin=[10.0], csh=[0.0], ld=[22.0, 26.0], cout=[0.9, 1.1])
+# coarse grid at tt
+COARSE = dict(w1=[40, 50, 60], l1=[0.15], drop=[5, 20, 35], cbyp=[0], ls=[1.0, 1.5, 2.0],
+              lg=[18, 22, 26], cl=[0.6, 1.2], w2=[40.0], cin=[10.0], csh=[0.0], ld=[15, 20], cout=[0.9, 1.3])
+
+# local search from the best grid points, at the four corners
+SEARCH_STARTS = 3
+SEARCH_ITERATIONS = 60
+SEARCH_DROP = 30.0
+SEARCH_BYPASS = 60.0
+FIRST_CUT = dict(lg=24.0, ls=2.2, cl=1.0, cin=10.0, ld=26.0, cout=0.9, w2=40.0, w1=50.0)
+SEARCH_FREE = ["lg", "ls", "cl", "cin", "ld", "cout", "w2", "w1", "cbyp"]
+BOUNDS = dict(lg=(8, 40), ls=(0.5, 5), cl=(0.1, 4), cin=(1, 20), ld=(6, 40), cout=(0.4, 5),
+              w2=(16, 80), w1=(30, 90), cbyp=(20, 120))
+
+# M1's gate resistance a finger: 48.2 ohm/sq over a third of the finger, and the poly contact
+POLY_SHEET = 48.2
+POLY_CONTACT = 152.0
+FINGER_MAX = 5.0
 
 # estimated wire loads (F)
-WIRE = dict(g=30e-15, x=20e-15, ld=40e-15, ls=30e-15)
+WIRE = dict(g=30e-15, x=20e-15, ld=40e-15, ls=30e-15, s1=30e-15)
 
 
 def model_header(corner, mismatch=False):
@@ -80,17 +98,42 @@ def geometry_factor(w, l):
     return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
 
 
-def replica_sigma(gm_id, w, l):
-    """Relative sigma of I(M1)/(16 I(MR)) in percent."""
-    return 100 * gm_id * AVT_NFET * geometry_factor(w, l) / math.sqrt(w * l) * math.sqrt(17 / 16)
+def replica_sigma(gm_id, w, l, drop_mv=0.0):
+    """Relative sigma of I(M1)/(16 I(MR)) in percent, threshold mismatch divided by the degeneration."""
+    bare = 100 * gm_id * AVT_NFET * geometry_factor(w, l) / math.sqrt(w * l) * math.sqrt(17 / 16)
+    return bare / (1 + gm_id * drop_mv * 1e-3)
 
 
-def nfet(name, d, g, s, w, l):
-    ad = round(w * 0.29, 4)
-    pd = round(2 * (w + 0.29), 4)
-    return ("{} {} {} {} VSS sky130_fd_pr__nfet_01v8 L={:g} W={:g} nf=1 ad={:g} as={:g} "
+def share_outside(sigma_pct, limit_pct=5.0):
+    """Share of dies outside the limit for a centred normal spread, in percent."""
+    return 100 * math.erfc(limit_pct / sigma_pct / math.sqrt(2))
+
+
+def nfet(name, d, g, s, w, l, nf=1):
+    wf = w / nf
+    ad = round(int((nf + 1) / 2) * wf * 0.29, 4)
+    as_ = round(int((nf + 2) / 2) * wf * 0.29, 4)
+    pd = round(2 * int((nf + 1) / 2) * (wf + 0.29), 4)
+    ps = round(2 * int((nf + 2) / 2) * (wf + 0.29), 4)
+    return ("{} {} {} {} VSS sky130_fd_pr__nfet_01v8 L={:g} W={:g} nf={} ad={:g} as={:g} "
             "pd={:g} ps={:g} nrd={:g} nrs={:g} sa=0 sb=0 sd=0 mult=1 m=1").format(
-        name, d, g, s, l, w, ad, ad, pd, pd, round(0.29 / w, 5), round(0.29 / w, 5))
+        name, d, g, s, l, w, nf, ad, as_, pd, ps, round(0.29 / wf, 5), round(0.29 / wf, 5))
+
+
+def fingers(w):
+    return int(math.ceil(w / FINGER_MAX - 1e-9))
+
+
+def gate_resistance(w, l):
+    """M1's 16 units in parallel, each finger contacted at one end."""
+    nf = fingers(w)
+    finger = POLY_SHEET * (w / nf) / l / 3 + POLY_CONTACT
+    return finger / (16 * nf)
+
+
+def unit_resistor_length(drop_mv):
+    """res_generic_po W=2 for drop_mv at 250 uA (24.1 ohm/um and about 5 ohm of ends)."""
+    return round((drop_mv * 4.0 - 5.0) / 24.1, 2)
 
 
 def mim_side(c_pf):
@@ -106,14 +149,21 @@ def mim(name, a, b, c_pf):
 def core_cell(p):
     """lna_core at point p, same devices and nets as xschem/lna_core.sch."""
     w1, l1 = p["w1"], p["l1"]
-    lines = [".subckt lna_core G NB LS LD VCAS REP VSS"]
-    lines += [nfet("XM1[{}]".format(i), "X", "G", "LS", w1, l1) for i in range(16)]
+    nf = fingers(w1)
+    lines = [".subckt lna_core G NB ND LS LD VCAS X XR VCR REP VSS"]
+    lines += [nfet("XM1[{}]".format(i), "X", "G", "S1", w1, l1, nf) for i in range(16)]
     w2 = p["w2"] / p["n2"]
-    lines += [nfet("XM2[{}]".format(i), "LD", "VCAS", "X", w2, p["l2"]) for i in range(p["n2"])]
-    lines += [nfet("XMB[{}]".format(i), "NB", "NB", "LS", w1 / 2, l1) for i in range(2)]
-    lines.append(nfet("XMR", "XR", "NB", "LS", w1, l1))
-    lines.append(nfet("XMRC", "REP", "VCAS", "XR", p["wrc"], p["lrc"]))
-    lines += [nfet("XMD[{}]".format(i), "VSS", "VSS", "VSS", w1, l1) for i in range(4)]
+    lines += [nfet("XM2[{}]".format(i), "LD", "VCAS", "X", w2, p["l2"]) for i in range(int(p["n2"]))]
+    lines += [nfet("XMB[{}]".format(i), "XB", "NB", "SB", w1 / 2, l1, max(1, nf // 2)) for i in range(2)]
+    lines.append(nfet("XMBC", "ND", "VCAS", "XB", w2 / 2, p["l2"]))
+    lines.append(nfet("XMR", "XR", "NB", "SR", w1, l1, nf))
+    lines.append(nfet("XMRC", "REP", "VCR", "XR", p["wrc"], p["lrc"], fingers(p["wrc"])))
+    lines += [nfet("XMD[{}]".format(i), "VSS", "VSS", "VSS", w1, l1, nf) for i in range(4)]
+    length = unit_resistor_length(p["drop"])
+    for i, node in enumerate(["S1"] * 16 + ["SB", "SR"]):
+        lines.append("XRS{} {} LS sky130_fd_pr__res_generic_po W=2 L={:g}".format(i, node, length))
+    if p["cbyp"] > 0:
+        lines.append(mim("XCBYP", "S1", "LS", p["cbyp"]))
     if p["cl"] > 0:
         lines.append(mim("XCL", "X", "VSS", p["cl"]))
     lines += [
@@ -121,6 +171,7 @@ def core_cell(p):
         "Cwire_x X VSS {:g}".format(WIRE["x"]),
         "Cwire_ld LD VSS {:g}".format(WIRE["ld"]),
         "Cwire_ls LS VSS {:g}".format(WIRE["ls"]),
+        "Cwire_s1 S1 VSS {:g}".format(WIRE["s1"]),
         ".ends lna_core",
     ]
     return "\n".join(lines)
@@ -128,7 +179,7 @@ def core_cell(p):
 
 def io_cell(p):
     """rf_io at point p, same devices and nets as xschem/rf_io.sch."""
-    lines = [".subckt rf_io RFIN G NB LD RFOUT VCAS VMID VSS"]
+    lines = [".subckt rf_io RFIN G NB LD RFOUT VCAS VMID BYPASS VSS"]
     lines.append(mim("XCIN", "RFIN", "G", p["cin"]))
     if p["csh"] > 0:
         lines.append(mim("XCSH", "RFIN", "VSS", p["csh"]))
@@ -137,6 +188,11 @@ def io_cell(p):
     lines.append(mim("XCNB", "NB", "VSS", 2.0))
     lines.append(mim("XCVCAS", "VCAS", "VSS", 4.0))
     lines.append(mim("XCVMID", "VMID", "VSS", 3.0))
+    lines.append(nfet("XMBYP", "G", "BYPASS", "NB", 1, 0.15))
+    if p.get("rsn", 0) > 0:
+        lines.append("XRSN LD SN VSS sky130_fd_pr__res_high_po W=5.73 L={:g} mult=1 m=1".format(
+            round(p["rsn"] * 5.73 / 2000, 2)))
+        lines.append(mim("XCSN", "SN", "VSS", 5.0))
     lines.append(".ends rf_io")
     return "\n".join(lines)
 
@@ -167,9 +223,10 @@ def fill_template(template, corner, fields, folder, deck_name, mismatch=False):
 
 
 def write_deck(folder, name, p, corner, cells):
-    params = ".param lg_nh={:g} ls_nh={:g} ld_nh={:g}".format(p["lg"], p["ls"], p["ld"])
-    return fill_template(TEMPLATE, corner, {"NAME": name, "PARAMS": params, "CELLS": cells},
-                         folder, "point.sp")
+    params = ".param lg_nh={:g} ls_nh={:g} ld_nh={:g} rgate={:.4g}".format(
+        p["lg"], p["ls"], p["ld"], gate_resistance(p["w1"], p["l1"]))
+    return fill_template(TEMPLATE, corner, {"NAME": name, "PARAMS": params, "CELLS": cells,
+                                            "VX": "{:g}".format(p["vx"])}, folder, "point.sp")
 
 
 def read_columns(path):
@@ -271,9 +328,8 @@ def grid(spec):
 
 
 def margin(corner, r):
-    """Smallest margin to the three RF rows in dB (S21 margin weighted down)."""
-    nf_limit = NF_LIMIT.get(corner, NF_LIMIT_CORNERS)
-    return min(S11_LIMIT - r["s11_max"], (r["s21_min"] - S21_LIMIT) / 1.5, nf_limit - r["nf_max"])
+    """Smallest margin to the sweep's targets in dB (S21 margin weighted down)."""
+    return min(S11_TARGET - r["s11_max"], (r["s21_min"] - S21_TARGET) / 1.5, NF_TARGET - r["nf_max"])
 
 
 def sizes(p):
@@ -281,90 +337,125 @@ def sizes(p):
 
 
 def row(p, corner, r):
-    sigma = replica_sigma(r["gmid_mr"], p["w1"], p["l1"])
+    sigma = replica_sigma(r["gmid_mr"], p["w1"], p["l1"], p["drop"])
     unit, w2 = sizes(p)
-    return ("| {} | {} | {} | {:g} | {:g} | {:g} | {:g} | {:g} | {:g} | {:g} | {:g} | {} | "
+    return ("| {} | {} | {:g} | {:g} | {:g} | {:g} | {:g} | {:g} | {:g} | {:g} | {} | "
             "{:.1f} / {:.1f} / {:.1f} | {:.1f} / {:.1f} / {:.1f} | {:.2f} / {:.2f} / {:.2f} | "
-            "{:.2f} | {:.1f} | {:.2f} |").format(
-        unit, w2, "{:g}".format(p["cl"]), p["cin"], p["csh"], p["cout"], p["lg"], p["ls"], p["ld"],
-        p["wrc"], p["n2"], corner,
+            "{:.2f} | {:.1f} | {:.2f} | {:.2f} |").format(
+        unit, w2, p["cl"], p["cin"], p["cout"], p["lg"], p["ls"], p["ld"], p["drop"], p["cbyp"], corner,
         r["s11_0p7"], r["s11_1p05"], r["s11_1p4"], r["s21_0p7"], r["s21_1p05"], r["s21_1p4"],
-        r["nf_0p7"], r["nf_1p05"], r["nf_1p4"], r["k_min"], r["gmid_mr"], sigma)
+        r["nf_0p7"], r["nf_1p05"], r["nf_1p4"], r["k_min"], r["gmid_mr"], sigma, share_outside(sigma))
 
 
-HEADER = ("| M1 unit W/L (um) | M2 W (um) | CL (pF) | Cin (pF) | Csh (pF) | Cout (pF) | Lg (nH) | "
-          "Ls (nH) | choke (nH) | MRC W (um) | M2 parts | corner | S11 dB at 0.7/1.05/1.4 GHz | "
-          "S21 dB | NF dB | K min | gm/ID MR | sigma % |\n" + "|---" * 18 + "|")
+HEADER = ("| M1 unit W/L (um) | M2 W (um) | CL (pF) | Cin (pF) | Cout (pF) | Lg (nH) | Ls (nH) | "
+          "choke (nH) | drop (mV) | bypass (pF) | corner | S11 dB at 0.7/1.05/1.4 GHz | S21 dB | NF dB | "
+          "K min | gm/ID MR | sigma % | outside 5 % |\n" + "|---" * 18 + "|")
 
 
-def best_rows(results, corners):
-    """Best figure of every row over all points, with the point that gave it."""
-    lines = []
-    for corner in corners:
-        runs = [(p, r) for p, c, r in results if c == corner and r is not None]
-        if not runs:
-            continue
-        nf_limit = NF_LIMIT.get(corner, NF_LIMIT_CORNERS)
-        for label, key, better, limit in (("S11 max", "s11_max", min, S11_LIMIT),
-                                          ("S21 min", "s21_min", max, S21_LIMIT),
-                                          ("NF max", "nf_max", min, nf_limit)):
-            p, r = better(runs, key=lambda pr: pr[1][key])
-            lines.append("| {} | {} | {:.2f} dB | {:g} dB | {} |".format(
-                corner, label, r[key], limit, point_name(p)))
-        p, r = min(runs, key=lambda pr: replica_sigma(pr[1]["gmid_mr"], pr[0]["w1"], pr[0]["l1"]))
-        lines.append("| {} | replica sigma | {:.2f} % | {:g} % | {} |".format(
-            corner, replica_sigma(r["gmid_mr"], p["w1"], p["l1"]), SIGMA_TARGET, point_name(p)))
-    return lines
-
-
-def write_table(out, coarse, refine, chosen, check, cpu):
+def write_table(out, coarse, searches, chosen, check, cpu):
     lines = ["# RF sweep", "",
-             "Schematic sweep of the LNA core by `scripts/rf_sweep.py` (make sweep). The core is "
-             "trimmed to 4.0 mA by the bench current into NB and VCAS puts X at 0.5 V. S11 is "
-             "referred to 100 ohm, S21 runs from 100 ohm into 50 ohm, NF is from .noise with "
-             "the source resistor at 290 K. Sigma is the replica formula with the kit's "
-             "geometry factor at the run's gm/ID. CPU time {:.0f} s.".format(cpu), "",
-             "## Coarse grid at tt, best 12 by margin", "", HEADER]
+             "Schematic sweep of the LNA core by `scripts/rf_sweep.py` (make sweep), with the bond "
+             "pads in the fixture. The bench trims the core to 4.0 mA, puts X at 0.5 V and holds XR at X. "
+             "S11 is referred to 100 ohm, S21 runs from 100 ohm into 50 ohm, NF is from .noise with "
+             "the source resistor at 290 K. Sigma is the replica formula with the kit's geometry factor "
+             "at the run's gm/ID, divided by the degeneration. CPU time of the grid and the check {:.0f} s.".format(cpu),
+             "", "## Coarse grid at tt, best 12 by the sweep's targets", "", HEADER]
     ranked = sorted(((margin(c, r), p, c, r) for p, c, r in coarse if r), key=lambda t: -t[0])
     lines += [row(p, c, r) for _, p, c, r in ranked[:12]]
-    lines += ["", "## Refined grid, best 12 by the worse of tt and ss_hot", "", HEADER]
-    for _, p, pair in refine[:12]:
-        lines += [row(p, c, r) for c, r in pair.items()]
+    for index, (worst, p, runs) in enumerate(searches):
+        lines += ["", "## Local search {} from the grid, worst spec margin {:.2f} dB".format(index + 1, worst), "", HEADER]
+        lines += [row(p, c, r) for c, r in runs.items()]
     lines += ["", "## Chosen point at every corner", "", HEADER]
     lines += [row(chosen, c, r) for _, c, r in check if r]
-    lines += ["", "| corner | delta max | K min at (GHz) | X (V) | MR drain - X (mV) | VCAS (V) |",
+    lines += ["", "| corner | delta max | K min at (GHz) | X (V) | VCAS (V) | NB (V) |",
               "|---|---|---|---|---|---|"]
-    lines += ["| {} | {:.3f} | {:.2f} at {:.2f} | {:.3f} | {:.1f} | {:.3f} |".format(
-        c, r["delta_max"], r["k_min"], r["f_kmin"] / 1e9, r["vx"], 1000 * r["dx"], r["vcas"])
+    lines += ["| {} | {:.3f} | {:.2f} at {:.2f} | {:.3f} | {:.3f} | {:.3f} |".format(
+        c, r["delta_max"], r["k_min"], r["f_kmin"] / 1e9, r["vx"], r["vcas"], r["vnb"])
         for _, c, r in check if r]
-    lines += ["", "## Best figure of each row over all points", "",
-              "| corner | row | best | limit or target | point |", "|---|---|---|---|---|"]
-    lines += best_rows(coarse + [(p, c, r) for _, p, pair in refine for c, r in pair.items()],
-                       ["tt", "ss_hot"])
     (out / "table.md").write_text("\n".join(lines) + "\n")
+
+
+def spec_margin(corner, r):
+    """Smallest margin to the specification's RF rows in dB, with K kept above 1.05."""
+    nf_limit = NF_LIMIT.get(corner, NF_LIMIT_CORNERS)
+    worst = min(S11_LIMIT - r["s11_max"], r["s21_min"] - S21_LIMIT, nf_limit - r["nf_max"])
+    if r["k_min"] < 1.05:
+        worst = min(worst, r["k_min"] - 5)
+    return worst
+
+
+class Search:
+    """Nelder-Mead over the free sizes, maximising the worst spec margin over the corners."""
+
+    def __init__(self, fixed, free, corners, out, jobs):
+        self.fixed, self.free, self.corners = fixed, free, corners
+        self.out, self.jobs, self.count, self.log = out, jobs, 0, []
+
+    def point(self, x):
+        p = dict(self.fixed)
+        for name, value in zip(self.free, x):
+            low, high = BOUNDS[name]
+            p[name] = float(min(max(value, low), high))
+        return p
+
+    def score(self, x):
+        p = self.point(x)
+        self.count += 1
+        runs, _ = run_points([p], self.corners, self.out / "e{:03d}".format(self.count), jobs=self.jobs)
+        if any(r is None for _, _, r in runs):
+            return -99.0
+        worst = min(spec_margin(c, r) for _, c, r in runs)
+        self.log.append((worst, p, {c: r for _, c, r in runs}))
+        return worst
+
+    def run(self, start, iterations):
+        points = [np.array(start, float)]
+        for i in range(len(start)):
+            step = np.array(start, float)
+            step[i] *= 1.25
+            points.append(step)
+        values = [self.score(x) for x in points]
+        for _ in range(iterations):
+            order = np.argsort(values)[::-1]
+            points = [points[i] for i in order]
+            values = [values[i] for i in order]
+            centre = np.mean(points[:-1], axis=0)
+            reflected = centre + (centre - points[-1])
+            value = self.score(reflected)
+            if value > values[0]:
+                expanded = centre + 2 * (centre - points[-1])
+                grown = self.score(expanded)
+                points[-1], values[-1] = (expanded, grown) if grown > value else (reflected, value)
+            elif value > values[-2]:
+                points[-1], values[-1] = reflected, value
+            else:
+                contracted = centre + 0.5 * (points[-1] - centre)
+                shrunk = self.score(contracted)
+                if shrunk > values[-1]:
+                    points[-1], values[-1] = contracted, shrunk
+                else:
+                    for i in range(1, len(points)):
+                        points[i] = points[0] + 0.5 * (points[i] - points[0])
+                        values[i] = self.score(points[i])
+        return max(self.log, key=lambda t: t[0])
 
 
 def sweep(out, jobs):
     coarse, cpu_coarse = run_points(grid(COARSE), ["tt"], out / "coarse", jobs=jobs)
-    refine_points = grid(REFINE)
-    refine_runs, cpu_refine = run_points(refine_points, ["tt", "ss_hot"], out / "refine", jobs=jobs)
-    joint = []
-    for p in refine_points:
-        pair = {c: r for q, c, r in refine_runs if q is p}
-        if all(r is not None for r in pair.values()):
-            joint.append((min(margin(c, r) for c, r in pair.items()), p, pair))
-    joint.sort(key=lambda t: -t[0])
-    if not joint:
-        sys.exit("no refined point finished")
-    chosen = joint[0][1]
+    ranked = sorted((r for r in coarse if r[2]), key=lambda t: -spec_margin(t[1], t[2]))
+    searches = []
+    starts = [p for p, _, _ in ranked[:SEARCH_STARTS]] + [dict(BASE, **FIRST_CUT)]
+    for index, p in enumerate(starts):
+        search = Search(dict(p, drop=SEARCH_DROP, cbyp=SEARCH_BYPASS), SEARCH_FREE, list(CORNERS), out / "search{}".format(index), jobs)
+        start = dict(p, cbyp=SEARCH_BYPASS)
+        searches.append(search.run([start[k] for k in SEARCH_FREE], SEARCH_ITERATIONS))
+    best, chosen, _ = max(searches, key=lambda t: t[0])
     check, cpu_check = run_points([chosen], list(CORNERS), out / "chosen", jobs=jobs)
-    cpu = cpu_coarse + cpu_refine + cpu_check
-    write_table(out, coarse, joint, chosen, check, cpu)
-    print("chosen", point_name(chosen), "margin {:.2f} dB".format(joint[0][0]))
+    write_table(out, coarse, searches, chosen, check, cpu_coarse + cpu_check)
+    print("chosen", point_name(chosen), "worst spec margin {:.2f} dB".format(best))
     for _, corner, r in check:
         print(corner, "FAILED" if r is None else
               "s11 {s11_max:.2f} s21 {s21_min:.2f} nf {nf_max:.2f} k {k_min:.2f} delta {delta_max:.3f}".format(**r))
-    print("cpu {:.0f} s, {} runs".format(cpu, len(coarse) + len(refine_runs) + len(check)))
 
 
 def main():

@@ -55,12 +55,12 @@ C {devices/lab_pin.sym} 300 270 0 1 {name=l20 lab=sense_drain}
 C {devices/lab_pin.sym} 300 330 0 1 {name=l21 lab=VSS}
 T {dominant pole of the loop} 340 290 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=M7 L=20 W=0.42 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=M7 L=15 W=0.42 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l24 lab=start}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l25 lab=VDD}
-T {weak pull-up, well under 1 uA} 860 -170 0 0 0.2 0.2 {}
+T {weak pull-up, 0.5 uA, L=15 as the kit's ss model of L=20 is invalid} 860 -170 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M8 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l26 lab=start}
@@ -111,22 +111,24 @@ C {devices/lab_pin.sym} 1520 180 0 1 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 1520 150 0 1 {name=l53 lab=VSS}
 T {half of M1} 1560 130 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -150 0 0 {name=M11 L=2 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.007 nrs=0.007 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -150 0 0 {name=M11[2:0] L=2 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.007 nrs=0.007 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -180 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1780 -150 0 0 {name=l55 lab=loop_gate}
 C {devices/lab_pin.sym} 1820 -120 0 1 {name=l56 lab=VCAS}
 C {devices/lab_pin.sym} 1820 -150 0 1 {name=l57 lab=VDD}
-T {copy of M6, low VSD at ss_cold} 1860 -170 0 0 0.2 0.2 {}
+T {three copies of M6, 28 uA at tt} 1860 -170 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M12 L=0.15 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M12 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l58 lab=VCAS}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l59 lab=VCAS}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l60 lab=x_copy}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l61 lab=VSS}
-T {current density of M2 and MRC} 1860 -20 0 0 0.2 0.2 {}
+T {M2's VGS at 27 uA, narrow so at 65 uA/um} 1860 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1820 150 0 0 {name=R2 W=1 L=166 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1820 150 0 0 {name=R2 W=1 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 120 0 1 {name=l62 lab=x_copy}
 C {devices/lab_pin.sym} 1820 180 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1800 150 0 0 {name=l64 lab=VSS}
-T {x_copy near 0.5 V, ratio to R1} 1860 140 0 0 0.2 0.2 {}
+T {x_copy near 0.45 V, ratio to R1} 1860 140 0 0 0.2 0.2 {}
+T {At ss, VCAS comes within 0.15 V of VDD and M11 leaves saturation, so X falls to 0.43 V there.
+M12 tracks M2 at a fixed density, but its current follows R1 over the corners.} 1760 420 0 0 0.25 0.25 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Cin: 10 pF DC block, small series loss} -60 -140 0 0 0.3 0.3 {}
+T {Cin: 12.8 pF, part of the input match} -60 -140 0 0 0.3 0.3 {}
 T {Rb: 50 kohm, noise well below M1} 340 -140 0 0 0.3 0.3 {}
 T {Cout: 0.9 pF, L-section with the choke} 740 -140 0 0 0.3 0.3 {}
 T {decoupling: NB 2 pF, VCAS 4 pF, VMID 3 pF} 1140 -140 0 0 0.3 0.3 {}
@@ -15,8 +15,9 @@ C {iopin.sym} -400 -80 0 0 {name=p4 lab=LD}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=RFOUT}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=VCAS}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=VMID}
-C {iopin.sym} -400 80 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CIN model=cap_mim_m3_1 W=70.56 L=70.56 MF=1 spiceprefix=X}
+C {iopin.sym} -400 80 0 0 {name=p8 lab=BYPASS}
+C {iopin.sym} -400 120 0 0 {name=p9 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CIN model=cap_mim_m3_1 W=79.85 L=79.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=G}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RB
@@ -40,3 +41,23 @@ C {lab_pin.sym} 1350 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CVMID model=cap_mim_m3_1 W=38.58 L=38.58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l12 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1500 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
+T {bypass of Rb during the search} 340 160 0 0 0.3 0.3 {}
+T {small, so its charge on G stays near 0.1 mV} 340 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MBYP
+L=0.15
+W=1
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 420 170 0 1 {name=l20 sig_type=std_logic lab=G}
+C {lab_pin.sym} 380 200 0 0 {name=l21 sig_type=std_logic lab=BYPASS}
+C {lab_pin.sym} 420 230 0 1 {name=l22 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 420 200 0 1 {name=l23 sig_type=std_logic lab=VSS}

@@ -13,7 +13,9 @@ T {B3} 2360 -320 0 0 0.4 0.4 {}
 T {B4} 2760 -320 0 0 0.4 0.4 {}
 T {B5} 3160 -320 0 0 0.4 0.4 {}
 T {A unit is switched at its cascode gate, which the local switch ties to PC (on) or VDD (off).
-The switches carry no DC current, so they add no error to the unit ratio.} -40 960 0 0 0.25 0.25 {}
+The switches carry no DC current, so they add no error to the unit ratio.
+The units deliver into ND, MB's cascode drain, and the follower MFOL sets NB one VGS below it.
+RZ and CC keep the ND loop stable whether NB carries 2 pF (bypass open) or 14 pF (bypass closed).} -40 960 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {devices/ipin.sym} -380 -270 0 0 {name=p2 lab=PB}
 C {devices/ipin.sym} -380 -240 0 0 {name=p3 lab=PC}
@@ -26,6 +28,7 @@ C {devices/ipin.sym} -380 -60 0 0 {name=p9 lab=B0}
 C {devices/ipin.sym} -380 -30 0 0 {name=p10 lab=HALF}
 C {devices/opin.sym} -380 0 0 0 {name=p11 lab=NB}
 C {devices/iopin.sym} -400 30 0 0 {name=p12 lab=VSS}
+C {devices/iopin.sym} -400 60 0 0 {name=p13 lab=ND}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MF[72:0] L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=lf1 lab=VDD}
@@ -36,7 +39,7 @@ T {unit mirror, long L for matching} 60 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MFC[72:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lf5 lab=fixed_tap}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lf6 lab=PC}
-C {devices/lab_pin.sym} 20 30 0 1 {name=lf7 lab=NB}
+C {devices/lab_pin.sym} 20 30 0 1 {name=lf7 lab=ND}
 C {devices/lab_pin.sym} 20 0 0 1 {name=lf8 lab=VDD}
 T {wide cascode, low saturation voltage} 60 -20 0 0 0.2 0.2 {}
 
@@ -49,7 +52,7 @@ T {half unit, the 0.5 of 73.5} 460 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MFHC L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lg5 lab=fixed_half_tap}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lg6 lab=PC}
-C {devices/lab_pin.sym} 420 30 0 1 {name=lg7 lab=NB}
+C {devices/lab_pin.sym} 420 30 0 1 {name=lg7 lab=ND}
 C {devices/lab_pin.sym} 420 0 0 1 {name=lg8 lab=VDD}
 T {half of the unit cascode} 460 -20 0 0 0.2 0.2 {}
 
@@ -62,7 +65,7 @@ T {half unit} 860 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MHC L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=lh5 lab=half_tap}
 C {devices/lab_pin.sym} 780 0 0 0 {name=lh6 lab=half_gate}
-C {devices/lab_pin.sym} 820 30 0 1 {name=lh7 lab=NB}
+C {devices/lab_pin.sym} 820 30 0 1 {name=lh7 lab=ND}
 C {devices/lab_pin.sym} 820 0 0 1 {name=lh8 lab=VDD}
 T {half cascode, switched} 860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MIPH L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -105,7 +108,7 @@ T {one unit} 1260 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MC0 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l0_5 lab=bit0_tap}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l0_6 lab=bit0_gate}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l0_7 lab=NB}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l0_7 lab=ND}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l0_8 lab=VDD}
 T {unit cascode} 1260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MIP0 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -144,7 +147,7 @@ T {two units} 1660 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MC1[1:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l1_5 lab=bit1_tap}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l1_6 lab=bit1_gate}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l1_7 lab=NB}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l1_7 lab=ND}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l1_8 lab=VDD}
 T {unit cascodes} 1660 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MIP1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -183,7 +186,7 @@ T {four units} 2060 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MC2[3:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l2_5 lab=bit2_tap}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l2_6 lab=bit2_gate}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l2_7 lab=NB}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l2_7 lab=ND}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l2_8 lab=VDD}
 T {unit cascodes} 2060 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MIP2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -222,7 +225,7 @@ T {eight units} 2460 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MC3[7:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l3_5 lab=bit3_tap}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l3_6 lab=bit3_gate}
-C {devices/lab_pin.sym} 2420 30 0 1 {name=l3_7 lab=NB}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l3_7 lab=ND}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l3_8 lab=VDD}
 T {unit cascodes} 2460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 200 0 0 {name=MIP3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -261,7 +264,7 @@ T {16 units} 2860 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MC4[15:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l4_5 lab=bit4_tap}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l4_6 lab=bit4_gate}
-C {devices/lab_pin.sym} 2820 30 0 1 {name=l4_7 lab=NB}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l4_7 lab=ND}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l4_8 lab=VDD}
 T {unit cascodes} 2860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 200 0 0 {name=MIP4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -300,7 +303,7 @@ T {32 units} 3260 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=MC5[31:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -30 0 1 {name=l5_5 lab=bit5_tap}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l5_6 lab=bit5_gate}
-C {devices/lab_pin.sym} 3220 30 0 1 {name=l5_7 lab=NB}
+C {devices/lab_pin.sym} 3220 30 0 1 {name=l5_7 lab=ND}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l5_8 lab=VDD}
 T {unit cascodes} 3260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 200 0 0 {name=MIP5 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -329,3 +332,25 @@ C {devices/lab_pin.sym} 3180 800 0 0 {name=l5_26 lab=B5}
 C {devices/lab_pin.sym} 3220 830 0 1 {name=l5_27 lab=bit5_gate}
 C {devices/lab_pin.sym} 3220 800 0 1 {name=l5_28 lab=VDD}
 T {switch as for HALF} 3260 180 0 0 0.2 0.2 {}
+
+T {NB follower} 3560 -320 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3600 -150 0 0 {name=MFOL L=0.9 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -180 0 1 {name=l_mfol_0 lab=VDD}
+C {devices/lab_pin.sym} 3580 -150 0 0 {name=l_mfol_1 lab=ND}
+C {devices/lab_pin.sym} 3620 -120 0 1 {name=l_mfol_2 lab=NB}
+C {devices/lab_pin.sym} 3620 -150 0 1 {name=l_mfol_3 lab=VSS}
+T {native, ND 0.2 to 0.3 V above NB} 3660 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 0 0 0 {name=RSINK W=0.35 L=87 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 -30 0 1 {name=l_rsink_0 lab=NB}
+C {devices/lab_pin.sym} 3600 30 0 1 {name=l_rsink_1 lab=VSS}
+C {devices/lab_pin.sym} 3580 0 0 0 {name=l_rsink_2 lab=VSS}
+T {about 80 kohm, 9 uA through MFOL} 3640 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4000 -150 0 0 {name=RZ W=1 L=8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4000 -180 0 1 {name=l_rz_0 lab=ND}
+C {devices/lab_pin.sym} 4000 -120 0 1 {name=l_rz_1 lab=nd_zero}
+C {devices/lab_pin.sym} 3980 -150 0 0 {name=l_rz_2 lab=VSS}
+T {about 2.6 kohm, the ND loop's zero} 4040 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4000 -30 0 1 {name=l_cc_0 lab=nd_zero}
+C {devices/lab_pin.sym} 4000 30 0 1 {name=l_cc_1 lab=VSS}
+T {3.3 pF} 4040 -10 0 0 0.2 0.2 {}

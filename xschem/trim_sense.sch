@@ -10,9 +10,10 @@ T {R1 drops about 0.33 V at 250 uA, which puts the mirror devices at that VSD
 and lets the cascodes share one diode (wide-swing cascode).} -40 300 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -260 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -230 0 0 {name=p2 lab=IREF}
-C {devices/opin.sym} -280 -200 0 0 {name=p3 lab=REP}
-C {devices/opin.sym} -280 -170 0 0 {name=p4 lab=VMID}
-C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} -280 -200 0 0 {name=p3 lab=REP}
+C {devices/iopin.sym} -280 -170 0 0 {name=p4 lab=VMID}
+C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=PRECHARGE}
+C {devices/iopin.sym} -300 -110 0 0 {name=p6 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MI[9:0] L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l1 lab=VDD}
@@ -59,3 +60,35 @@ C {devices/lab_pin.sym} 800 -30 0 1 {name=l23 lab=VMID}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l25 lab=VSS}
 T {same as R2} 840 -10 0 0 0.2 0.2 {}
+T {REP precharge} 1160 -300 0 0 0.4 0.4 {}
+T {Its own divider, so that the imbalance it sinks never drags VMID} 1160 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 -150 0 0 {name=R4 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -180 0 1 {name=l40 lab=VDD}
+C {devices/lab_pin.sym} 1200 -120 0 1 {name=l41 lab=precharge_level}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=l42 lab=VSS}
+T {about 33 kohm each} 1240 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R5 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l43 lab=precharge_level}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l45 lab=VSS}
+T {transmission gate onto REP} 1560 -300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=MPN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -180 0 1 {name=l50 lab=REP}
+C {devices/lab_pin.sym} 1580 -150 0 0 {name=l51 lab=PRECHARGE}
+C {devices/lab_pin.sym} 1620 -120 0 1 {name=l52 lab=precharge_level}
+C {devices/lab_pin.sym} 1620 -150 0 1 {name=l53 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l54 lab=REP}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l55 lab=precharge_n}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l56 lab=precharge_level}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l57 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -150 0 0 {name=MINVP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -180 0 1 {name=l58 lab=VDD}
+C {devices/lab_pin.sym} 1880 -150 0 0 {name=l59 lab=PRECHARGE}
+C {devices/lab_pin.sym} 1920 -120 0 1 {name=l60 lab=precharge_n}
+C {devices/lab_pin.sym} 1920 -150 0 1 {name=l61 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MINVN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -30 0 1 {name=l62 lab=precharge_n}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l63 lab=PRECHARGE}
+C {devices/lab_pin.sym} 1920 30 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 1920 0 0 1 {name=l65 lab=VSS}

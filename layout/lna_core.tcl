@@ -1,0 +1,464 @@
+# lna_core layout for Magic, from the kit's device generators
+
+# sizes (um)
+set unit_w 5.0
+set unit_l 0.15
+set unit_nf 10
+set mb_nf 5
+set m2_w 5.3
+set m2_nf 8
+set mbc_w 2.65
+set mrc_w 5.0
+set mrc_nf 4
+set res_w 2.0
+set res_l 4.77
+set cl_side 20.34
+set bypass_side 30.0
+set bypass_columns 4
+set bypass_rows 5
+
+# M1 matrix, top row first
+# M is an M1 unit, R is MR, B is half of MB, D is a dummy unit.
+set matrix {
+    "D D D D D D D"
+    "D M M D M M D"
+    "D M M B M M D"
+    "D D D R D D D"
+    "D M M B M M D"
+    "D M M D M M D"
+    "D D D D D D D"
+}
+
+# source resistors, west to east
+set resistors "S S S S S S S S R B S S S S S S S S"
+
+# drawing helpers
+snap internal
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc at {x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    at $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc via {name x0 y0 x1 y1} {
+    at $x0 $y0 $x1 $y1
+    sky130::${name}_draw
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+proc place {cell x y args} {
+    at $x $y $x $y
+    getcell $cell {*}$args child 0 0
+}
+
+# p-tap stripe, up to metal1 unless told
+proc tap {x0 y0 x1 y1 {metal 1}} {
+    rect psd $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        set c [expr {($y0 + $y1) / 2.0}]
+        set cut [list [expr {$x0 + 0.2}] [expr {$c - 0.085}] [expr {$x1 - 0.2}] [expr {$c + 0.085}]]
+        rect psc {*}$cut
+        rect li [expr {$x0 + 0.12}] [expr {$c - 0.085}] [expr {$x1 - 0.12}] [expr {$c + 0.085}]
+        set top [list [expr {$x0 + 0.14}] [expr {$c - 0.17}] [expr {$x1 - 0.14}] [expr {$c + 0.17}]]
+    } else {
+        set c [expr {($x0 + $x1) / 2.0}]
+        set cut [list [expr {$c - 0.085}] [expr {$y0 + 0.2}] [expr {$c + 0.085}] [expr {$y1 - 0.2}]]
+        rect psc {*}$cut
+        rect li [expr {$c - 0.085}] [expr {$y0 + 0.12}] [expr {$c + 0.085}] [expr {$y1 - 0.12}]
+        set top [list [expr {$c - 0.17}] [expr {$y0 + 0.14}] [expr {$c + 0.17}] [expr {$y1 - 0.14}]]
+    }
+    if {$metal} {
+        rect mcon {*}$cut
+        rect m1 {*}$top
+    }
+}
+
+# transistor cells
+# Each cell is the kit's nfet with its even strips (the outer ones) on a
+# metal2 bar in the lower half, its odd strips on a bar in the upper half
+# and its gate contacts on metal1 straps. At L = 0.15 the generator puts
+# the poly contacts on alternate ends, so every finger is contacted at one
+# end only and we run a strap along each end.
+proc fet_cell {name w nf} {
+    global unit_l fet
+    load $name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+        [dict create w $w l $unit_l nf $nf guard 0 botc [expr {$nf > 1}]]]
+    select top cell
+    set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) / 200.0}]
+    set pitch [expr {($width - 0.29) / $nf}]
+    set half [expr {$nf * $pitch / 2.0}]
+    set h [expr {$w / 2.0}]
+
+    set gate_x [expr {max($half - $pitch / 2.0 + 0.145, 0.4)}]
+    rect m1 -$gate_x [expr {$h + 0.16}] $gate_x [expr {$h + 0.56}]
+    if {$nf > 1} {
+        rect m1 -$gate_x [expr {-$h - 0.56}] $gate_x [expr {-$h - 0.16}]
+    }
+    set bar_x [expr {$half + 0.18}]
+    rect m2 -$bar_x [expr {-$h + 0.15}] $bar_x -0.15
+    rect m2 -$bar_x 0.15 $bar_x [expr {$h - 0.15}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$i * $pitch - $half}]
+        if {$i % 2 == 0} {
+            via via1 [expr {$x - 0.13}] [expr {-$h + 0.2}] [expr {$x + 0.13}] -0.2
+        } else {
+            via via1 [expr {$x - 0.13}] 0.2 [expr {$x + 0.13}] [expr {$h - 0.2}]
+        }
+    }
+    save $name
+    set fet($name) [list $w $nf $width]
+}
+
+fet_cell m1_unit $unit_w $unit_nf
+fet_cell mb_half $unit_w $mb_nf
+fet_cell m2_cell $m2_w $m2_nf
+fet_cell mbc_cell $mbc_w 1
+fet_cell mrc_cell $mrc_w $mrc_nf
+
+# passive cells
+proc passive {name device parameters} {
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+    select top cell
+    set bbox [lmap v [box values] {expr {$v / 200.0}}]
+    save $name
+    return $bbox
+}
+
+set count [llength $resistors]
+passive source_resistors sky130_fd_pr__res_generic_po [dict create w $res_w l $res_l nx $count guard 0]
+set lower_box [passive bypass_lower sky130_fd_pr__cap_mim_m3_1 [dict create w $bypass_side l $bypass_side]]
+set upper_box [passive bypass_upper sky130_fd_pr__cap_mim_m3_2 [dict create w $bypass_side l $bypass_side]]
+set cl_box [passive load_cap sky130_fd_pr__cap_mim_m3_1 [dict create w $cl_side l $cl_side]]
+
+load lna_core -silent
+box values 0 0 0 0
+
+# Join a transistor terminal to the vertical metal3 line of a net, which
+# runs from x0 to x1 in cell offsets. We widen the bar or strap over the
+# line and drop the vias, and keep each line's reach so that the lines are
+# drawn once every terminal is in.
+set reach {}
+
+proc tie {cell x y terminal net x0 x1} {
+    global fet reach
+    lassign $fet($cell) w nf
+    set h [expr {$w / 2.0}]
+    set l0 [expr {$x + $x0}]
+    set l1 [expr {$x + $x1}]
+    if {$terminal eq "gate"} {
+        set ends [list [expr {$y + $h + 0.16}]]
+        if {$nf > 1} { lappend ends [expr {$y - $h - 0.56}] }
+        foreach b $ends {
+            rect m1 [expr {min($l0 - 0.1, $x)}] $b [expr {max($l1 + 0.1, $x)}] [expr {$b + 0.4}]
+            via via1 [expr {$l0 + 0.1}] [expr {$b + 0.04}] [expr {$l1 - 0.1}] [expr {$b + 0.36}]
+            via via2 [expr {$l0 + 0.05}] [expr {$b + 0.04}] [expr {$l1 - 0.05}] [expr {$b + 0.36}]
+        }
+        set b0 [lindex $ends end]
+        set b1 [expr {[lindex $ends 0] + 0.4}]
+    } else {
+        if {$terminal eq "even"} {
+            set b0 [expr {$y - $h + 0.15}]
+            set b1 [expr {$y - 0.15}]
+        } else {
+            set b0 [expr {$y + 0.15}]
+            set b1 [expr {$y + $h - 0.15}]
+        }
+        rect m2 [expr {min($l0, $x)}] $b0 [expr {max($l1, $x)}] $b1
+        via via2 [expr {$l0 + 0.05}] [expr {$b0 + 0.05}] [expr {$l1 - 0.05}] [expr {$b1 - 0.05}]
+    }
+    set key [list $net $l0 $l1]
+    if {[dict exists $reach $key]} {
+        lassign [dict get $reach $key] y0 y1
+        set b0 [expr {min($b0, $y0)}]
+        set b1 [expr {max($b1, $y1)}]
+    }
+    dict set reach $key [list $b0 $b1]
+}
+
+# matrix geometry
+set width [lindex $fet(m1_unit) 2]
+set half_unit [expr {$unit_w / 2.0}]
+set column_pitch [grid [expr {$width + 0.91}]]
+set row_pitch [grid [expr {$unit_w + 1.8}]]
+set rows [llength $matrix]
+set columns [llength [lindex $matrix 0]]
+
+proc column_x {c} {
+    global column_pitch columns
+    return [expr {($c - $columns / 2) * $column_pitch}]
+}
+
+proc row_y {r} {
+    global row_pitch rows
+    return [expr {(($rows - 1) / 2.0 - $r) * $row_pitch}]
+}
+
+# metal3 lines of the matrix
+# Drains take the odd strips, the inner ones. An M1 column carries S1 and
+# X, and G runs in the gap that two M1 columns share, so that no gate line
+# lies over a drain bar. M offsets count towards the neighbouring M1
+# column. The centre column carries the bias nets.
+set lines {
+    M {gate G {2.75 3.25} even S1 {0.6 2.2} odd X {-2.3 -0.6}}
+    R {gate NB {-2.3 -1.7} even SR {-1.3 -0.7} odd XR {-0.3 0.3}}
+    B {gate NB {-2.3 -1.7} even SB {0.7 1.3} odd XB {1.7 2.3}}
+}
+set cells {M m1_unit R m1_unit B mb_half D m1_unit}
+
+for {set r 0} {$r < $rows} {incr r} {
+    set y [row_y $r]
+    set row [lindex $matrix $r]
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [column_x $c]
+        set kind [lindex $row $c]
+        set cell [dict get $cells $kind]
+        place $cell $x $y
+        if {$kind eq "D"} {
+            # dummy tied whole to the tap rows
+            set s [expr {$width / 2.0 - 0.03}]
+            foreach side {1 -1} {
+                set e [expr {$y + $side * $half_unit}]
+                set t [expr {$y + $side * ($half_unit + 0.9)}]
+                rect m1 [expr {$x - $s}] [expr {$e - $side * 0.35}] [expr {$x + $s}] [expr {$t + $side * 0.17}]
+                rect mcon [expr {$x - $s + 0.1}] [expr {$t - 0.085}] [expr {$x + $s - 0.1}] [expr {$t + 0.085}]
+            }
+            continue
+        }
+        set side [expr {[lindex $row [expr {$c + 1}]] eq "M" ? 1 : -1}]
+        foreach {terminal net offsets} [dict get $lines $kind] {
+            if {$kind eq "M"} {
+                set offsets [lsort -real [lmap o $offsets {expr {$side * $o}}]]
+            }
+            tie $cell $x $y $terminal $net {*}$offsets
+        }
+    }
+}
+
+# tap rows and ring
+# Only the ring carries metal1, which keeps it away from the gate straps.
+set ring_x [expr {[column_x [expr {$columns - 1}]] + $width / 2.0 + 0.3}]
+set ring_top [expr {[row_y 0] + $half_unit + 0.9}]
+set ring_bottom [expr {[row_y [expr {$rows - 1}]] - $half_unit - 0.9}]
+for {set r -1} {$r < $rows} {incr r} {
+    set y [expr {[row_y $r] - $half_unit - 0.9}]
+    set outer [expr {$r < 0 || $r == $rows - 1}]
+    tap [expr {-$ring_x - 0.6}] [expr {$y - 0.3}] [expr {$ring_x + 0.6}] [expr {$y + 0.3}] $outer
+}
+tap [expr {-$ring_x - 0.6}] [expr {$ring_bottom - 0.3}] -$ring_x [expr {$ring_top + 0.3}]
+tap $ring_x [expr {$ring_bottom - 0.3}] [expr {$ring_x + 0.6}] [expr {$ring_top + 0.3}]
+
+# cascode row
+# M2 sits west of the centre column, MRC and MBC east of it, within the
+# 15 um that the latch-up rule allows from the ring.
+set x_bar_y [expr {$ring_bottom - 2.2}]
+set cascode_y [expr {$x_bar_y - 4.5 - $m2_w / 2.0}]
+set bottom [expr {$cascode_y - $m2_w / 2.0 - 5.5}]
+set xb_turn [expr {$x_bar_y - 2.0}]
+set xr_turn [expr {$xb_turn - 0.9}]
+set m2_x [expr {-$column_pitch - 2.0}]
+place m2_cell $m2_x $cascode_y
+tie m2_cell $m2_x $cascode_y gate VCAS -1.9 -1.3
+tie m2_cell $m2_x $cascode_y even LD -0.5 0.5
+tie m2_cell $m2_x $cascode_y odd X 1.1 1.9
+
+# MRC's drain takes its two odd strips and XR the three even ones, as the
+# schematic's ad and as have it.
+set mrc_x $column_pitch
+place mrc_cell $mrc_x $cascode_y
+tie mrc_cell $mrc_x $cascode_y gate VCR -1.5 -0.9
+tie mrc_cell $mrc_x $cascode_y even XR -0.3 0.3
+tie mrc_cell $mrc_x $cascode_y odd REP 0.9 1.5
+
+set mbc_x [expr {$column_pitch + 4.5}]
+place mbc_cell $mbc_x $cascode_y
+tie mbc_cell $mbc_x $cascode_y gate VCAS -1.5 -0.9
+tie mbc_cell $mbc_x $cascode_y even ND -0.3 0.3
+tie mbc_cell $mbc_x $cascode_y odd XB 0.9 1.5
+
+# resistor row
+set res_y [expr {$ring_top + 5.7 + $res_l / 2.0}]
+set pad [expr {$res_l / 2.0 + 0.2}]
+set res_foot [expr {$res_y - $pad - 1.8}]
+set res_head [expr {$res_y + $pad + 1.8}]
+
+# lines, each run to where its net leaves
+set res_pads [expr {$res_y - $pad}]
+set exits [dict create S1 $res_pads SR $res_pads SB $res_pads X $x_bar_y XR $xr_turn XB $xb_turn \
+    NB $bottom LD $bottom VCAS $bottom REP $bottom VCR $bottom ND $bottom]
+set drawn {}
+dict for {key span} $reach {
+    lassign $key net x0 x1
+    lassign $span y0 y1
+    if {[dict exists $exits $net]} {
+        set y0 [expr {min($y0, [dict get $exits $net])}]
+        set y1 [expr {max($y1, [dict get $exits $net])}]
+    }
+    rect m3 $x0 $y0 $x1 $y1
+    lappend drawn [list $net $x0 $y0 $x1 $y1]
+}
+
+# vias from the lines of a net to a bar from y0 to y1
+proc drop {net name y0 y1} {
+    global drawn
+    foreach line $drawn {
+        lassign $line n l0 m0 l1 m1
+        if {$n ne $net || $m1 < $y0 || $m0 > $y1} continue
+        via $name [expr {$l0 + 0.05}] [expr {max($m0, $y0) + 0.05}] [expr {$l1 - 0.05}] [expr {min($m1, $y1) - 0.05}]
+    }
+}
+
+proc span {net} {
+    global drawn
+    set lines [lsearch -all -inline -index 0 $drawn $net]
+    return [list [tcl::mathfunc::min {*}[lmap l $lines {lindex $l 1}]] \
+        [tcl::mathfunc::max {*}[lmap l $lines {lindex $l 3}]]]
+}
+
+# XR and XB turns
+foreach {net turn} [list XR $xr_turn XB $xb_turn] {
+    lassign [span $net] x0 x1
+    rect m3 $x0 [expr {$turn - 0.3}] $x1 [expr {$turn + 0.3}]
+}
+
+# VCAS join
+set vcas_y [expr {$bottom + 2.0}]
+lassign [span VCAS] x0 x1
+rect m2 $x0 [expr {$vcas_y - 0.3}] $x1 [expr {$vcas_y + 0.3}]
+drop VCAS via2 [expr {$vcas_y - 0.3}] [expr {$vcas_y + 0.3}]
+
+# G bus over the centre row
+set g_y [row_y [expr {$rows / 2}]]
+set g_x [expr {-$ring_x - 3.0}]
+rect m4 $g_x [expr {$g_y - 0.5}] [lindex [span G] 1] [expr {$g_y + 0.5}]
+drop G via3 [expr {$g_y - 0.5}] [expr {$g_y + 0.5}]
+pin G m4 $g_x [expr {$g_y - 0.5}] [expr {$g_x + 2.0}] [expr {$g_y + 0.5}]
+
+# ports at the foot
+foreach net {LD VCAS NB VCR REP ND} {
+    lassign [lsearch -inline -index 0 $drawn $net] n x0 y0 x1
+    pin $net m3 $x0 $y0 $x1 [expr {$y0 + 1.0}]
+}
+lassign [lsearch -inline -index 0 $drawn XR] n x0 y0 x1
+pin XR m3 $x0 [expr {$xr_turn - 0.3}] $x1 [expr {$xr_turn + 0.3}]
+
+# source resistors
+# S1, SR and SB ends face the matrix and LS ends the capacitors. Plain poly
+# dummies stand at both ends, 0.48 um off as the poly resistor rule wants.
+place source_resistors 0 $res_y
+set res_pitch [expr {$res_w + 0.21}]
+set head [expr {$res_l / 2.0 + 2.15}]
+for {set i -1} {$i <= $count} {incr i} {
+    set x [expr {($i - ($count - 1) / 2.0) * $res_pitch}]
+    if {$i < 0 || $i == $count} {
+        set x [expr {$x + ($i < 0 ? -0.27 : 0.27)}]
+        rect poly [expr {$x - $res_w / 2.0}] [expr {$res_y - $head}] [expr {$x + $res_w / 2.0}] [expr {$res_y + $head}]
+        continue
+    }
+    via via1 [expr {$x - 0.8}] [expr {$res_foot + 0.05}] [expr {$x + 0.8}] [expr {$res_y - $pad}]
+    via via1 [expr {$x - 0.8}] [expr {$res_y + $pad}] [expr {$x + 0.8}] [expr {$res_head - 0.05}]
+    if {$i > 0 && [lindex $resistors $i] eq "S" && [lindex $resistors [expr {$i - 1}]] eq "S"} {
+        rect m2 [expr {$x - $res_pitch}] $res_foot $x [expr {$res_y - $pad + 0.05}]
+    }
+}
+set res_x [expr {($count - 1) / 2.0 * $res_pitch + 0.8}]
+rect m2 -$res_x [expr {$res_y + $pad - 0.05}] $res_x $res_head
+foreach net {S1 SR SB} {
+    drop $net via2 $res_foot [expr {$res_y - $pad + 0.05}]
+}
+
+# bypass capacitors
+# Each CBYP2 unit sits over a CBYP1 unit: metal3 LS, metal4 S1, metal5 LS.
+# CBYP2 is mirrored, so that its bottom plate contact (S1) lies west and
+# CBYP1's (LS) east, and sits 0.2 um west of CBYP1, since Magic wants
+# 1.34 um from a MIM2 cap to the LS metal4 of that contact. The generator
+# shifts a capacitor west of its cell's origin by half its contact's
+# reach, so we take the centres from the boxes.
+set b [expr {$bypass_side / 2.0}]
+set lower_centre [expr {[lindex $lower_box 0] + 0.2 + $b}]
+set upper_centre [expr {[lindex $upper_box 0] + 0.4 + $b}]
+set lower_east [expr {[lindex $lower_box 2] - $lower_centre}]
+set upper_west [expr {[lindex $upper_box 2] - $upper_centre + 0.2}]
+set step_x [expr {$lower_east + $upper_west + 0.5}]
+set step_y [expr {$bypass_side + 1.6}]
+set south [expr {$res_head + 3.1}]
+set north [expr {$south + ($bypass_rows - 1) * $step_y + $bypass_side}]
+set bypass_y [expr {$south + $b}]
+
+proc bypass_x {k} {
+    global bypass_columns step_x lower_east upper_west
+    return [expr {($k - ($bypass_columns - 1) / 2.0) * $step_x + ($upper_west - $lower_east) / 2.0}]
+}
+
+set west [expr {[bypass_x 0] - $upper_west}]
+set east [expr {[bypass_x [expr {$bypass_columns - 1}]] + $lower_east}]
+for {set k 0} {$k < $bypass_columns} {incr k} {
+    set cx [bypass_x $k]
+    set ux [expr {$cx - 0.2}]
+    for {set j 0} {$j < $bypass_rows} {incr j} {
+        set y [expr {$bypass_y + $j * $step_y}]
+        place bypass_lower [expr {$cx - $lower_centre}] $y
+        place bypass_upper [expr {$ux + $upper_centre}] $y h
+        # CBYP2's contact strips stand closer than metal5's 1.6 um, so we join them
+        if {$j > 0} {
+            rect m5 [expr {$cx - $upper_west}] [expr {$y - $step_y}] [expr {$cx - $upper_west + 1.6}] $y
+        }
+    }
+
+    # S1 and LS columns
+    rect m4 [expr {$cx - $upper_west}] [expr {$south - 2.6}] [expr {$ux + $b + 0.4}] [expr {$north + 0.4}]
+    rect m5 [expr {$ux - $b + 0.08}] [expr {$south + 0.08}] [expr {$ux + $b - 0.08}] [expr {$north + 4.1}]
+}
+
+# LS planes, metal3 below and metal5 above, joined north of the bank
+rect m3 $west [expr {$south - 2.6}] $east [expr {$north + 4.1}]
+rect m4 $west [expr {$north + 1.4}] $east [expr {$north + 4.1}]
+rect m5 $west [expr {$north + 2.1}] $east [expr {$north + 4.1}]
+via via3 [expr {$west + 0.3}] [expr {$north + 1.6}] [expr {$east - 0.3}] [expr {$north + 3.9}]
+via via4 [expr {$west + 0.3}] [expr {$north + 2.35}] [expr {$east - 0.3}] [expr {$north + 3.85}]
+pin LS m3 $west [expr {$south - 2.6}] [expr {$west + 2.0}] [expr {$south - 0.6}]
+
+# S1 and LS from the matrix and resistors
+# S1 rises on metal4 to a bar under the bank, LS on metal3 into its plane.
+set narrow [expr {$res_x + 1.0}]
+rect m4 -$narrow [expr {$ring_top + 1.2}] $narrow [expr {$south - 0.6}]
+rect m4 $west [expr {$south - 2.6}] $east [expr {$south - 0.6}]
+drop S1 via3 [expr {$ring_top + 1.2}] [expr {$ring_top + 3.2}]
+rect m3 -$narrow [expr {$res_y + $pad - 0.05}] $narrow [expr {$south - 2.6}]
+via via2 [expr {0.1 - $res_x}] [expr {$res_y + $pad + 0.05}] [expr {$res_x - 0.1}] [expr {$res_head - 0.1}]
+
+# CL east of the ring
+# Its top plate sits on the X bar, its bottom plate reaches the ring
+# through a via stack.
+set c [expr {$cl_side / 2.0}]
+set cl_x [expr {$ring_x + 2.5 - [lindex $cl_box 0]}]
+set cl_cx [expr {$ring_x + 2.7 + $c}]
+set cl_y [expr {$x_bar_y + 2.2 + $c}]
+place load_cap $cl_x $cl_y
+rect m4 [lindex [span X] 0] [expr {$x_bar_y - 1.0}] [expr {$cl_cx + 8.0}] [expr {$x_bar_y + 1.0}]
+drop X via3 [expr {$x_bar_y - 1.0}] [expr {$x_bar_y + 1.0}]
+rect m4 [expr {$cl_cx - 8.0}] $x_bar_y [expr {$cl_cx + 8.0}] [expr {$cl_y - $c + 1.0}]
+pin X m4 [expr {$cl_cx + 6.0}] [expr {$x_bar_y - 1.0}] [expr {$cl_cx + 8.0}] [expr {$x_bar_y + 1.0}]
+set tie0 [expr {$cl_y - $c + 2.0}]
+set tie1 [expr {$cl_y + $c - 2.0}]
+rect m1 [expr {$ring_x + 0.13}] $tie0 [expr {$ring_x + 2.2}] $tie1
+via via1 [expr {$ring_x + 0.3}] [expr {$tie0 + 0.2}] [expr {$ring_x + 2.0}] [expr {$tie1 - 0.2}]
+via via2 [expr {$ring_x + 0.3}] [expr {$tie0 + 0.2}] [expr {$ring_x + 2.0}] [expr {$tie1 - 0.2}]
+rect m3 [expr {$ring_x + 0.25}] $tie0 [expr {$cl_cx - $c + 1.0}] $tie1
+pin VSS m1 [expr {$ring_x + 0.13}] $tie0 [expr {$ring_x + 2.2}] [expr {$tie0 + 2.0}]
+
+save lna_core
+gds write lna_core
