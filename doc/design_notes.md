@@ -368,3 +368,27 @@ Wall time of each run in that sign-off, with up to 8 ngspice runs side by side o
 
 The sign-off took 89.6 minutes in all, against an aim of 30, and the whole bench is nearly all of it. One whole run at tt alone took about 11 minutes (`signoff sim signoff/lna.toml whole --corner tt --samples 0`). The cold corners take longest. Shortening the whole bench is open work. On a machine with 2 cores the same run would take far longer than CI's two hours.
 
+
+
+## Second cut
+
+The second cut adds rep_reg (holds XR at X through MRC's gate), the NB follower in trim_dac (MBC's drain ND sits one VGS above NB), the Rb bypass switch in rf_io, REP's precharge from its own divider in trim_sense, 18 unit source resistors of 120 ohm (30 mV at 250 uA) with a 72 pF stacked MIM bypass in lna_core, and 150 fF bond pads in every fixture. lna_cal drives BYPASS and PRECHARGE, waits 16 cycles and gives each bit a 4-cycle slot. lna_core is drawn by layout/lna_core.tcl (141.7 x 241.2 um) and passes DRC and LVS in `signoff run signoff/lna_core.toml`.
+
+| Run | Result |
+|---|---|
+| `signoff sim signoff/lna.toml whole --corner tt --samples 0`, first cut | 10 min 43 s wall, 642 s CPU |
+| same, second cut (2 ns maximum step, method=gear) | 285 s wall; DONE after 35 cycles, code 15, core 3.557 mA (11.1 % low), gain 15.20 dB, 7.90 mW |
+| `signoff sim signoff/lna.toml cal_logic --corner ff_cold` | 42 cycles, code 45, six strobes, no miscount |
+| `signoff sim signoff/lna.toml stability --corner tt` | worst phase margin 67.0 degrees (rep_reg with REP precharged) |
+| `signoff sim signoff/lna.toml sparam --corner tt`, extracted core | S11 -5.61 dB, S21 8.87 dB, K 3.19, code 26 |
+| `signoff run signoff/lna_core.toml` | DRC and LVS pass, core_s21 8.42 dB at ss_hot (extracted), layout fault caught by LVS |
+| `python3 scripts/replica_mc.py --corners tt,ff_cold --samples 40`, 50 mV drop | sigma 1.78 % at tt, 1.90 % at ff_cold, none of 40 outside 5 % |
+
+### Design failures of the second cut
+
+| Failure | Cause | Fix |
+|---|---|---|
+| K fell below 1 near 0.1 to 0.25 GHz with a 30 to 100 pF bypass and 50 mV of degeneration. | The source resistors in parallel with the bypass look like a negative inductance of R squared C below the RC corner, which gives a negative input resistance. | 30 mV of drop (7.5 ohm for M1) and 72 pF, so R squared C stays below Ls. |
+| S11 and S21 miss by about 1.5 dB once the 150 fF pads are in the fixture. | The pad at RFIN costs 2.6 dB of S11 at 1.4 GHz and the pad at LD 1 dB of S21. | Open. `make sweep` (grid of 648 points, four local searches at the four corners) found no point within -7 dB and 10 dB. |
+| VCR would have to sit above VDD at ss with MRC at 2.5 um. | MRC at 100 uA/um with its body effect. | MRC widened to 20 um, VCR 1.31 to 1.41 V. |
+| The whole circuit trims to code 15 at tt where the operating-point search gives 26 to 30. | Not found yet. REP's precharge source does not bring REP back to VMID within one cycle after a railed decision. | Open. |
