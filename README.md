@@ -18,6 +18,8 @@ tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for
 
 ## Results
 
+The table below is from the first cut, before rep_reg, the bond pads and the drawn core. The second cut has not had a whole sign-off run yet, and its single-bench figures are in doc/design_notes.md (section Second cut).
+
 The figures are from one whole `signoff run signoff/lna.toml`, made by `bash .ci/run` in a fresh clone on 2026-12-23 (90 minutes on 8 cores). Every analog figure is from the schematics with estimated wire loads, since nothing is drawn or extracted yet. Each is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
