@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test pytest signoff main sweep mismatch clean
+.PHONY: all setup netlists rtl test pytest signoff main sweep mismatch flow clean
 all: netlists rtl layout
 
 setup:
@@ -53,6 +53,10 @@ mismatch: build/xschem/lna_core.spice build/xschem/rf_io.spice
 # the whole circuit at typical
 main: setup all
 	signoff sim signoff/lna.toml whole --corner tt
+
+# lna_cal through the stock OpenROAD flow
+flow:
+	bash flow/run_flow.sh
 
 clean:
 	rm -rf build

@@ -4,7 +4,9 @@ tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz to
 .include build/rtl/lna_cal.spice
 .include bench/board.inc
 .option num_threads=1
-.option method=gear
+* Gear with a charge tolerance far below a cell's internal charge, as in the lna_cal deck. With the
+* default 1e-14 C a step across the start of a CLK edge could flip a flip-flop with no edge at its clock.
+.option method=gear chgtol=1e-16 klu
 
 .param t_release=1.5u t_read=6.9u t_tone=6.95u t_stop=6.97u
 
