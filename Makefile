@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test pytest signoff main sweep mismatch flow clean
+.PHONY: all setup netlists rtl test pytest signoff main sweep mismatch flow model clean
 all: netlists rtl layout
 
 setup:
@@ -53,6 +53,13 @@ mismatch: build/xschem/lna_core.spice build/xschem/rf_io.spice
 # the whole circuit at typical
 main: setup all
 	signoff sim signoff/lna.toml whole --corner tt
+
+# behavioural model
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # lna_cal through the stock OpenROAD flow
 flow:

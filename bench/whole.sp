@@ -8,7 +8,7 @@ tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz to
 * default 1e-14 C a step across the start of a CLK edge could flip a flip-flop with no edge at its clock.
 .option method=gear chgtol=1e-16 klu
 
-.param t_release=1.5u t_read=6.9u t_tone=6.95u t_stop=6.97u
+.param t_release=1.3u t_read=5.2u t_tone=5.25u t_stop=5.27u
 
 * supply ramp and board decoupling
 vsupply vdd_source 0 pwl(0 0 1u {vdd})
@@ -22,7 +22,7 @@ cref iref 0 5p
 
 * clock through 50 ohm, stopped once the core current is read
 * RST_N rises with the CLK edge at t_release, the case that the synchroniser is for.
-vclk clk_source 0 pulse(0 {vdd} 1.1u 2n 2n 48n 100n 58)
+vclk clk_source 0 pulse(0 {vdd} 1.1u 2n 2n 48n 100n 40)
 rclk clk_source clk 50
 vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd})
 rreset reset_source rst_n 50
@@ -46,10 +46,10 @@ xdut rfin rfout ls ld iref clk rst_n done code5 code4 code3 code2 code1 code0 vd
 
 .control
 save v(done) v(rfout) v(tone_source) i(vcore_sense) i(vsupply) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 6.97u 0 2n
-let t_release = 1.5u
-let t_read = 6.9u
-let t_average = 6.7u
+tran 2n 5.27u 0 10n
+let t_release = 1.3u
+let t_read = 5.2u
+let t_average = 5.1u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 
 * calibration time
@@ -67,7 +67,7 @@ let code_read = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
   let level = -1
-  meas tran level find v(code$bit) at = 6.8u
+  meas tran level find v(code$bit) at = 5.1u
   if level > vhalf
     let code_read = code_read + weight
   end
@@ -99,5 +99,6 @@ if power > 0
 end
 
 wrdata tone.txt v(tone_source) v(rfout)
+wrdata calibration.txt v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vcore_sense)
 .endc
 .end

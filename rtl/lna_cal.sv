@@ -16,7 +16,7 @@ module lna_cal (
   output logic [5:0] code
 );
 
-  localparam int WAIT_CYCLES = 16;
+  localparam int WAIT_CYCLES = 8;
   localparam int SLOT_CYCLES = 4;
 
   localparam int COUNT_BITS = $clog2(WAIT_CYCLES > SLOT_CYCLES ? WAIT_CYCLES : SLOT_CYCLES);

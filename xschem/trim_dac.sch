@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fixed part, 73.5 LSB} -40 -320 0 0 0.4 0.4 {}
+T {fixed part, 68.5 LSB} -40 -320 0 0 0.4 0.4 {}
 T {HALF} 760 -320 0 0 0.4 0.4 {}
 T {B0} 1160 -320 0 0 0.4 0.4 {}
 T {B1} 1560 -320 0 0 0.4 0.4 {}
@@ -30,13 +30,13 @@ C {devices/opin.sym} -380 0 0 0 {name=p11 lab=NB}
 C {devices/iopin.sym} -400 30 0 0 {name=p12 lab=VSS}
 C {devices/iopin.sym} -400 60 0 0 {name=p13 lab=ND}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MF[72:0] L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MF[67:0] L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=lf1 lab=VDD}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=lf2 lab=PB}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=lf3 lab=fixed_tap}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=lf4 lab=VDD}
 T {unit mirror, long L for matching} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MFC[72:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MFC[67:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lf5 lab=fixed_tap}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lf6 lab=PC}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lf7 lab=ND}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 420 -180 0 1 {name=lg1 lab=VDD}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=lg2 lab=PB}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=lg3 lab=fixed_half_tap}
 C {devices/lab_pin.sym} 420 -150 0 1 {name=lg4 lab=VDD}
-T {half unit, the 0.5 of 73.5} 460 -170 0 0 0.2 0.2 {}
+T {half unit, the 0.5 of 68.5} 460 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MFHC L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lg5 lab=fixed_half_tap}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lg6 lab=PC}

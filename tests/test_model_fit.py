@@ -1,0 +1,153 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import model
+from meas.wrdata import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+FOUR_KT0 = 4 * model.BOLTZMANN * model.T0
+
+
+# cubic amplifier
+
+def test_iip3_of_a_known_cubic():
+    # y = 10 v - 0.3 v^3: port amplitude sqrt(4/3 * 10/0.3) = 6.667 V; a matched 100 ohm
+    # source needs twice that open-circuit, 13.33 V, so 13.33^2 / 800 = 0.2222 W = 23.47 dBm
+    assert model.iip3_dbm(10.0, -0.3, 100.0 + 0j) == pytest.approx(23.468, abs=1e-3)
+
+
+def test_iip3_needs_a_cubic_term():
+    with pytest.raises(MeasurementError):
+        model.iip3_dbm(10.0, 0.0, 100.0 + 0j)
+
+
+@pytest.mark.parametrize("a3", [-0.3, 0.3])
+def test_cubic_ratio_from_a_sampled_cubic(a3):
+    a1, amplitude, phase = 2.0, 0.05, 0.7
+    time = np.linspace(0, 5 / model.CENTRE_HZ, 5 * 256 + 1)
+    v = amplitude * np.cos(2 * np.pi * model.CENTRE_HZ * time + phase)
+    i = a1 * v + a3 * v**3
+    ratio = model.cubic_ratio(model.phasor(time, v, model.CENTRE_HZ), model.phasor(time, i, model.CENTRE_HZ),
+                              model.phasor(time, i, 3 * model.CENTRE_HZ))
+    # the fundamental also carries 3/4 a3 A^2, which moves the ratio by that share
+    assert ratio == pytest.approx(a3 / (a1 + 0.75 * a3 * amplitude**2), rel=1e-6)
+
+
+def test_phasor_needs_whole_periods():
+    time = np.linspace(0, 2.5 / model.CENTRE_HZ, 321)
+    with pytest.raises(MeasurementError):
+        model.phasor(time, np.cos(2 * np.pi * model.CENTRE_HZ * time), model.CENTRE_HZ)
+
+
+def test_two_tone_relation():
+    # carriers 30 dB above the products give IIP3 15 dB above the tones
+    fundamentals = [1.0, 1.0j]
+    products = [10**(-30 / 20), -10**(-30 / 20)]
+    assert model.two_tone_iip3_dbm(-30.0, fundamentals, products) == pytest.approx(-15.0)
+
+
+@pytest.mark.parametrize("levels", [(-1e-3, -4e-3), (-4e-3, -1e-3)])
+def test_hd3_slope_either_order(levels):
+    # a ratio four times larger over a 6 dB step is 12 dB more than a cubic gives
+    slope = model.hd3_slope(list(levels))
+    expected = 2 + 20 * np.log10(levels[1] / levels[0]) / (model.TONE_DBM[1] - model.TONE_DBM[0])
+    assert slope == pytest.approx(expected)
+    assert abs(slope - 2) == pytest.approx(2.0, abs=0.01)
+
+
+# noise
+
+def test_noise_of_a_shunt_resistor():
+    # 100 ohm across the input: in^2 = 4kT0/100 alone, F = 2 from 100 ohm
+    in2 = FOUR_KT0 / 100
+    assert model.model_noise_factor(0.0, in2, 0.0, 100.0) == pytest.approx(2.0)
+
+
+def test_correlated_noise_known_answer():
+    # in = -0.005 S x en cancels half of en from a 100 ohm source: F = 1 + (1 - 0.5)^2 = 1.25
+    assert model.model_noise_factor(FOUR_KT0 * 100, 0.0, -0.005, 100.0) == pytest.approx(1.25)
+    assert model.model_noise_factor(FOUR_KT0 * 100, 0.0, 0.005, 100.0) == pytest.approx(3.25)
+
+
+def test_noise_sources_round_trip():
+    en2, in2, ycor = 4e-19, 2e-23, -3e-3
+    resistances = [50.0, 100.0, 200.0]
+    factors = [model.model_noise_factor(en2, in2, ycor, r) for r in resistances]
+    fitted = model.noise_sources(resistances, factors)
+    assert fitted == pytest.approx((en2, in2, ycor), rel=1e-6)
+    assert model.noise_sources(resistances[::-1], factors[::-1]) == pytest.approx((en2, in2, ycor), rel=1e-6)
+
+
+def test_noise_sources_refuse_two_points():
+    with pytest.raises(MeasurementError):
+        model.noise_sources([50.0, 100.0], [1.5, 1.4])
+
+
+def test_noise_sources_refuse_negative_noise():
+    # a 100 ohm shunt gives F = 1.5, 2 and 3; a lower F at 50 ohm than the shunt alone needs en^2 < 0
+    with pytest.raises(MeasurementError):
+        model.noise_sources([50.0, 100.0, 200.0], [1.3, 2.0, 3.0])
+
+
+# ports
+
+def test_series_rlc_known_answer():
+    frequency = np.linspace(0.7e9, 1.4e9, 29)
+    omega = 2 * np.pi * frequency
+    impedance = 80 + 1j * omega * 20e-9 + 1 / (1j * omega * 1.5e-12)
+    assert model.series_rlc(frequency, impedance) == pytest.approx((80.0, 20e-9, 1.5e-12), rel=1e-6)
+
+
+def test_voltage_gain_of_a_matched_amplifier():
+    # matched both ends: S21 = -2 sqrt(2) av / 4, so |S21| = 5 needs av = 7.071
+    assert model.voltage_gain(5.0, 100.0 + 0j, 50.0 + 0j) == pytest.approx(5 * np.sqrt(2), rel=1e-9)
+
+
+def test_garbled_sparameters_fail():
+    with pytest.raises(MeasurementError):
+        model.sparameters(CASES / "model_sparam_garbled.txt")
+
+
+def test_missing_tone_record_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.core_cubic_ratios(tmp_path)
+
+
+def test_bench_without_environment_fails(tmp_path):
+    run = subprocess.run(["python3", "-m", "meas.model"], cwd=Path(__file__).resolve().parents[1],
+                         env={"PATH": "/usr/bin:/bin:/usr/local/bin", "SIGNOFF_DIR": str(tmp_path)},
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "SIGNOFF_HEADER" in run.stderr
+
+
+# compiled model
+
+def test_compiled_model_noise_and_iip3(tmp_path):
+    assert shutil.which("openvaf"), "OpenVAF is not installed"
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    # a 100 ohm port with en alone at 4kT0 x 100 ohm: F = 2, and the cubic of the first test
+    parameters = dict(rin=100.0, lin=0.0, cin=1.0, rout=50.0, lout=0.0, cout=1.0,
+                      av=10.0, a3=-300.0, en2=FOUR_KT0 * 100, in2=0.0, ycor=0.0)
+    osdi = model.compile_model(tmp_path)
+    for name, lines in model.model_decks(osdi, parameters).items():
+        model.simulate(tmp_path, f"model_fit_{name}", lines)
+    figures = model.model_figures(tmp_path)
+    assert figures["nf_db"] == pytest.approx(10 * np.log10(2), abs=0.01)
+    # a3 a thousand times the first test's puts IIP3 30 dB lower, at -6.53 dBm
+    assert figures["iip3_dbm"] == pytest.approx(23.468 - 30, abs=0.1)
+    # matched, |S21| = 2 sqrt(2) av / 4 = 7.07, 16.99 dB
+    assert figures["s21_db"] == pytest.approx(20 * np.log10(10 * np.sqrt(2) / 2), abs=0.01)
+
+
+@pytest.mark.parametrize("ycor, factor", [(-0.005, 1.25), (0.005, 3.25)])
+def test_compiled_model_correlation_sign(tmp_path, ycor, factor):
+    parameters = dict(rin=100.0, lin=0.0, cin=1.0, rout=50.0, lout=0.0, cout=1.0,
+                      av=10.0, a3=-300.0, en2=FOUR_KT0 * 100, in2=0.0, ycor=ycor)
+    osdi = model.compile_model(tmp_path)
+    model.simulate(tmp_path, "model_fit_noise", model.model_decks(osdi, parameters)["noise"])
+    assert model.centre_noise_factor(tmp_path / "model_fit_noise.txt", 100.0) == pytest.approx(factor, rel=1e-3)
