@@ -10,7 +10,10 @@ Rows 1 to 11 are from the round on the plan before any design work, and rows 12 
 a second reading of that plan. Rows 15 to 18 are from a round on the plan as the first cut
 changed it: a cascode on MB, MRC at 3.5 um, the half-LSB unit switched by DONE, and a
 preamp in front of the StrongARM latch. That round used the kit's models in short
-operating-point runs besides hand calculation.
+operating-point runs besides hand calculation. Rows 19 to 26 are from a review of the
+first cut that measured it with the kit's models, and rows 27 to 31 from a fresh reading
+of the plan as that review changed it (rep_reg, the Rb bypass, REP's precharge, source
+degeneration, the NB follower and the shorter calibration).
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +53,8 @@ operating-point runs besides hand calculation.
        moves MR's drain away from X and M1 ends 1.6 to 6.4 % high.
      - major
      - MRC is sized so that MR's drain sits within 5 mV of X with REP at VMID.
-     - Operating point at the four corners with REP held at VMID: not run yet.
+     - Superseded by rep_reg (row 19); operating points after the trim in the design
+       notes.
    * - 5
      - SAR truncation. Keeping a bit while the replica is weaker ends on the largest
        code below the target, an error of 0 to -1 LSB.
@@ -93,14 +97,15 @@ operating-point runs besides hand calculation.
      - major
      - A second locked configuration of kind analog for lna_core alone, added with the
        layout.
-     - Not built yet (the core is not drawn); listed as pending.
+     - signoff/lna_core.toml: DRC and LVS of the drawn core in CI.
    * - 11
      - Planted faults. The model is refitted from the same benches, so its figures can't
        catch a circuit slip, and a misplaced MR passes a mismatch run.
      - minor
      - The circuit fault that moves the model's figures names a transistor row; the
        layout fault is one that LVS sees.
-     - Not built yet; the four faults are listed as pending.
+     - The four faults are [[fault]] entries in CI: LVS, the stability row, the nf_typical
+       row (which also moves the model's NF by 0.22 dB) and the logic bench.
    * - 12
      - The rows bound to the extracted core are met by the schematic core. The sparam and
        noise benches run lna_amp with the schematic of lna_core, so wiring capacitance at
@@ -109,7 +114,7 @@ operating-point runs besides hand calculation.
      - Once lna_core is drawn, sparam, noise and the model's NF comparison use its
        extracted netlist inside lna_amp at every corner. Until then their rows stay
        pending.
-     - Not built yet; listed as pending.
+     - sparam, noise, whole and model run the extracted lna_core at every corner in CI.
    * - 13
      - A half-LSB unit that is always on only shifts the DAC's grid. With a reference 1 %
        high the search still ends one code low, an error of -0.92 % where +0.04 % was
@@ -126,32 +131,34 @@ operating-point runs besides hand calculation.
      - major
      - The crossings add ss with low capacitors and ff with high capacitors, and run
        sparam and noise there as well as the bias benches.
-     - Not run yet; listed as pending.
+     - Run once at the three crossings (design notes, Crossings): S11 -5.37 to -5.79 dB,
+       as at the corners for the bond pads.
    * - 15
      - MRC's width is tuned at tt, so the trimmed core drifts with corner. MRC has
        0.59 V across it against 1.41 V on M2, and at L = 0.15 um the ff output
        conductance is large: the core ends +10.9 % at ff_cold (X at 0.410 V, MR's drain
        at 0.352 V) and -1.3 % at ss_hot. No single MRC width holds tt and ff_cold.
      - critical
-     - Open. Either an amplifier that forces MR's drain to X through MRC's gate, with its
-       own stability bench, or a longer L in M2 and MRC.
+     - rep_reg forces MR's drain to X through MRC's gate, with its loop on the stability
+       bench (row 19).
      - Whole bench at ff_cold in CI (trim_current row); trimmed-core operating points at
-       the crossings: not run yet.
+       the crossings in the design notes.
    * - 16
      - Random trim error at L = 0.15 um. MR's gm/ID is 15.5 at tt and 18.3 at ff_cold,
        so sigma is 2.7 to 3.2 %. A 60-sample run at tt put 5 samples outside 5 %, and
        8 samples at each of four corners miss with about 88 % probability.
      - critical
-     - Open. L near 0.3 um in M1 and MR, or a larger replica at the same ratio, with the
-       RF rows closed again in the sweep.
-     - ``make mismatch`` (2.28 % at tt); whole bench with 8 samples at four corners.
+     - Source degeneration (row 29) instead of a longer L, which the RF rows could not
+       afford.
+     - ``make mismatch`` at four corners (row 20); whole bench with 8 samples at four
+       corners in CI.
    * - 17
      - S11 at the lower band edge has 0.09 dB of margin at tt and misses at ff_cold
        (-5.90 dB). A 150 fF pad takes tt to -6.06 dB, and no single retune of CL or Lg
        recovers ff_cold.
      - major
-     - Open. The RF sweep gets ff_cold, the pad and the MIM bottom plate in its
-       objective, aiming at 1 dB of margin.
+     - The RF sweep got ff_cold, the pads and the MIM bottom plate in its objective.
+       No point met -7 dB with the pads (row 25).
      - sparam at four corners in CI; then on the extracted core.
    * - 18
      - MBC runs at 52 uA/um against M2's 100 uA/um, so XB sits 37 mV above X and MB runs
@@ -160,4 +167,101 @@ operating-point runs besides hand calculation.
      - minor
      - Open. MBC at M2's current density (2.5 to 3 um), or the DAC centred about 5 %
        higher.
-     - Operating-point trim at the crossings: not run yet.
+     - Operating-point trim at the crossings: codes 12, 15 and 40 after the DAC change
+       (row 30).
+   * - 19
+     - MR's drain against X, measured. At ff_cold without mismatch the trim ended at code 21
+       with the core 11.3 % high, because MRC's VGS differed from M2's by 55 to 64 mV.
+     - critical
+     - rep_reg holds XR at X through MRC's gate, and MBC runs at M2's current density.
+     - Operating points after the trim: abs(X - XR) of 0.08 to 0.38 mV at tt, ss_hot and two
+       crossings, 1.54 mV at ff with high R and C, where rep_reg rails after HALF. Whole
+       bench without mismatch: within 0.27, 0.21, 0.63 and 0.15 % at tt, ss_hot, ss_cold
+       and ff_cold (design notes, Calibration timing and corners).
+   * - 20
+     - The replica's sigma against a fixed draw. At sigma = 2.3 % about 3 % of dies fall
+       outside 5 %, so eight samples at four corners pass or fail by the draw.
+     - critical
+     - Sigma is traded against S21 in the RF sweep, and the share outside 5 % is recorded at
+       each corner.
+     - ``make mismatch``, 200 samples at each of the four corners: sigma 1.95 to 2.11 %, 1 or 2
+       of 200 outside 5 %. The aim of well under 1 % is not met at ss_cold and ff_cold.
+   * - 21
+     - The logic on transistors miscounted at ff_cold in 6 of 8 samples.
+     - major
+     - The deck's charge tolerance, not the logic: Gear with chgtol = 1e-16 C in the lna_cal
+       deck and the whole bench. 1e-15 C still gives 240 miscounts at ff_cold.
+     - lna_cal alone at ff_cold in CI (row cal_logic_ff, 0 miscounts), and at ss_hot and the
+       three crossings once; the whole bench at every corner with its samples in CI.
+   * - 22
+     - S21 had 0.13 dB to spare at ss_hot before any layout.
+     - major
+     - The RF sweep aimed at 10.7 dB on the schematic at every corner and crossing.
+     - Not met. With the bond pads S21 is 8.29 dB at ss_hot on the extracted core, and three
+       recorded searches found no point holding 10 dB; s21 and core_s21 stand in
+       signoff/pending.
+   * - 23
+     - Each M1 unit was one 50 um finger, about 330 ohm of gate resistance that no simulation
+       saw.
+     - major
+     - Units of ten 5 um fingers, and their gate resistance (4.3 ohm in all) as an explicit
+       resistor in the decks.
+     - noise at tt and ss_hot with the resistor shorted: it costs 0.09 to 0.10 dB of the band's
+       worst NF. LVS of lna_core matches the finger count.
+   * - 24
+     - CI time: 90 of 120 minutes with the schematic alone.
+     - major
+     - A shorter calibration (8-cycle wait, 4-cycle slots, DONE after 33 cycles), the current
+       read 0.5 us after DONE, a 10 ns largest step.
+     - Whole bench at tt: 10 min 43 s alone for the first cut, 3 min 55 s for this cut with
+       eight other runs beside it; reference runs with a 1 ns step at ff_cold and
+       ss_cold (same code, current within 0.003 %). Each bench's CI time in the design
+       notes.
+   * - 25
+     - S11 at 0.7 GHz missed at tt and ff_cold with no pad, and a real die adds one at RFIN, LS
+       and LD.
+     - major
+     - 150 fF pads in every fixture, and the RF sweep aimed at -8 dB with them.
+     - Not met: -5.61 dB at tt and -5.84 dB worst on the extracted core at the four corners,
+       -5.37 dB at the fast hot crossing; s11 stands in signoff/pending.
+   * - 26
+     - The bias reference is a loop whose stability was not shown, and rep_reg adds a second
+       one.
+     - minor
+     - A locked stability row and a bench that breaks each loop at one point.
+     - stability at the four corners in CI (worst 64.8 degrees at ss_hot) and at the three
+       crossings (65.2 to 74.6 degrees).
+   * - 27
+     - M1's gate lags NB through Rb and Cin + Cgs, so short slots decide on an unsettled M1.
+     - critical
+     - An NMOS switch bypasses Rb during the search and opens one cycle after DONE.
+     - The whole circuit's code equals the small-signal benches' search at tt (26) and ss_hot
+       (45) without mismatch. V(G) against V(NB) at each strobe was not saved.
+   * - 28
+     - REP and rep_reg do not recover within a slot after a decision that railed them.
+     - critical
+     - REP is precharged from its own divider at the start of each slot.
+     - A debug copy of the whole bench at tt shows REP railed at 1.53 V and back near the
+       threshold after each precharge, with every decision matching the search. The
+       strongarm step test of 0.1 LSB after a railed slot, and the 64-code sweep, are
+       listed in signoff/pending until recorded.
+   * - 29
+     - The trim's random part does not close at 2.3 to 3 % sigma.
+     - critical
+     - Source degeneration by 18 unit resistors (30 mV at 250 uA) with a 72 pF bypass MIM.
+     - ``make mismatch`` at four corners (row 20). The drop stayed at 30 mV, because more gives
+       K below 1 under the band.
+   * - 30
+     - MB's drain could not sit at X, and at ff, 1.71 V and 85 C the code ran out.
+     - major
+     - An NMOS follower drives NB from the DAC node, and the DAC's fixed part is 68.5 LSB.
+     - Trimmed codes 31, 50, 50 and 8 at the four corners and 12, 15 and 40 at the crossings
+       (sparam's search); stability of the follower at every corner.
+   * - 31
+     - The tone needs about 20 points a period, and a reference run comparing only code and
+       current would not see a coarse tone.
+     - major
+     - The time marks every 50 ps during the tone stay, and the reference run compares gain_db
+       too.
+     - Reference runs at ff_cold and ss_cold: gain equal to 0.001 dB; the CI log's times in the
+       design notes.

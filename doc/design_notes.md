@@ -142,7 +142,7 @@ The whole of bias_ref draws 42.5 uA at tt (36 uA at ss_hot, 51 uA at ff_cold).
 
 ### Current DAC (trim_dac)
 
-Every current cell is a unit of a pfet_01v8_lvt mirror (2/2 um, gate PB) under a pfet_01v8_lvt cascode (4/0.5 um), both repeated as instances. The fixed part is 73 units plus a half unit (1/2 um mirror, 2/0.5 um cascode) with cascode gates on PC, so it gives 73.5 LSB. B0 to B5 switch 1 to 32 units and HALF switches one half unit, which gives I(NB) = LSB · (73.5 + code + 0.5·HALF). With PB made from four units, one LSB is a quarter of the reference current, 2.385 uA at tt.
+Every current cell is a unit of a pfet_01v8_lvt mirror (2/2 um, gate PB) under a pfet_01v8_lvt cascode (4/0.5 um), both repeated as instances. The fixed part is 68 units plus a half unit (1/2 um mirror, 2/0.5 um cascode) with cascode gates on PC, so it gives 68.5 LSB. B0 to B5 switch 1 to 32 units and HALF switches one half unit, which gives I(NB) = LSB · (68.5 + code + 0.5·HALF). The first cut had 73 units; section Calibration timing and corners gives the reason for the change. With PB made from four units, one LSB is a quarter of the reference current, 2.385 uA at tt.
 
 A unit is switched at its cascode gate. A local inverter drives a transmission gate from PC to the cascode gate and a pull-up to VDD, so a unit is either a normal cascode or fully off. The switches carry no DC current and add no error to the unit ratio. The inverters, pass gates and pull-ups are minimum-length pfet_01v8 and nfet_01v8.
 
@@ -391,4 +391,138 @@ The second cut adds rep_reg (holds XR at X through MRC's gate), the NB follower 
 | K fell below 1 near 0.1 to 0.25 GHz with a 30 to 100 pF bypass and 50 mV of degeneration. | The source resistors in parallel with the bypass look like a negative inductance of R squared C below the RC corner, which gives a negative input resistance. | 30 mV of drop (7.5 ohm for M1) and 72 pF, so R squared C stays below Ls. |
 | S11 and S21 miss by about 1.5 dB once the 150 fF pads are in the fixture. | The pad at RFIN costs 2.6 dB of S11 at 1.4 GHz and the pad at LD 1 dB of S21. | Open. `make sweep` (grid of 648 points, four local searches at the four corners) found no point within -7 dB and 10 dB. |
 | VCR would have to sit above VDD at ss with MRC at 2.5 um. | MRC at 100 uA/um with its body effect. | MRC widened to 20 um, VCR 1.31 to 1.41 V. |
-| The whole circuit trims to code 15 at tt where the operating-point search gives 26 to 30. | Not found yet. REP's precharge source does not bring REP back to VMID within one cycle after a railed decision. | Open. |
+| The whole circuit trims to code 15 at tt where the operating-point search gives 26 to 30. | The logic miscounted, not the analog side. The whole bench ran Gear with the default charge tolerance, which the lna_cal deck had already shown to flip flip-flops on a step across a CLK edge. | The whole bench takes the lna_cal deck's options (see Calibration timing and corners). |
+
+## Calibration timing and corners
+
+### The whole bench
+
+The whole circuit of the second cut ended at code 15 at tt, and in the first clean-clone CI run of that cut DONE never rose at ss_hot nor in 26 of the 32 mismatch samples. A debug copy of the whole bench at ss_hot showed the code still at 32 at the end of the run. The cause was the bench, not the circuit: the lna_cal deck (bench/cal_logic.sp) runs Gear with a charge tolerance of 1e-16 C because a step across the start of a CLK edge could otherwise flip a flip-flop with no edge at its clock, and the whole bench had Gear with the default tolerance. With the same options (chgtol=1e-16 and KLU) the whole bench trims at every corner. A tolerance of 1e-15 C gave the same whole-circuit result at tt but 240 miscounts in the lna_cal deck at ff_cold, so 1e-16 stays in both.
+
+The calibration was then shortened. The bias wait is 8 cycles, since the start-up bench puts the bias within 2 % 0.254 us after the ramp at ss_cold, its slowest corner, and 0.8 us is three times that. Each bit keeps its 4-cycle slot (precharge, two cycles of integration, strobe). With the release at 1.3 us, DONE rises 33 cycles later at 4.6 us. The core current has settled to 0.01 % 0.2 us after DONE (3.9896 mA at 4.8 us and 3.9893 mA at 5.2 us at tt), so it is averaged over 5.1 to 5.2 us, and the tone runs from 5.25 to 5.27 us. The largest step is 10 ns. Runs with 2, 5 and 10 ns gave the same code, core current and gain at tt (code 26, 3.9894 mA, 15.451 dB).
+
+The reference runs below used a step ten times finer (1 ns) on the same deck. Both were made before the DAC change below, which moves the codes.
+
+| Run | Corner | Code | Core current | Gain at 1.05 GHz |
+|---|---|---|---|---|
+| `signoff sim signoff/lna.toml whole --corner ff_cold --samples 0`, 10 ns step | ff_cold | 3 | 3.9938 mA | 15.534 dB |
+| same deck with a 1 ns step | ff_cold | 3 | 3.9937 mA | 15.534 dB |
+| `signoff sim signoff/lna.toml whole --corner ss_cold --samples 0`, 10 ns step | ss_cold | 45 | 3.9747 mA | 16.285 dB |
+| same deck with a 1 ns step | ss_cold | 45 | 3.9747 mA | 16.285 dB |
+
+The 1 ns runs differ by less than 0.003 % in current and 0.001 dB in gain. Without mismatch the whole circuit ended within 0.27 % of 4.0 mA at tt (code 26), 0.21 % at ss_hot (code 45, with the old 16-cycle wait), 0.63 % at ss_cold and 0.15 % at ff_cold.
+
+Wall time of one whole run at tt, `signoff sim signoff/lna.toml whole --corner tt --samples 0`:
+
+| Cut | Wall time | Machine load |
+|---|---|---|
+| first cut | 10 min 43 s | alone |
+| second cut, default charge tolerance (miscounting) | 285 s | alone |
+| this cut, chgtol=1e-16, 16-cycle wait, 2 ns step | 589 s CPU, 9 min 52 s wall | with about eight other runs |
+| this cut, 8-cycle wait, 10 ns step | 3 min 55 s wall | with about eight other runs |
+
+The tighter tolerance costs about a fifth of the run time (589 s against 484 s of CPU with 1e-15 C, side by side), and the time is spent around the clock edges, where the cells switch. The step limit barely matters.
+
+### DAC range
+
+With the DAC's fixed part at 73.5 LSB the whole circuit trimmed to code 3 at ff_cold, which leaves almost no room below for mismatch. Five units came out of the fixed part (68.5 LSB), which moves every code up by about five. The small-signal benches' own search then gives:
+
+| Corner | Code | Run |
+|---|---|---|
+| tt | 31 | `signoff sim signoff/lna.toml sparam --corner tt,ss_hot,ss_cold,ff_cold --samples 0` |
+| ss_hot | 50 | same |
+| ss_cold | 50 | same |
+| ff_cold | 8 | same |
+| ff, 1.71 V, 85 C, low R and C | 12 | crossing run below |
+| ss, 1.71 V, -20 C, low R and C | 15 | same |
+| ff, 1.89 V, -20 C, high R and C | 40 | same |
+
+Every code lies within 4 to 59, with the extremes near the middle of the range's two halves.
+
+### Crossings
+
+Each block's shortest bench ran once at three crossings of the ranges, with a scratch configuration that adds these corners to signoff/lna.toml (`signoff sim CONFIG BENCH --corner C --samples 0`). The core is extracted in sparam and noise, and the DAC still had its 73.5 LSB fixed part.
+
+| Figure | ff, 1.71 V, 85 C, low | ss, 1.71 V, -20 C, low | ff, 1.89 V, -20 C, high | tt | ss_hot |
+|---|---|---|---|---|---|
+| trim code | 7 | 10 | 35 | 26 | 45 |
+| S11 worst in band (dB) | -5.37 | -5.79 | -5.45 | -5.61 | -5.80 |
+| S21 worst in band (dB) | 6.37 | 7.83 | 9.44 | 8.87 | 8.29 |
+| S21 at 1.05 GHz (dB) | 13.14 | 15.82 | 15.98 | 15.47 | 15.35 |
+| K minimum | 2.74 | 3.36 | 2.20 | 3.19 | 3.52 |
+| Delta maximum | 0.994 | 0.992 | 0.998 | 0.995 | 0.998 |
+| NF worst in band (dB) | 4.02 | 2.86 | 2.64 | 3.34 | 4.19 |
+| start-up settling (us) | 0 | 0.243 | 0 | | |
+| worst phase margin (deg) | 73.7 | 65.2 | 74.6 | 67.0 | 64.8 |
+| lna_cal alone: cycles, code, miscounts | 42, 45, 0 | 42, 45, 0 | 42, 45, 0 | | |
+
+Operating points after the trim (scratch copies of the sparam deck that stop after the search):
+
+| Corner | X | abs(X - XR) | Core | REP, VMID | VCR |
+|---|---|---|---|---|---|
+| tt | 0.500 V | 0.08 mV | 3.99 mA | 1.22, 0.90 V | 1.35 V |
+| ss_hot | 0.439 V | 0.14 mV | 3.99 mA | 1.05, 0.85 V | 1.31 V |
+| ff, 1.71 V, 85 C, low | 0.507 V | 0.38 mV | 4.00 mA | 1.08, 0.85 V | 1.30 V |
+| ss, -20 C, low | 0.470 V | 0.11 mV | 3.99 mA | 1.13, 0.85 V | 1.38 V |
+| ff, -20 C, high | 0.506 V | 1.54 mV | 4.02 mA | 0.51, 0.94 V | 1.83 V |
+
+Every block works at every crossing. S11 and S21 miss there as at the corners, for the bond pads. The noise figure is worst when hot (4.02 dB at the fast hot crossing and 4.19 dB at ss_hot, both at 1.4 GHz), which is why nf_corners stands in signoff/pending. The fast hot crossing loses about 2.3 dB of mid-band gain against the other corners while its core still trims to 4.00 mA; its cause is not found yet. At the fast high-capacitance crossing REP sits below VMID after HALF comes on, so rep_reg rails (VCR at 1.83 V) and XR drifts 1.5 mV from X. That costs the final current about 0.5 %, and the search decided before HALF came on.
+
+### Replica mismatch at the four corners
+
+`make mismatch` (scripts/replica_mc.py), 200 fixed-seed samples at each corner of I(M1)/(16 I(MR)) with REP at VMID, XR held at X and the 30 mV source degeneration in place, 197 s of CPU time:
+
+| Corner | Mean ratio | Sigma (%) | Min | Max | Outside 5 % |
+|---|---|---|---|---|---|
+| tt | 1.0018 | 1.95 | 0.9485 | 1.0453 | 1 of 200 |
+| ss_hot | 1.0016 | 1.95 | 0.9447 | 1.0451 | 1 of 200 |
+| ss_cold | 1.0019 | 2.11 | 0.9422 | 1.0489 | 2 of 200 |
+| ff_cold | 1.0021 | 2.10 | 0.9451 | 1.0493 | 2 of 200 |
+
+The degeneration brought sigma from 2.3 % to about 2 %, but the share outside 5 % is 0.5 to 1 %, not well under 1 %. Two more terms add to it in the whole circuit: half an LSB of quantisation (about 0.6 %) and rep_reg's offset (sigma about 3.3 mV, which by the drain-voltage slope of 1.1 to 1.6 % per 10 mV, divided by 1.36 for the degeneration, moves MR by about 0.3 to 0.4 %; an estimate, not a run). A larger drop would cut sigma further, but above 30 mV the bypass network gives K below 1 under the band (section Second cut).
+
+### Gate resistance
+
+The explicit gate resistor of M1's fingers (4.3 ohm for the 160 fingers of 5 um) costs 0.09 dB of the band's worst noise figure at tt (3.34 against 3.24 dB with it shorted) and 0.13 dB at 1.05 GHz, and 0.10 dB at ss_hot (4.19 against 4.09 dB). Run: `signoff sim signoff/lna.toml noise` at tt and ss_hot on a copy with the resistor set to 1 mohm.
+
+## Behavioural model
+
+model/lna.va is a two-port: a series R-L-C at each port fitted to S11 and S22 over 0.7 to 1.4 GHz, a voltage source av·v + a3·v³ behind the output impedance, and a voltage and a current noise source at the input with a real correlation. meas/model.py, the model bench, runs the extracted core's S-parameters and noise at the corner, fits the model, compiles it with OpenVAF and simulates it in ngspice.
+
+The noise is fitted from the extracted core's noise figure at 1.05 GHz with 50, 200 and 400 ohm sources, and the model is compared with the core at 100 ohm. For a real source resistance both noise figures have the form a/Rs + b + c·Rs, so three points fix the curve, and the 100 ohm comparison shows that the compiled model and ngspice's noise of OSDI sources reproduce it (error about 1e-6 dB). A two-line Verilog-A resistor with white_noise gave exactly the hand figure in .noise, so ngspice 45 does support noise in compiled models. Because the correlation is real, a reactive source would see less noise in the model than in the core.
+
+The third-order coefficient comes from a 44 ns single-tone run on the schematic core at -36 and -30 dBm. The third harmonic grows 2.1 to 2.4 dB per dB of tone there, not exactly 2, so a3 is taken at the higher level, which gives the lower IIP3. The model bench's two-tone run then gives IIP3 at 1.05 GHz.
+
+| Corner | Core NF at 1.05 GHz | nf_error_db | iip3_dbm | Wall time |
+|---|---|---|---|---|
+| tt | 1.761 dB | 1.0e-6 | 1.97 | 63 s |
+| ss_hot | 2.226 dB | 9.1e-7 | -1.73 | 65 s |
+| ss_cold | 1.495 dB | 1.1e-6 | -1.75 | 72 s |
+| ff_cold | 1.383 dB | 1.1e-6 | 0.70 | 77 s |
+
+Runs: `signoff sim` of the model bench at each corner with the noise fitted at 50, 100 and 200 ohm; the tt run was repeated with the 50, 200 and 400 ohm fit and gave the same figures.
+
+## Calibration logic in the stock flow
+
+flow/run_flow.sh runs OpenROAD-flow-scripts on lna_cal (sky130hd, read through slang) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, then times the routed design again with flow/lna_cal.sdc at both corners with a 5 % derate. The clock is the 10 MHz calibration clock. RST_N reaches only the reset synchroniser, so its path is bounded at 20 ns for recovery and has no removal check.
+
+| Figure | Value |
+|---|---|
+| route violations | 0 |
+| worst setup slack | 19.997 ns (the RST_N bound at the fast corner; 67.0 ns on the clocked path from CMP) |
+| worst hold slack | 0.096 ns (code[3]'s feedback at the fast corner) |
+| routed cells, taps and fillers left out | 98 cells, 1221 um2 (23 flip-flops, 50 gates, 19 repair buffers, 3 clock buffers, 3 inverters) |
+| stock flow's synthesis | 76 cells, 996 um2 |
+| the project's synthesis for the transistor-level runs (build/rtl/synth.log) | 77 cells, 917 um2 |
+| wall time of `bash flow/run_flow.sh` | 68 to 81 s over five runs |
+
+## Planted faults
+
+| Fault | Patch | Caught by | Figures |
+|---|---|---|---|
+| MR's source strapped to S1 in the layout script | tests/faults/mr_source_on_s1.patch | LVS of lna_core | |
+| rep_reg's Miller capacitor on VSS instead of the first stage's output | tests/faults/rep_reg_cc_on_vss.patch | stability row | phase margin 1.85, 4.17, 2.70 and 8.58 degrees at tt, ss_hot, ss_cold and ff_cold (67.0 to 69.9 without it) |
+| Rb drawn with L = 5 instead of 50 um (about 5 kohm) | tests/faults/rb_short_length.patch | nf_typical row | NF 3.59 dB at tt (3.34 without it); the model's NF at 1.05 GHz moves from 1.76 to 1.98 dB, its gain from 15.47 to 15.30 dB and its IIP3 from 1.97 to 1.94 dBm |
+| the SAR clears the next trial bit instead of the decided one | tests/faults/sar_clears_next_bit.patch | logic bench | 5238 failed checks, every search ends at code 63 |
+
+Leaving rep_reg's Miller capacitor out entirely is not caught, because the loop still has 61 to 66 degrees with its unity gain near 160 MHz. The planted slip is the one that hangs the capacitor on ground. Runs: `signoff sim` of the named bench on a copy of the tree with the patch applied, at the corners given.
