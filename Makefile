@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test pytest signoff main sweep mismatch flow model clean
+.PHONY: all setup netlists rtl test pytest signoff main sweep mismatch flow model records plots clean
 all: netlists rtl layout
 
 setup:
@@ -60,6 +60,13 @@ model: build/model/lna.osdi
 build/model/lna.osdi: model/lna.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# model records and datasheet figures, from a whole sign-off run's outputs
+records:
+	$(PYTHON) scripts/model_records.py
+
+plots: records
+	$(PYTHON) scripts/datasheet_plots.py
 
 # lna_cal through the stock OpenROAD flow
 flow:
