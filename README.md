@@ -55,9 +55,9 @@ Two commands set up a fresh machine and do the work:
 | Command | What it does |
 |---|---|
 | `make main` | installs the Python packages, builds the netlists and runs the whole circuit at typical: power-up, calibration, then a 1.05 GHz tone. It prints the trim code, the core current and the gain. |
-| `bash .ci/run` | installs what is missing, builds everything from source and runs the tests (`make test`: pytest, then `signoff run signoff/lna.toml`). |
+| `bash .ci/run` | installs what is missing, builds everything from source and runs the tests (`make test`: pytest, then `signoff run signoff/lna_core.toml` and `signoff run signoff/lna.toml`). |
 
-The project needs the `signoff` command, which is installed on the project's machines, and the tools that it drives (ngspice, xschem, Yosys, Icarus Verilog). Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason. Those rows are open work, not a sign-off.
+The project needs the `signoff` command, which is installed on the project's machines, and the tools that it and the Makefile drive: ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenVAF, and OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME. Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason. Those rows are open work, not a sign-off.
 
 ## Board parts
 
@@ -65,9 +65,11 @@ Lg, Ls and the load choke are not part of the IP. The benches model each as an i
 
 | Part | Value | Q at 1 GHz | Series R |
 |---|---|---|---|
-| Lg | 24 nH | 30 | 5.03 ohm |
-| Ls | 2.2 nH | 15 | 0.92 ohm |
-| Load choke | 26 nH | 10 | 16.3 ohm |
+| Lg | 26 nH | 30 | 5.45 ohm |
+| Ls | 3.2 nH | 15 | 1.34 ohm |
+| Load choke | 20 nH | 10 | 12.6 ohm |
+
+Every fixture also puts 150 fF of bond pad from each of RFIN, LS and LD to ground (bench/board.inc).
 
 ## Ports of lna_top
 
@@ -98,9 +100,11 @@ The calibration logic is rtl/lna_cal.sv. Yosys maps it onto sky130_fd_sc_hd (flo
 | bench/ | ngspice decks, the board parts and the design sweeps' templates |
 | meas/ | Python measurements (numpy, scikit-rf) that the benches' post steps run |
 | tests/ | pytest tests, the logic testbench, cases/ and fixtures/ |
-| flow/ | Yosys synthesis script |
-| scripts/ | netlist writer, RF sweep and replica mismatch run |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review table |
+| flow/ | Yosys synthesis for the transistor-level runs, and the stock OpenROAD flow of lna_cal |
+| layout/ | the Magic script that draws lna_core, and its picture |
+| model/ | the Verilog-A behavioural model |
+| scripts/ | netlist writer, RF sweep, replica mismatch run, model records and datasheet figures |
+| signoff/ | configurations, the locked limits and the pending list |
+| doc/ | datasheet, design notes and the design review table |
 
-Design runs outside CI are make targets: `make sweep` (RF sweep at tt and ss_hot) and `make mismatch` (200 samples of the replica ratio at tt and ss_hot). Their results are in doc/design_notes.md.
+Design runs outside CI are make targets: `make sweep` (the RF sweep), `make mismatch` (200 samples of the replica ratio at each of the four corners), `make records` (the behavioural model's compression, IIP3, gain and noise figure over 0.5 to 2 GHz, from a sign-off run's fitted parameters) and `make plots` (the datasheet's figures from a sign-off run's outputs). Their results are in doc/design_notes.md and doc/datasheet.md.

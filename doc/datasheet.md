@@ -1,0 +1,102 @@
+# tenor-lband datasheet
+
+tenor-lband is a low-noise amplifier macro for 0.7 to 1.4 GHz on SKY130. It takes its signal from a 100 ohm antenna port through a board inductor and drives a 50 ohm load. The amplifier is an inductively degenerated cascode with a MIM capacitor CL from the cascode node to ground, which adds a second input resonance near the lower band edge, so one input network matches the whole octave. At start-up a six-step SAR trims the bias with a 6-bit current DAC until a 1:16 replica of the core carries the reference current that the user sinks from IREF, so the core draws 4.0 mA at every corner. After calibration the clock can stop, and the macro is a plain amplifier.
+
+## Block diagram
+
+```
+             Lg (board)                                   choke (board) to VDD
+ 100 ohm ─────┤├── RFIN ─ Cin ─┬─ G ──┐                LD ─┬─ Cout ─ RFOUT ── 50 ohm
+                               Rb     │  M1 x16 ─ X ─ M2 ───┘
+                               │      │   │       │
+                  NB ──────────┴ MB/MBC  LS ─ Ls (board) to ground
+    bias_ref ─ PB,PC ─ trim_dac ─► follower ─► NB        CL to VSS
+    VCAS ───────────────────────────────── M2, MBC, MRC gates
+    IREF pin ─ trim_sense ─► REP ◄─ MRC ─ XR ─ MR (one M1 unit, gate NB)
+                   VMID ─┐     │          rep_reg holds XR at X
+                       strongarm ─ CMP ─► lna_cal (SAR) ─ CODE[5:0] ─► trim_dac
+              CLK, RST_N ─────────────────┘          └─ DONE, BYPASS, PRECHARGE
+```
+
+| Block | Contents |
+|---|---|
+| lna_core | M1 as 16 units of 50/0.15 um (ten 5 um fingers each) in a 4 x 4 matrix with dummies, cascode M2 (42.4/0.15 um), CL (0.84 pF), bias device MB and replica MR in common centroid with M1, their cascodes, 18 unit source resistors of 120 ohm and a 72 pF MIM that bypasses M1's sources to LS. Drawn by a Magic script, 141.7 x 241.2 um |
+| rf_io | Cin (12.8 pF), Cout (0.9 pF), Rb (50 kohm) and the switch that bypasses it during calibration, decoupling |
+| bias_ref | self-biased VGS/R reference with start-up, mirror gates for the DAC, VCAS |
+| trim_dac | cascoded PMOS DAC, 68.5 LSB fixed, a half-LSB unit and six binary units, driving NB through a native follower |
+| trim_sense | IREF mirror into REP, REP's precharge, VMID |
+| rep_reg | two-stage amplifier that holds the replica's drain at X |
+| strongarm | preamp, StrongARM latch and SR latch |
+| lna_cal | SAR logic on sky130_fd_sc_hd, 98 cells and 1221 um2 after the stock OpenROAD flow |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | RF input, after the board's Lg, DC-blocked on chip |
+| LS | analog | M1's common source, to the board's Ls and ground |
+| LD | analog | cascode drain, to the board's choke and VDD |
+| RFOUT | output | RF output into 50 ohm, DC-blocked on chip |
+| IREF | input | 250 uA reference current, sunk by the user |
+| CLK | input | 10 MHz calibration clock |
+| RST_N | input | active-low reset, calibration starts when it rises |
+| DONE | output | high once the code is final |
+| CODE5..CODE0 | output | trim code, for test |
+| VDD, VSS | supply | one supply for every block |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.71 | 1.80 | 1.89 | V |
+| Temperature | -20 | 27 | 85 | C |
+| IREF, sunk from the pin | | 250 | | uA |
+| CLK frequency during calibration | | 10 | | MHz |
+| Core current after calibration | | 4.0 | | mA |
+| Supply power after calibration, tt | | 8.8 | | mW |
+
+The trimmed current is a ratio of IREF, so its accuracy is IREF's accuracy plus the trim error below. The IREF pin sits at 0.4 to 0.8 V over the corners.
+
+## Calibration
+
+RST_N is synchronised to CLK by two flip-flops, so it can be released at any moment, on a CLK edge too. The logic then waits 8 cycles for the bias, and gives each code bit from the MSB down a slot of 4 cycles. In the first cycle of a slot the trial bit is applied and PRECHARGE sets REP to the comparator's threshold, the next two cycles let REP integrate the difference between the replica's current and IREF's mirror, and in the last cycle the comparator is strobed. The edge after the strobe keeps the bit when the replica is weaker. During the search Rb is bypassed, so M1's gate follows NB at once. After the sixth slot DONE rises, the DAC's half-LSB unit comes on, so the final current rounds to the nearer code, and one cycle later the Rb bypass opens.
+
+```
+CLK      _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
+RST_N    ___|‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+            |<- 2 ->|<-- 8 cycles -->|<- slot, 4 cycles ->| x 6
+PRECHARGE ______________________ ... |‾‾‾|___________|‾‾‾| ... _________
+CMP_CLK   ______________________ ... ___________|‾‾‾|____ ... _________
+CODE      32                       trial bit on, kept or cleared at each slot's end
+DONE      ______________________ ... _____________________ ... ___|‾‾‾‾‾
+BYPASS    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾|____
+```
+
+DONE rises 33 CLK cycles after RST_N is released (measured from the release edge), and the core current has settled to 0.01 % two cycles after DONE. RST_N must be released after VDD and IREF have settled; the bias reference is within 2 % of its final current 0.25 us after a 1 us ramp at the slowest corner.
+
+![Calibration at tt](lna_calibration.png)
+
+## Performance
+
+RESULTS_TABLE
+
+## Board parts
+
+Lg, Ls and the load choke sit on the board. The figures above were simulated with each as an ideal inductor in series with R = 2 pi f L / Q at 1 GHz, and with 150 fF of bond pad from each of RFIN, LS and LD to ground.
+
+| Part | Value | Q at 1 GHz | Purpose |
+|---|---|---|---|
+| Lg | 26 nH | 30 | resonates the input with Cin and M1's Cgs |
+| Ls | 3.2 nH | 15 | sets the real part of the input impedance, gm·Ls/Cgs |
+| Load choke | 20 nH | 10 | DC path to VDD and, with Cout, the output's high-pass match |
+
+Lg moves the input match in frequency, so it is chosen first, for the best S11 at the two band edges together with the board's own pad and trace capacitance. Ls sets the level of the match: a larger Ls raises the real part and lowers the gain. The choke and Cout peak the gain near 1.05 GHz. A choke of lower Q than 10 lowers the gain at 1.4 GHz first. The series resistance of Ls carries the core's 4 mA at DC, but MB and MR sense their sources at the LS pin beside M1's, so its drop does not move the trim.
+
+## Known limits
+
+- S11 and S21 miss their limits over the band with the 150 fF bond pads included: S11 is -5.6 to -5.8 dB at the band edges, and S21 falls to 8.3 to 9.3 dB at 0.7 or 1.4 GHz. The mid-band gain is 15.3 to 16.3 dB. Three recorded searches of the input and output networks found no point that holds both band edges with the pads.
+- The noise figure at the upper band edge exceeds 4 dB at ss_hot (4.19 dB) and at the fast hot low-supply crossing (4.02 dB).
+- The trim is made once, at start-up. The core current then follows the bias reference over temperature and supply, and this drift after the trim has not been simulated.
+- The replica's mismatch puts 0.5 to 1 % of dies outside 5 % of 4.0 mA at some corner (200 samples a corner).
+- The behavioural model's noise is white and fitted at 1.05 GHz, and its noise correlation is real, so it holds for resistive sources near mid-band.
+- Extraction is capacitance only. M1's gate resistance is an explicit resistor computed from the finger geometry.
