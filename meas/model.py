@@ -58,13 +58,61 @@ def series_impedance(frequency, resistance, inductance, capacitance):
     return resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance)
 
 
-def voltage_gain(s21, input_impedance, output_impedance, z1=SOURCE_OHMS, z2=LOAD_OHMS):
-    """av that gives |S21| with the model's own port impedances, S12 taken as zero.
+def port_divider(input_impedance, output_impedance, z1=SOURCE_OHMS, z2=LOAD_OHMS):
+    """S21 over the open-circuit voltage gain, 2 sqrt(z1/z2) Zin/(Zin + z1) z2/(Zout + z2), S12 taken as zero."""
+    return 2 * np.sqrt(z1 / z2) * input_impedance / (input_impedance + z1) * z2 / (output_impedance + z2)
 
-    S21 = -2 sqrt(z1/z2) av Zin/(Zin + z1) z2/(Zout + z2)
+
+def voltage_gain(s21, input_impedance, output_impedance, shape=1.0, z1=SOURCE_OHMS, z2=LOAD_OHMS):
+    """av that gives |S21| with the model's own port impedances and band shape.
+
+    S21 = -2 sqrt(z1/z2) av H Zin/(Zin + z1) z2/(Zout + z2)
     """
-    divider = input_impedance / (input_impedance + z1) * z2 / (output_impedance + z2)
-    return float(abs(s21) / abs(2 * np.sqrt(z1 / z2) * divider))
+    return float(abs(s21) / abs(port_divider(input_impedance, output_impedance, z1, z2) * shape))
+
+
+def band_shape(frequency, resonance, quality, pole):
+    """H = 1 / ((1 + jQ (f/f0 - f0/f)) (1 + jf/fp)), a parallel resonator over its peak, then a single pole."""
+    frequency = np.asarray(frequency, dtype=float)
+    resonator = 1 + 1j * quality * (frequency / resonance - resonance / frequency)
+    return 1 / (resonator * (1 + 1j * frequency / pole))
+
+
+def fit_band_shape(frequency, gain):
+    """f0, Q and fp of the band shape whose magnitude, times a constant k, follows |gain|.
+
+    With u = (f/fc)^2, u0 = (f0/fc)^2 and up = (fp/fc)^2,
+
+        u / |k H|^2 = (Q^2 u^2 / u0 + (1 - 2 Q^2) u + Q^2 u0) (1 + u / up) / k^2,
+
+    a cubic in u whose coefficients are found by linear least squares. Its roots are -up and a
+    complex pair of modulus u0 and real part u0 (1 - 1 / (2 Q^2)). Each row is weighted by
+    |gain|^2, so its residual is about twice the relative error in |gain|.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain))
+    if frequency.shape != magnitude.shape or frequency.size < 5:
+        raise MeasurementError("the band shape needs at least five points of gain, one a frequency")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(magnitude)):
+        raise MeasurementError("gain or frequency not finite")
+    if np.any(frequency <= 0) or np.any(magnitude <= 0):
+        raise MeasurementError("frequency or gain not positive")
+
+    u = (frequency / CENTRE_HZ)**2
+    rows = np.column_stack([u**2, u, np.ones_like(u), 1 / u]) * magnitude[:, None]**2
+    coefficients, *_ = np.linalg.lstsq(rows, np.ones_like(u), rcond=None)
+    roots = np.roots(coefficients)
+    real, pair = roots[roots.imag == 0].real, roots[roots.imag > 0]
+    if roots.size != 3 or real.size != 1 or pair.size != 1 or real[0] >= 0:
+        raise MeasurementError(f"the gain fits no resonator and pole: roots {np.round(roots, 4)}")
+
+    u0 = abs(pair[0])
+    resonance = CENTRE_HZ * np.sqrt(u0)
+    if not frequency.min() <= resonance <= frequency.max():
+        raise MeasurementError(f"the gain's resonance at {resonance:.4g} Hz is outside the sweep")
+    quality = np.sqrt(1 / (2 * (1 - pair[0].real / u0)))
+    pole = CENTRE_HZ * np.sqrt(-real[0])
+    return float(resonance), float(quality), float(pole)
 
 
 def noise_sources(resistances, noise_factors):
@@ -372,9 +420,12 @@ def fit(folder):
     output_impedance = port_impedance(s["s22"], LOAD_OHMS)
     rin, lin, cin = series_rlc(frequency, input_impedance)
     rout, lout, cout = series_rlc(frequency, output_impedance, "output")
+    divider = port_divider(series_impedance(frequency, rin, lin, cin), series_impedance(frequency, rout, lout, cout))
+    resonance, quality, pole = fit_band_shape(frequency, s["s21"] / divider)
     zin = series_impedance(CENTRE_HZ, rin, lin, cin)
     zout = series_impedance(CENTRE_HZ, rout, lout, cout)
-    av = voltage_gain(centre_value(frequency, s["s21"]), zin, zout)
+    shape = band_shape(CENTRE_HZ, resonance, quality, pole)
+    av = voltage_gain(centre_value(frequency, s["s21"]), zin, zout, shape)
 
     factors = [centre_noise_factor(folder / f"model_noise_{ohms:g}.txt", ohms) for ohms in NOISE_SOURCES_OHMS]
     en2, in2, ycor = noise_sources(NOISE_SOURCES_OHMS, factors)
@@ -385,11 +436,12 @@ def fit(folder):
         raise MeasurementError(f"HD3 grows {slope:.2f} dB a dB of tone: not weakly nonlinear")
     a3 = av * ratios[-1]
 
-    parameters = dict(rin=rin, lin=lin, cin=cin, rout=rout, lout=lout, cout=cout,
-                      av=av, a3=a3, en2=en2, in2=in2, ycor=ycor)
+    parameters = dict(rin=rin, lin=lin, cin=cin, rout=rout, lout=lout, cout=cout, av=av, a3=a3,
+                      resonance=resonance, quality=quality, pole=pole, en2=en2, in2=in2, ycor=ycor)
     core = {
         "nf_db": 10 * np.log10(centre_noise_factor(folder / f"model_noise_{SOURCE_OHMS:g}.txt", SOURCE_OHMS)),
         "s21_db": 20 * np.log10(abs(centre_value(frequency, s["s21"]))),
+        "band": (frequency, 20 * np.log10(abs(s["s21"]))),
         "iip3_dbm": iip3_dbm(av, a3, zin),
         "hd3_slope": slope,
     }
@@ -399,6 +451,7 @@ def fit(folder):
 def model_figures(folder):
     frequency, s = sparameters(folder / "model_fit_sparam.txt")
     s21_db = 20 * np.log10(abs(centre_value(frequency, s["s21"])))
+    band = (frequency, 20 * np.log10(abs(s["s21"])))
     nf_db = 10 * np.log10(centre_noise_factor(folder / "model_fit_noise.txt", SOURCE_OHMS))
 
     time, vectors = read(folder / "model_fit_tones.txt", ["out"])
@@ -407,7 +460,16 @@ def model_figures(folder):
     low, high = TWO_TONE_HZ
     fundamentals = [phasor(time, out, low), phasor(time, out, high)]
     products = [phasor(time, out, 2 * low - high), phasor(time, out, 2 * high - low)]
-    return {"s21_db": s21_db, "nf_db": nf_db, "iip3_dbm": two_tone_iip3_dbm(TWO_TONE_DBM, fundamentals, products)}
+    return {"s21_db": s21_db, "band": band, "nf_db": nf_db,
+            "iip3_dbm": two_tone_iip3_dbm(TWO_TONE_DBM, fundamentals, products)}
+
+
+def band_error_db(core, model):
+    """Largest |S21| difference in dB between two (frequency, dB) records on one sweep."""
+    (core_frequency, core_db), (model_frequency, model_db) = core, model
+    if core_frequency.shape != model_frequency.shape or not np.allclose(core_frequency, model_frequency, rtol=1e-9):
+        raise MeasurementError("core and model S-parameters are on different sweeps")
+    return float(np.max(np.abs(model_db - core_db)))
 
 
 def main():
@@ -445,6 +507,7 @@ def main():
     figure("model_nf_db", model["nf_db"])
     figure("nf_error_db", abs(model["nf_db"] - core["nf_db"]))
     figure("s21_error_db", abs(model["s21_db"] - core["s21_db"]))
+    figure("s21_band_error_db", band_error_db(core["band"], model["band"]))
     figure("hd3_slope", core["hd3_slope"])
     figure("iip3_fit_dbm", core["iip3_dbm"])
     figure("iip3_dbm", model["iip3_dbm"])

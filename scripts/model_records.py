@@ -84,7 +84,11 @@ def model_head(title, osdi, parameters):
 
 
 def tones_deck(head, levels, prefix):
-    """Both tones from one 100 ohm source at each level; the last 1/GRID_HZ is kept, a whole period of every product."""
+    """Both tones from one 100 ohm source at each level; the last 1/GRID_HZ is kept, a whole period of every product.
+
+    The largest internal step is a quarter of the output step: at the output step itself the
+    integration error of the resonator and pole moves the IM3 products near -40 dBm by up to 1.5 dB.
+    """
     period = 1 / GRID_HZ
     step = 1 / (max(TWO_TONE_HZ) * 3 * 32)
     low, high = TWO_TONE_HZ
@@ -100,7 +104,7 @@ def tones_deck(head, levels, prefix):
         lines += [
             f"alter @vfirst[sin] = [ 0 {amplitude:.8g} {low:g} ]",
             f"alter @vsecond[sin] = [ 0 {amplitude:.8g} {high:g} ]",
-            f"tran {step:.6g} {2 * period:.6g} 0 {step:.6g}",
+            f"tran {step:.6g} {2 * period:.6g} 0 {step / 4:.6g}",
             "linearize v(rfout)",
             f"wrdata {prefix}_{dbm:g}.txt v(rfout)",
         ]
@@ -237,8 +241,8 @@ def table(root, compression, small_signal):
         lines.append(f"{corner:<10} {gains:<34} {figures}")
     lines += [
         "",
-        f"The port impedances are fitted from {BAND_HZ[0] / 1e9:g} to {BAND_HZ[1] / 1e9:g} GHz, the gain, noise "
-        "and cubic term at 1.05 GHz;",
+        f"The port impedances and the gain's shape are fitted from {BAND_HZ[0] / 1e9:g} to {BAND_HZ[1] / 1e9:g} GHz, "
+        "the gain's level, noise and cubic term at 1.05 GHz;",
         f"from {SWEEP_HZ[0] / 1e9:g} to {BAND_HZ[0] / 1e9:g} and {BAND_HZ[1] / 1e9:g} to {SWEEP_HZ[1] / 1e9:g} GHz "
         "the records are an extrapolation.",
         "The noise sources are white, so the model's NF stays at its 1.05 GHz value across the sweep.",

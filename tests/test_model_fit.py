@@ -105,6 +105,51 @@ def test_series_rlc_known_answer():
 def test_voltage_gain_of_a_matched_amplifier():
     # matched both ends: S21 = -2 sqrt(2) av / 4, so |S21| = 5 needs av = 7.071
     assert model.voltage_gain(5.0, 100.0 + 0j, 50.0 + 0j) == pytest.approx(5 * np.sqrt(2), rel=1e-9)
+    # a band shape of 1/(1 + j) at the centre asks sqrt(2) more
+    assert model.voltage_gain(5.0, 100.0 + 0j, 50.0 + 0j, 1 / (1 + 1j)) == pytest.approx(10.0, rel=1e-9)
+
+
+# band shape
+
+def test_band_shape_known_answer():
+    # Q (f/f0 - f0/f) = 1 at f = f0 (1 + sqrt 5)/2 when Q = 1: the resonator is 3 dB down and
+    # lags by 45 degrees above resonance; the pole alone lags 45 degrees at fp
+    upper = 0.9e9 * (1 + np.sqrt(5)) / 2
+    assert model.band_shape(upper, 0.9e9, 1.0, 1e20) == pytest.approx(1 / (1 + 1j), rel=1e-9)
+    assert model.band_shape(0.9e9, 0.9e9, 3.0, 0.9e9) == pytest.approx(1 / (1 + 1j), rel=1e-9)
+
+
+def test_band_shape_fit_recovers_a_known_resonator():
+    frequency = np.linspace(*model.BAND_HZ, 29)
+    gain = -7.0 * model.band_shape(frequency, 0.9e9, 1.4, 1.5e9)
+    assert model.fit_band_shape(frequency, gain) == pytest.approx((0.9e9, 1.4, 1.5e9), rel=1e-6)
+
+
+def test_band_shape_fit_of_a_sharper_resonator_above_the_centre():
+    frequency = np.linspace(*model.BAND_HZ, 29)
+    gain = 3.0 * model.band_shape(frequency, 1.2e9, 4.0, 0.8e9)
+    assert model.fit_band_shape(frequency, gain) == pytest.approx((1.2e9, 4.0, 0.8e9), rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", [
+    np.full(29, 3.0),
+    3.0 / np.abs(model.band_shape(np.linspace(0.7e9, 1.4e9, 29), 1.05e9, 1.4, 1e12)),
+    np.where(np.arange(29) == 11, np.nan, 3.0),
+    np.where(np.arange(29) == 11, 0.0, 3.0),
+    np.full(4, 3.0),
+])
+def test_band_shape_fit_refuses_garbled_gain(gain):
+    # flat, notched, a hole, a zero and too few points
+    frequency = np.linspace(*model.BAND_HZ, 29)[:gain.size]
+    with pytest.raises(MeasurementError):
+        model.fit_band_shape(frequency, gain)
+
+
+def test_band_error_needs_one_sweep():
+    core = (np.linspace(0.7e9, 1.4e9, 29), np.zeros(29))
+    assert model.band_error_db(core, (core[0], np.linspace(-0.2, 0.3, 29))) == pytest.approx(0.3)
+    with pytest.raises(MeasurementError):
+        model.band_error_db(core, (np.linspace(0.7e9, 1.4e9, 15), np.zeros(15)))
 
 
 def test_garbled_sparameters_fail():
@@ -131,8 +176,9 @@ def test_compiled_model_noise_and_iip3(tmp_path):
     assert shutil.which("openvaf"), "OpenVAF is not installed"
     assert shutil.which("ngspice"), "ngspice is not installed"
     # a 100 ohm port with en alone at 4kT0 x 100 ohm: F = 2, and the cubic of the first test
-    parameters = dict(rin=100.0, lin=0.0, cin=1.0, rout=50.0, lout=0.0, cout=1.0,
-                      av=10.0, a3=-300.0, en2=FOUR_KT0 * 100, in2=0.0, ycor=0.0)
+    # behind a resonator at the centre with its pole far above
+    parameters = dict(rin=100.0, lin=0.0, cin=1.0, rout=50.0, lout=0.0, cout=1.0, av=10.0, a3=-300.0,
+                      resonance=model.CENTRE_HZ, quality=1.0, pole=1e15, en2=FOUR_KT0 * 100, in2=0.0, ycor=0.0)
     osdi = model.compile_model(tmp_path)
     for name, lines in model.model_decks(osdi, parameters).items():
         model.simulate(tmp_path, f"model_fit_{name}", lines)
@@ -144,10 +190,21 @@ def test_compiled_model_noise_and_iip3(tmp_path):
     assert figures["s21_db"] == pytest.approx(20 * np.log10(10 * np.sqrt(2) / 2), abs=0.01)
 
 
+def test_compiled_model_band_shape(tmp_path):
+    parameters = dict(rin=100.0, lin=0.0, cin=1.0, rout=50.0, lout=0.0, cout=1.0, av=10.0, a3=0.0,
+                      resonance=0.9e9, quality=1.4, pole=1.5e9, en2=0.0, in2=0.0, ycor=0.0)
+    osdi = model.compile_model(tmp_path)
+    model.simulate(tmp_path, "model_fit_sparam", model.model_decks(osdi, parameters)["sparam"])
+    frequency, s = model.sparameters(tmp_path / "model_fit_sparam.txt")
+    # matched, S21 = -(av / sqrt 2) H, inverting at the resonance
+    expected = -10.0 / np.sqrt(2) * model.band_shape(frequency, 0.9e9, 1.4, 1.5e9)
+    assert s["s21"] == pytest.approx(expected, rel=1e-4, abs=1e-6)
+
+
 @pytest.mark.parametrize("ycor, factor", [(-0.005, 1.25), (0.005, 3.25)])
 def test_compiled_model_correlation_sign(tmp_path, ycor, factor):
-    parameters = dict(rin=100.0, lin=0.0, cin=1.0, rout=50.0, lout=0.0, cout=1.0,
-                      av=10.0, a3=-300.0, en2=FOUR_KT0 * 100, in2=0.0, ycor=ycor)
+    parameters = dict(rin=100.0, lin=0.0, cin=1.0, rout=50.0, lout=0.0, cout=1.0, av=10.0, a3=-300.0,
+                      resonance=model.CENTRE_HZ, quality=1.0, pole=1e15, en2=FOUR_KT0 * 100, in2=0.0, ycor=ycor)
     osdi = model.compile_model(tmp_path)
     model.simulate(tmp_path, "model_fit_noise", model.model_decks(osdi, parameters)["noise"])
     assert model.centre_noise_factor(tmp_path / "model_fit_noise.txt", 100.0) == pytest.approx(factor, rel=1e-3)

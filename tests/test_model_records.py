@@ -15,8 +15,9 @@ SPEC = importlib.util.spec_from_file_location("model_records", SCRIPT)
 records = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(records)
 
-# y = 10 v - 50 v^3 behind 100 ohm in and 50 ohm out
+# y = 10 v - 50 v^3 behind 100 ohm in and 50 ohm out, shaped by a resonator and a pole
 A1, A3 = 10.0, -50.0
+RESONANCE, QUALITY, POLE = 1.05e9, 1.0, 3e9
 
 
 def two_tone_cubic(input_dbm):
@@ -35,6 +36,7 @@ def expected_p1db():
 
 def parameter_text(**changes):
     values = dict(rin=100, lin=0, cin=1, rout=50, lout=0, cout=1, av=A1, a3=A3,
+                  resonance=RESONANCE, quality=QUALITY, pole=POLE,
                   en2=0, in2=4 * model.BOLTZMANN * model.T0 / 100, ycor=0)
     values.update(changes)
     return "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
@@ -119,9 +121,12 @@ def test_script_on_a_resistive_cubic(tmp_path):
     assert float(figures["iip3_dbm"]) == pytest.approx(1.249, abs=0.15)
     assert float(figures["p1db_dbm"]) == pytest.approx(-13.157, abs=0.05)
 
-    # |S21| = 2 sqrt(100/50) av (1/2)(1/2) = av/sqrt(2): 17.0 dB; a 100 ohm shunt noise current gives F = 2
+    # |S21| = 2 sqrt(100/50) av |H| (1/2)(1/2) = av |H| / sqrt(2): 16.99 dB at the resonance less the
+    # pole's 0.50 dB; a 100 ohm shunt noise current gives F = 2
     table = np.loadtxt(out / "gain_nf_ss_cold.csv", delimiter=",", skiprows=2)
-    assert table[:, 1] == pytest.approx(20 * np.log10(A1 / np.sqrt(2)), abs=0.01)
+    shape = np.abs(model.band_shape(table[:, 0], RESONANCE, QUALITY, POLE))
+    assert table[:, 1] == pytest.approx(20 * np.log10(A1 / np.sqrt(2) * shape), abs=0.01)
+    assert np.interp(RESONANCE, table[:, 0], table[:, 1]) == pytest.approx(16.99 - 0.50, abs=0.01)
     assert table[:, 2] == pytest.approx(3.0103, abs=0.01)
     assert "extrapolation" in result.stdout
 
