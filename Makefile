@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test pytest signoff main sweep mismatch flow model records plots clean
+.PHONY: all setup netlists rtl test pytest signoff main sweep mismatch trim flow model records plots clean
 all: netlists rtl layout
 
 setup:
@@ -60,6 +60,10 @@ model: build/model/lna.osdi
 build/model/lna.osdi: model/lna.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# the 64 codes, Ls's DC drop and the strongarm on REP, tables in build/trim_runs
+trim: netlists layout
+	$(PYTHON) scripts/trim_runs.py
 
 # model records and datasheet figures, from a whole sign-off run's outputs
 records:
