@@ -526,3 +526,58 @@ flow/run_flow.sh runs OpenROAD-flow-scripts on lna_cal (sky130hd, read through s
 | the SAR clears the next trial bit instead of the decided one | tests/faults/sar_clears_next_bit.patch | logic bench | 5238 failed checks, every search ends at code 63 |
 
 Leaving rep_reg's Miller capacitor out entirely is not caught, because the loop still has 61 to 66 degrees with its unity gain near 160 MHz. The planted slip is the one that hangs the capacitor on ground. Runs: `signoff sim` of the named bench on a copy of the tree with the patch applied, at the corners given.
+
+## Trim accuracy
+
+### Whole sign-off run
+
+The first clean-clone run of this cut (`bash .ci/run`, 44 min 53 s, with other design runs on the same 8 cores) ended SIGNOFF OPEN for both configurations. Without mismatch the whole circuit trims within 0.7 % at every corner. With the 32 fixed-seed mismatch samples:
+
+| Corner | Trim error of samples 1 to 8 (%) | cal_cycles |
+|---|---|---|
+| tt | 7.54, 2.34, 1.25, 0.03, 3.58, 0.41, 4.31, 1.46 | 33, except 25 in sample 1 |
+| ss_hot | 6.80, 2.23, 1.18, 0.29, 2.70, 0.57, 3.56, 0.79 | 33 |
+| ss_cold | 9.58, 1.78, 1.81, 1.39, 2.96, 0.79, 3.07, 1.68 | 33 |
+| ff_cold | 4.01, 3.30, 1.86, 0.44, 3.96, 1.71, 4.05, 1.48 | 35, 33, 33, 32, 33, 36, 33, 36 |
+
+Sample 1 ends low at every corner. The same draw in a static trim on operating points (a scratch deck with the small-signal fixture and bench/trim.inc, run by `signoff sim` with 24 samples at tt) ends at -7.5 %, and there the replica ratio I(M1)/(16 I(MR)), measured with REP forced to VMID, accounts for -7.1 %. Over the 24 samples that ratio has a sigma of 2.8 % on the extracted core and 3.1 % on the schematic, while the IREF mirror adds 0.3 % and rep_reg's offset (sigma 4.2 mV on XR - X) about 0.8 %. `make mismatch` gives 1.95 % for the same ratio. Its deck holds NB, VCAS and VCR with bench sources and searches them to 4 mA, and the cause of the difference is not found yet. The trim current row therefore stays in signoff/pending.
+
+### The logic with mismatch
+
+In 5 of the 32 runs DONE rose after 25, 32, 35 or 36 cycles instead of 33. A debug copy of tt sample 1 (its own run.sp with more nodes saved and signoff's .spiceinit) shows the wait flip-flop falling from 1.8 V to 0 within 0.4 ns of the start of a raw CLK edge at 1.5 us, while the buffered clock was still at 0 V and RST_N's synchronised reset had long been released. The search then ran without its wait. The same deck without mismatch, and the lna_cal deck at every corner and crossing, count correctly. The cause is not found, so the case is listed in signoff/pending as logic_miscount_mismatch.
+
+### Codes, Ls and the comparator
+
+`make trim` (scripts/trim_runs.py) runs three decks of bench/sweep through `signoff sim`:
+
+| Corner | Kept code | Nearest to 4.0 mA with the half-LSB unit on | LSB (%) | Final error (%) |
+|---|---|---|---|---|
+| tt | 35 | 35 | 0.928 | -0.308 |
+| ss_hot | 54 | 54 | 0.797 | -0.059 |
+| ss_cold | 55 | 55 | 0.788 | +0.046 |
+| ff_cold | 12 | 12 | 1.209 | -0.172 |
+
+The code sweep runs on the schematic core, which trims 4 to 5 codes higher than the extracted one (31, 50, 50 and 8). At every corner the search keeps the code nearest 4.0 mA, the current rises steadily with the code, and the half-LSB unit is worth 0.51 to 0.55 LSB.
+
+Ls at Q = 15 drops 6 mV at DC. Against Q = 1000 it moves the trimmed current by -0.028, -0.023, -0.030 and +0.018 % at tt, ss_hot, ss_cold and ff_cold, with the same codes.
+
+The strongarm with REP from its real mirror decides 0.1 LSB correctly after a settled slot and after a slot railed the same way. After a code step of 16 or a slot railed the other way it decides wrongly in 4 of 10 slots at ss_cold, 1 at ff_cold and 3 at tt. NB settles within about 50 ns of a code step, but M1's gate follows through the Rb bypass switch (1 um wide, with NB at 0.84 V on its source it is barely on at ss_cold) and Cin's 12.8 pF. X is then 10 to 20 mV off, rep_reg copies that onto XR, and MR's drain voltage outweighs 0.1 LSB. A 10 um switch halved the wrong decisions at ss_cold (2 of 10) but took the NB follower's phase margin with the bypass on from 92 to 55 degrees at ff_cold and cost S11 0.07 dB, so the 1 um switch stays and the case is listed.
+
+### CI time
+
+Wall time of each bench in that run, with 8 runs side by side and other design runs on the same cores:
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| whole, nominal | 4 | 369 to 395 s |
+| whole, mismatch samples | 32 | 502 to 589 s |
+| startup | 4 | 99 to 104 s |
+| cal_logic (ff_cold) | 1 | 116 s |
+| flow | 1 | 71 s |
+| model | 4 | 50 to 59 s |
+| stability | 4 | 21 to 30 s |
+| sparam | 4 | 12 to 13 s |
+| noise | 4 | 8 to 12 s |
+| logic | 1 | under 1 s |
+
+The spec check took 2627 s, the faults check 46 s and signoff/lna_core.toml about 30 s. The whole bench is nearly all of the time, and CI as a whole stays above its aim of 30 minutes.
