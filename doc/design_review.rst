@@ -47,7 +47,8 @@ degeneration, the NB follower and the shorter calibration).
        replica whose source is on VSS, and M1 runs 1.3 to 1.9 % low.
      - major
      - The sources of MB and MR tap the LS pin beside M1's sources.
-     - Whole bench with Ls at Q = 15 and Q = 1000: not run yet.
+     - ``make trim``: Ls at Q = 15 against Q = 1000 moves the trimmed current by 0.03 %
+       at most, with the same codes.
    * - 4
      - MR's drain against X. MRC's drain sits at VMID while M2's sits near VDD, so DIBL
        moves MR's drain away from X and M1 ends 1.6 to 6.4 % high.
@@ -60,23 +61,25 @@ degeneration, the NB follower and the shorter calibration).
        code below the target, an error of 0 to -1 LSB.
      - minor
      - A half-LSB unit in the DAC (see case 13 for when it is on).
-     - Operating-point sweep of the 64 codes at each corner: not run yet.
+     - ``make trim``: the 64 codes at each corner; the search keeps the code nearest
+       4.0 mA, within 0.33 LSB.
    * - 6
      - Reset and bias wait. The MSB was strobed before the bias had settled, and a reset
        released near a CLK edge let flip-flops leave reset on different edges.
      - major
-     - Two-stage reset synchroniser with asynchronous assertion, 32 cycles of bias wait,
-       80 cycles in all.
+     - Two-stage reset synchroniser with asynchronous assertion; the wait is now 8 cycles
+       and DONE comes after 33 (row 24).
      - Whole bench with RST_N released on a CLK edge at the four corners; startup bench
        with 1 us and 1 ms ramps at the four corners; logic testbench with the new counts.
-       The release at the end of the ramp is not run yet.
+       The release at the end of the ramp is not run yet. With mismatch the logic
+       miscounted in 5 of 32 whole runs, listed in signoff/pending.
    * - 7
      - Comparator offset and kickback on a REP node of 50 to 100 kohm and an undecoupled
        VMID, 0.5 to 0.8 % of bias on every decision.
      - minor
      - VMID decoupled by at least 2 pF, input pair sized for offset.
-     - Strongarm bench with REP fed from its mirror and IREF stepped by 0.1 LSB: not run
-       yet.
+     - ``make trim``, the strongarm deck: 0.1 LSB decided correctly from a settled slot at
+       tt, ss_cold and ff_cold; the cases after a code step are row 28.
    * - 8
      - M1's gate lags NB through Rb and Cin + Cgs by about 0.6 us, while the loop senses
        MR at once.
@@ -123,7 +126,7 @@ degeneration, the NB follower and the shorter calibration).
      - The half-LSB unit is off during the search and switched on by DONE, in the
        whole circuit and in the small-signal benches' own search.
      - Whole bench (HALF follows DONE) and the small-signal benches' search; the code
-       sweep at each corner is not run yet.
+       sweep of ``make trim`` at each corner (half-LSB unit worth 0.51 to 0.55 LSB).
    * - 14
      - The crossings swapped only resistors. Slow transistors with low MIM capacitance
        move the second input resonance up while gm is low, and S11 at 0.7 GHz can pass
@@ -236,15 +239,17 @@ degeneration, the NB follower and the shorter calibration).
      - critical
      - An NMOS switch bypasses Rb during the search and opens one cycle after DONE.
      - The whole circuit's code equals the small-signal benches' search at tt (26) and ss_hot
-       (45) without mismatch. V(G) against V(NB) at each strobe was not saved.
+       (45) without mismatch. The strongarm deck of ``make trim`` shows G still 7 mV behind
+       NB at the strobe after a 16-code step at ss_cold, and wrong decisions of 0.1 LSB
+       there (row 28).
    * - 28
      - REP and rep_reg do not recover within a slot after a decision that railed them.
      - critical
      - REP is precharged from its own divider at the start of each slot.
-     - A debug copy of the whole bench at tt shows REP railed at 1.53 V and back near the
-       threshold after each precharge, with every decision matching the search. The
-       strongarm step test of 0.1 LSB after a railed slot, and the 64-code sweep, are
-       listed in signoff/pending until recorded.
+     - ``make trim``: 0.1 LSB is decided correctly after a settled slot and after one
+       railed the same way, but wrongly after a 16-code step or a slot railed the other
+       way in 4 of 10 slots at ss_cold and 1 at ff_cold, through M1's gate lag (row 27).
+       Listed in signoff/pending as comparator_after_step.
    * - 29
      - The trim's random part does not close at 2.3 to 3 % sigma.
      - critical
