@@ -487,7 +487,7 @@ The explicit gate resistor of M1's fingers (4.3 ohm for the 160 fingers of 5 um)
 
 ## Behavioural model
 
-model/lna.va is a two-port: a series R-L-C at each port fitted to S11 and S22 over 0.7 to 1.4 GHz, a voltage source av·v + a3·v³ behind the output impedance, and a voltage and a current noise source at the input with a real correlation. meas/model.py, the model bench, runs the extracted core's S-parameters and noise at the corner, fits the model, compiles it with OpenVAF and simulates it in ngspice.
+model/lna.va is a two-port: a series R-L-C at each port fitted to S11 and S22 over 0.7 to 1.4 GHz, a current av·v + a3·v³ into a 1 ohm tank (a parallel resonator followed by one real pole) whose voltage drives the output source behind the output impedance, and a voltage and a current noise source at the input with a real correlation. The tank's centre, Q and pole are fitted by least squares to the core's S21 over the band, and av then makes |S21| exact at 1.05 GHz. Over 0.7 to 1.4 GHz the model's S21 stays within 0.042, 0.063, 0.062 and 0.046 dB of the extracted core's at tt, ss_hot, ss_cold and ff_cold; with a constant gain it had been 3.8 to 5.9 dB high at 1.4 GHz. At ss_hot and ss_cold the fitted pole sits at or below the resonance, so it is a fitted shape, not a physical element. meas/model.py, the model bench, runs the extracted core's S-parameters and noise at the corner, fits the model, compiles it with OpenVAF and simulates it in ngspice.
 
 The noise is fitted from the extracted core's noise figure at 1.05 GHz with 50, 200 and 400 ohm sources, and the model is compared with the core at 100 ohm. For a real source resistance both noise figures have the form a/Rs + b + c·Rs, so three points fix the curve, and the 100 ohm comparison shows that the compiled model and ngspice's noise of OSDI sources reproduce it (error about 1e-6 dB). A two-line Verilog-A resistor with white_noise gave exactly the hand figure in .noise, so ngspice 45 does support noise in compiled models. Because the correlation is real, a reactive source would see less noise in the model than in the core.
 
