@@ -97,6 +97,8 @@ Lg moves the input match in frequency, so it is chosen first, for the best S11 a
 - S11 and S21 miss their limits over the band with the 150 fF bond pads included: S11 is -5.6 to -5.8 dB at the band edges, and S21 falls to 8.3 to 9.3 dB at 0.7 or 1.4 GHz. The mid-band gain is 15.3 to 16.3 dB. Three recorded searches of the input and output networks found no point that holds both band edges with the pads.
 - The noise figure at the upper band edge exceeds 4 dB at ss_hot (4.19 dB) and at the fast hot low-supply crossing (4.02 dB).
 - The trim is made once, at start-up. The core current then follows the bias reference over temperature and supply, and this drift after the trim has not been simulated.
-- The replica's mismatch puts 0.5 to 1 % of dies outside 5 % of 4.0 mA at some corner (200 samples a corner).
+- The trim is limited by the replica's mismatch. In the sign-off run 3 of the 32 mismatch samples end outside 5 % of 4.0 mA (all the same draw, 6.8 to 9.6 % low), and the replica ratio's sigma inside the circuit is about 3 %.
+- With mismatch the calibration logic on transistors miscounted its wait or slots in 5 of 32 simulated runs (DONE after 25 to 36 cycles instead of 33). Its cause is open.
+- After a large code step the comparator can decide a tenth of an LSB wrongly, because M1's gate follows the bias node through a weak bypass switch. This costs at most about one LSB (0.8 to 1.2 %).
 - The behavioural model's noise is white and fitted at 1.05 GHz, and its noise correlation is real, so it holds for resistive sources near mid-band.
 - Extraction is capacitance only. M1's gate resistance is an explicit resistor computed from the finger geometry.
