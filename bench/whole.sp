@@ -6,7 +6,8 @@ tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz to
 .option num_threads=1
 * Gear with a charge tolerance far below a cell's internal charge, as in the lna_cal deck. With the
 * default 1e-14 C a step across the start of a CLK edge could flip a flip-flop with no edge at its clock.
-.option method=gear chgtol=1e-16 klu
+* With mismatch the same flip still showed at reltol=1e-3 (tt sample 1), so reltol is tightened too.
+.option method=gear chgtol=1e-16 reltol=1e-4 klu
 
 .param t_release=1.3u t_read=5.2u t_tone=5.25u t_stop=5.27u
 

@@ -257,7 +257,7 @@ def main():
                         help="the model bench's run folders, one a corner")
     parser.add_argument("--out", default=str(ROOT / "build" / "records"))
     args = parser.parse_args()
-    root, out = Path(args.root), Path(args.out)
+    root, out = Path(args.root), Path(args.out).resolve()
     runs = out / "runs"
     runs.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()

@@ -18,35 +18,33 @@ tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for
 
 ## Results
 
-The table below is from the first cut, before rep_reg, the bond pads and the drawn core. The second cut has not had a whole sign-off run yet, and its single-bench figures are in doc/design_notes.md (section Second cut).
-
-The figures are from one whole `signoff run signoff/lna.toml`, made by `bash .ci/run` in a fresh clone on 2026-12-23 (90 minutes on 8 cores). Every analog figure is from the schematics with estimated wire loads, since nothing is drawn or extracted yet. Each is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
+The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit c67e5b9 on 2026-12-23 (49 min 53 s on 8 cores; each configuration ended SIGNOFF OPEN). lna_core is extracted from its drawn layout (capacitance only) in the sparam, noise, whole and model benches, and the other blocks are schematics; startup and stability run schematics. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| nf_corners | at most 4 dB | 2.44 | 3.14 | 2.15 | 1.79 | schematic | met |
-| nf_typical | at most 3.5 dB | 2.44 |  |  |  | schematic | met |
-| s11 | at most -7 dB | -6.89 | -7.72 | -7.97 | -5.89 | schematic | pending |
-| s21 | at least 10 dB | 11.2 | 10.1 | 11.1 | 12.5 | schematic | met |
-| rollett_k | at least 1  | 3.48 | 5.04 | 4.21 | 2.18 | schematic | met |
-| delta | at most 1  | 0.987 | 0.986 | 0.985 | 0.987 | schematic | met |
-| trim_current | at most 5 % | 4.39 (worst of 8) | 3.63 (worst of 8) | 4.26 (worst of 8) | 60.2 (worst of 8) | schematic | pending |
-| cal_cycles | at most 100 cycles | 81 (worst of 8) | 81 (worst of 8) | 81 (worst of 8) | 81 (worst of 8) | schematic | met (see below) |
-| power | at most 18 mW | 8.68 |  |  |  | schematic | met |
-| nf_typical_stretch (stretch) | at most 3 dB | 2.44 |  |  |  | schematic | met |
-| iip3 (stretch) | at least -12 dBm | not run | not run | not run | not run | - | no model yet |
-| function_typical | at least 10 dB | 17.5 |  |  |  | schematic | met |
-| function | at least 10 dB | 17.5 | 16.8 | 17.6 | 18.4 | schematic | met |
-| startup | at most 2 us | 0.00563 | 0.106 | 0.29 | 0 | schematic | met |
-| model_nf | at most 0.3 dB | not run | not run | not run | not run | - | pending |
-| logic_bench | at most 0  | 0 |  |  |  | Icarus | met |
-| logic_reset | at most 0  | 0 |  |  |  | Icarus | met |
-| flow_violations | at most 0  | not run |  |  |  | - | pending |
-| flow_setup | at least 0 ns | not run |  |  |  | - | pending |
-| flow_hold | at least 0 ns | not run |  |  |  | - | pending |
+| nf_corners | at most 4 dB | 3.34 | 4.19 | 2.92 | 2.51 | extracted core | pending |
+| nf_typical | at most 3.5 dB | 3.34 |  |  |  | extracted core | met |
+| s11 | at most -7 dB | -5.61 | -5.80 | -5.84 | -5.72 | extracted core | pending |
+| s21 | at least 10 dB | 8.87 | 8.29 | 9.28 | 8.56 | extracted core | pending |
+| rollett_k | at least 1 | 3.19 | 3.52 | 3.70 | 2.21 | extracted core | met |
+| delta | at most 1 | 0.995 | 0.998 | 0.997 | 0.993 | extracted core | met |
+| trim_current | at most 5 % | 7.54 (worst of 8) | 6.80 (worst of 8) | 9.58 (worst of 8) | 4.05 (worst of 8) | extracted core, transistors and logic | pending |
+| cal_cycles | at most 100 cycles | 25 to 33 | 33 to 33 | 33 to 33 | 32 to 36 | same runs | met (see below) |
+| power | at most 18 mW | 8.76 |  |  |  | same runs | met |
+| nf_typical_stretch (stretch) | at most 3 dB | 3.34 |  |  |  | extracted core | not met |
+| iip3 (stretch) | at least -12 dBm | 2.02 | -1.73 | -1.74 | 0.72 | model | met |
+| function_typical | at least 10 dB | 15.45 |  |  |  | extracted core, transistors and logic | met |
+| function | at least 10 dB | 15.45 | 15.32 | 16.29 | 15.53 | extracted core, transistors and logic | met |
+| startup | at most 2 us | 0.005 | 0.026 | 0.239 | 0.000 | schematic | met |
+| stability | at least 45 deg | 67.0 | 64.8 | 70.3 | 69.8 | schematic | met |
+| model_nf | at most 0.3 dB | 1.0e-06 | 9.2e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
+| logic_bench | 0 | 0 |  |  |  | Icarus | met |
+| logic_reset | 0 | 0 |  |  |  | Icarus | met |
+| flow_violations | 0 | 0 |  |  |  | routed lna_cal | met |
+| flow_setup | at least 0 ns | 19.997 |  |  |  | routed lna_cal | met |
+| flow_hold | at least 0 ns | 0.096 |  |  |  | routed lna_cal | met |
 
-That run ended SIGNOFF FAIL on one pending row that had nothing failing under it (iip3, a stretch row), which was then removed. Every other failing row is listed in signoff/pending with its reason. Note that cal_cycles meets its limit at ff_cold only in number: in some ff_cold samples the logic on transistors raised DONE after 45 to 80 cycles, because its count advanced on a falling CLK edge. This is open (signoff/pending, ff_cold_logic). At the other three corners all 24 samples calibrate in 81 cycles.
-
+Every row marked pending is listed in signoff/pending with its reason. cal_cycles meets its limit, but in 5 of the 32 mismatch runs of that sign-off the logic on transistors miscounted (25 to 36 cycles instead of 33). A rerun of tt sample 1 with reltol = 1e-4 counted correctly (33 cycles, the same code), so the miscount is the simulator's tolerance rather than the logic, and the whole bench now runs with that tolerance. The table has not been renewed since that change. The sign-off with lna_core alone (signoff/lna_core.toml) passes DRC and LVS, and its one row, core_s21, is pending at 8.42 dB (ss_hot) for the same bond pad reason as s21.
 
 ## Set-up and use
 
