@@ -197,8 +197,8 @@ degeneration, the NB follower and the shorter calibration).
      - lna_cal alone at ff_cold in CI (row cal_logic_ff, 0 miscounts), and at ss_hot and the
        three crossings once; the whole bench at every corner with its samples in CI, where
        the logic still miscounted in 5 of 32 runs with mismatch. A rerun of one of them
-       with reltol = 1e-4 counted correctly, and the whole bench now uses it; listed in
-       signoff/pending until a sign-off has run with it.
+       with reltol = 1e-4 counted correctly; with it in the whole bench the next sign-off
+       counted 33 cycles in all 36 runs.
    * - 22
      - S21 had 0.13 dB to spare at ss_hot before any layout.
      - major

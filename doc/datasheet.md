@@ -138,7 +138,7 @@ Lg moves the input match in frequency, so it is chosen first, for the best S11 a
 - The noise figure at the upper band edge exceeds 4 dB at ss_hot (4.19 dB) and at the fast hot low-supply crossing (4.02 dB).
 - The trim is made once, at start-up. The core current then follows the bias reference over temperature and supply, and this drift after the trim has not been simulated.
 - The trim is limited by the replica's mismatch. In the sign-off run 3 of the 32 mismatch samples end outside 5 % of 4.0 mA (all the same draw, 6.8 to 9.6 % low), and the replica ratio's sigma inside the circuit is about 3 %.
-- In the sign-off run above the calibration logic miscounted in 5 of 32 mismatch runs (DONE after 25 to 36 cycles instead of 33). A rerun of one of them with a tighter simulator tolerance counted correctly, so this is taken as a simulation artifact; the benches now run with that tolerance.
+- In the sign-off run above the calibration logic miscounted in 5 of 32 mismatch runs (DONE after 25 to 36 cycles instead of 33). A rerun of one of them with a tighter simulator tolerance counted correctly, and the next sign-off, with that tolerance in the whole bench, counted 33 cycles in all 36 runs, so this was a simulation artifact.
 - After a large code step the comparator can decide a tenth of an LSB wrongly, because M1's gate follows the bias node through a weak bypass switch. This costs at most about one LSB (0.8 to 1.2 %).
 - The behavioural model's noise is white and fitted at 1.05 GHz, and its noise correlation is real, so it holds for resistive sources near mid-band.
 - Extraction is capacitance only. M1's gate resistance is an explicit resistor computed from the finger geometry.

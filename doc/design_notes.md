@@ -544,7 +544,7 @@ Sample 1 ends low at every corner. The same draw in a static trim on operating p
 
 ### The logic with mismatch
 
-In 5 of the 32 runs DONE rose after 25, 32, 35 or 36 cycles instead of 33. A debug copy of tt sample 1 (its own run.sp with more nodes saved and signoff's .spiceinit) shows the wait flip-flop falling from 1.8 V to 0 within 0.4 ns of the start of a raw CLK edge at 1.5 us, while the buffered clock was still at 0 V and RST_N's synchronised reset had long been released. The search then ran without its wait. The same deck without mismatch, and the lna_cal deck at every corner and crossing, count correctly. A rerun of the same deck with reltol = 1e-4 (against the default 1e-3) counted correctly, 33 cycles with the same code 17, so the flip is the simulator's tolerance and not the logic. The whole bench now runs with reltol = 1e-4, which made that rerun about 1.5 times as long. The four ff_cold runs were not rerun, so the case stays in signoff/pending as logic_miscount_mismatch until a sign-off has run with the new tolerance.
+In 5 of the 32 runs DONE rose after 25, 32, 35 or 36 cycles instead of 33. A debug copy of tt sample 1 (its own run.sp with more nodes saved and signoff's .spiceinit) shows the wait flip-flop falling from 1.8 V to 0 within 0.4 ns of the start of a raw CLK edge at 1.5 us, while the buffered clock was still at 0 V and RST_N's synchronised reset had long been released. The search then ran without its wait. The same deck without mismatch, and the lna_cal deck at every corner and crossing, count correctly. A rerun of the same deck with reltol = 1e-4 (against the default 1e-3) counted correctly, 33 cycles with the same code 17, so the flip is the simulator's tolerance and not the logic. The whole bench now runs with reltol = 1e-4, which made that rerun about 1.5 times as long. The clean-clone sign-off of the next commit (f2d187f), with reltol = 1e-4, counted 33 cycles in all 36 whole runs, and the trim errors moved by less than 0.5 % of their value (tt sample 8 from 1.46 to 0.99 %).
 
 ### Codes, Ls and the comparator
 
@@ -580,4 +580,4 @@ Wall time of each bench in that run, with 8 runs side by side and other design r
 | noise | 4 | 8 to 12 s |
 | logic | 1 | under 1 s |
 
-The spec check took 2627 s, the faults check 46 s and signoff/lna_core.toml about 30 s. A second clean-clone run (commit c67e5b9, with the machine otherwise idle) took 49 min 53 s in all, with 2834 s for the spec check and 70 s for the faults, and gave the same figures. The tighter tolerance of the whole bench, added after it, will lengthen CI further. The whole bench is nearly all of the time, and CI as a whole stays above its aim of 30 minutes.
+The spec check took 2627 s, the faults check 46 s and signoff/lna_core.toml about 30 s. A second clean-clone run (commit c67e5b9, with the machine otherwise idle) took 49 min 53 s in all, with 2834 s for the spec check and 70 s for the faults, and gave the same figures. With the tighter tolerance of the whole bench the clean-clone run of commit f2d187f took 79 min 31 s (4615 s for the spec check, 60 s for the faults), inside CI's limit of two hours but well above its aim of 30 minutes. The whole bench is nearly all of the time, and CI as a whole stays above its aim of 30 minutes.
