@@ -44,7 +44,7 @@ The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of 
 | flow_setup | at least 0 ns | 19.997 |  |  |  | routed lna_cal | met |
 | flow_hold | at least 0 ns | 0.096 |  |  |  | routed lna_cal | met |
 
-Every row marked pending is listed in signoff/pending with its reason. cal_cycles meets its limit, but in 5 of the 32 mismatch runs of that sign-off the logic on transistors miscounted (25 to 36 cycles instead of 33). A rerun of tt sample 1 with reltol = 1e-4 counted correctly (33 cycles, the same code), so the miscount is the simulator's tolerance rather than the logic, and the whole bench now runs with that tolerance. The clean-clone sign-off of commit f2d187f with it (79 min 31 s) counted 33 cycles in all 36 runs and gave the same figures otherwise, with trim errors within 0.5 % of their value (worst 9.58 % at ss_cold sample 1). The sign-off with lna_core alone (signoff/lna_core.toml) passes DRC and LVS, and its one row, core_s21, is pending at 8.42 dB (ss_hot) for the same bond pad reason as s21.
+Every row marked pending is listed in signoff/pending with its reason. cal_cycles meets its limit, but in 5 of the 32 mismatch runs of that sign-off the logic on transistors miscounted (25 to 36 cycles instead of 33). A rerun of tt sample 1 with reltol = 1e-4 counted correctly (33 cycles, the same code), so the miscount is the simulator's tolerance rather than the logic, and the whole bench now runs with that tolerance. The clean-clone sign-off of commit f2d187f with it (79 min 31 s) counted 33 cycles in all 36 runs and gave the same figures otherwise, with the trim errors moved by at most 0.04 percentage points except tt sample 8 (1.46 to 0.99 %); the worst is still 9.58 % at ss_cold sample 1. The sign-off with lna_core alone (signoff/lna_core.toml) passes DRC and LVS, and its one row, core_s21, is pending at 8.42 dB (ss_hot) for the same bond pad reason as s21.
 
 ## Set-up and use
 

@@ -544,7 +544,7 @@ Sample 1 ends low at every corner. The same draw in a static trim on operating p
 
 ### The logic with mismatch
 
-In 5 of the 32 runs DONE rose after 25, 32, 35 or 36 cycles instead of 33. A debug copy of tt sample 1 (its own run.sp with more nodes saved and signoff's .spiceinit) shows the wait flip-flop falling from 1.8 V to 0 within 0.4 ns of the start of a raw CLK edge at 1.5 us, while the buffered clock was still at 0 V and RST_N's synchronised reset had long been released. The search then ran without its wait. The same deck without mismatch, and the lna_cal deck at every corner and crossing, count correctly. A rerun of the same deck with reltol = 1e-4 (against the default 1e-3) counted correctly, 33 cycles with the same code 17, so the flip is the simulator's tolerance and not the logic. The whole bench now runs with reltol = 1e-4, which made that rerun about 1.5 times as long. The clean-clone sign-off of the next commit (f2d187f), with reltol = 1e-4, counted 33 cycles in all 36 whole runs, and the trim errors moved by less than 0.5 % of their value (tt sample 8 from 1.46 to 0.99 %).
+In 5 of the 32 runs DONE rose after 25, 32, 35 or 36 cycles instead of 33. A debug copy of tt sample 1 (its own run.sp with more nodes saved and signoff's .spiceinit) shows the wait flip-flop falling from 1.8 V to 0 within 0.4 ns of the start of a raw CLK edge at 1.5 us, while the buffered clock was still at 0 V and RST_N's synchronised reset had long been released. The search then ran without its wait. The same deck without mismatch, and the lna_cal deck at every corner and crossing, count correctly. A rerun of the same deck with reltol = 1e-4 (against the default 1e-3) counted correctly, 33 cycles with the same code 17, so the flip is the simulator's tolerance and not the logic. The whole bench now runs with reltol = 1e-4, which made that rerun about 1.5 times as long. The clean-clone sign-off of the next commit (f2d187f), with reltol = 1e-4, counted 33 cycles in all 36 whole runs, and the trim errors moved by at most 0.04 percentage points, except tt sample 8 (from 1.46 to 0.99 %).
 
 ### Codes, Ls and the comparator
 
