@@ -581,3 +581,5 @@ Wall time of each bench in that run, with 8 runs side by side and other design r
 | logic | 1 | under 1 s |
 
 The spec check took 2627 s, the faults check 46 s and signoff/lna_core.toml about 30 s. A second clean-clone run (commit c67e5b9, with the machine otherwise idle) took 49 min 53 s in all, with 2834 s for the spec check and 70 s for the faults, and gave the same figures. With the tighter tolerance of the whole bench the clean-clone run of commit f2d187f took 79 min 31 s (4615 s for the spec check, 60 s for the faults), inside CI's limit of two hours but well above its aim of 30 minutes. The whole bench is nearly all of the time, and CI as a whole stays above its aim of 30 minutes.
+
+The clean-clone run of f2d187f (79 min 31 s in all) timed from its run folders: startup 87 to 106 s a run, cal_logic 145 s, flow 67 s, the spec check 4615 s and the faults 60 s. The 36 whole runs went in five rounds of up to eight, about 12 to 15 minutes a round, and set nearly all of CI's time. The times of the other benches' single runs were not read from that run; the first run's table above holds them.
