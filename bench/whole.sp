@@ -4,26 +4,26 @@ tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz to
 .include build/rtl/lna_cal.spice
 .include bench/board.inc
 .option num_threads=1
-* Gear with a charge tolerance far below a cell's internal charge, as in the lna_cal deck. With the
-* default 1e-14 C a step across the start of a CLK edge could flip a flip-flop with no edge at its clock.
-* With mismatch the same flip still showed at reltol=1e-3 (tt sample 1), so reltol is tightened too.
-.option method=gear chgtol=1e-16 reltol=1e-4 klu
+* Gear with a charge tolerance far below a latch node's charge. The first step after a CLK breakpoint
+* could otherwise flip a flip-flop's slave latch with no edge at its clock: at 1e-16 C the flip's own
+* truncation error still passed, so the tolerance is ten times lower.
+.option method=gear chgtol=1e-17 klu
 
-.param t_release=1.3u t_read=5.2u t_tone=5.25u t_stop=5.27u
+.param t_release=0.8u t_tone=4.55u
 
 * supply ramp and board decoupling
-vsupply vdd_source 0 pwl(0 0 1u {vdd})
+vsupply vdd_source 0 pwl(0 0 0.5u {vdd})
 rsupply vdd_source vdd 0.1
 cboard vdd 0 10n
 
 * reference current, sunk by the bench
-iref iref 0 pwl(0 0 1u 250u)
+iref iref 0 pwl(0 0 0.5u 250u)
 rref iref 0 10meg
 cref iref 0 5p
 
-* clock through 50 ohm, stopped once the core current is read
+* clock through 50 ohm, stopped after the edge that opens the bypass
 * RST_N rises with the CLK edge at t_release, the case that the synchroniser is for.
-vclk clk_source 0 pulse(0 {vdd} 1.1u 2n 2n 48n 100n 40)
+vclk clk_source 0 pulse(0 {vdd} 0.7u 2n 2n 48n 100n 36)
 rclk clk_source clk 50
 vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd})
 rreset reset_source rst_n 50
@@ -33,8 +33,10 @@ vtone tone_source 0 dc 0 sin(0 10m 1.05G {t_tone})
 rsource tone_source port1 100
 rload rfout 0 50
 
-* time marks every 50 ps during the tone, on a resistor of their own, hold the step below 1/20 of a cycle
-vmark mark 0 pulse(0 1 {t_tone-2n} 20p 20p 10p 50p 440)
+* time marks every 25 ps during the tone, on a resistor of their own
+* Gear damps the 1.05 GHz tone in the output network: steps of up to 27 ps read the gain 0.13 dB low,
+* up to 13 ps 0.04 dB low. A repeated triangle puts its breakpoints 25 ps apart with none in between.
+vmark mark 0 pwl(0 0 25p 1 50p 0) r=0 td={t_tone-2n}
 rmark mark 0 1k
 
 * board, pads and chip
@@ -47,10 +49,10 @@ xdut rfin rfout ls ld iref clk rst_n done code5 code4 code3 code2 code1 code0 vd
 
 .control
 save v(done) v(rfout) v(tone_source) i(vcore_sense) i(vsupply) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 5.27u 0 10n
-let t_release = 1.3u
-let t_read = 5.2u
-let t_average = 5.1u
+tran 2n 4.57u 0 10n
+let t_release = 0.8u
+let t_read = 4.5u
+let t_average = 4.4u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 
 * calibration time
@@ -68,7 +70,7 @@ let code_read = 0
 let weight = 32
 foreach bit 5 4 3 2 1 0
   let level = -1
-  meas tran level find v(code$bit) at = 5.1u
+  meas tran level find v(code$bit) at = $&t_average
   if level > vhalf
     let code_read = code_read + weight
   end

@@ -1,5 +1,4 @@
 """Behavioural model of the amplifier: fit to the core at one corner, then checked in ngspice."""
-import os
 import re
 import subprocess
 import sys
@@ -9,7 +8,7 @@ import numpy as np
 
 from .noise import BOLTZMANN, T0, noise_figure_db
 from .stability import subcircuits
-from .wrdata import MeasurementError, figure, read, run_dir
+from .wrdata import MeasurementError, figure, read, run_dir, signoff_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CENTRE_HZ = 1.05e9
@@ -27,8 +26,8 @@ TWO_TONE_HZ = (1.04e9, 1.06e9)
 TWO_TONE_DBM = -30.0
 GRID_HZ = 10e6
 # The core's HD3 must follow the square of the tone within this much over the 6 dB step to count
-# as weakly nonlinear. At tt it grows about 2.2 dB more than a cubic would, so a3 is taken at the
-# upper level, which gives the lower IIP3 of the two.
+# as weakly nonlinear. a3 is taken from the level with the larger cubic ratio, which gives the
+# lower IIP3 of the two.
 SLOPE_TOLERANCE_DB = 3.0
 
 
@@ -361,6 +360,8 @@ def simulate(folder, name, lines, trimmed=False):
         raise MeasurementError(f"ngspice reported an error on {deck.name}, see {log.name}")
     if trimmed and "trim_code = " not in run.stdout:
         raise MeasurementError(f"the trim search in {deck.name} did not finish, see {log.name}")
+    if trimmed and re.search(r"trim code at the (bottom|top) of the range", run.stdout):
+        raise MeasurementError(f"the trim in {deck.name} ended at the end of the code range, see {log.name}")
 
 
 def compile_model(folder):
@@ -434,7 +435,7 @@ def fit(folder):
     slope = hd3_slope(ratios)
     if abs(slope - 2) * (TONE_DBM[1] - TONE_DBM[0]) > SLOPE_TOLERANCE_DB:
         raise MeasurementError(f"HD3 grows {slope:.2f} dB a dB of tone: not weakly nonlinear")
-    a3 = av * ratios[-1]
+    a3 = av * max(ratios, key=abs)
 
     parameters = dict(rin=rin, lin=lin, cin=cin, rout=rout, lout=lout, cout=cout, av=av, a3=a3,
                       resonance=resonance, quality=quality, pole=pole, en2=en2, in2=in2, ycor=ycor)
@@ -474,10 +475,7 @@ def band_error_db(core, model):
 
 def main():
     folder = run_dir()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    header, netlist = signoff_cells()
 
     # core decks, extracted for S-parameters and noise, schematic for the tone
     extracted = folder / "model_cells_extracted.spice"
@@ -494,14 +492,16 @@ def main():
 
     # fit
     parameters, core = fit(folder)
-    (folder / "model_parameters.txt").write_text(
-        "".join(f"{name} = {value:.8g}\n" for name, value in parameters.items()))
 
     # compiled model
     osdi = compile_model(folder)
     for name, lines in model_decks(osdi, parameters).items():
         simulate(folder, f"model_fit_{name}", lines)
     model = model_figures(folder)
+
+    # parameters kept for the records only once the model has run
+    (folder / "model_parameters.txt").write_text(
+        "".join(f"{name} = {value:.8g}\n" for name, value in parameters.items()))
 
     figure("core_nf_db", core["nf_db"])
     figure("model_nf_db", model["nf_db"])

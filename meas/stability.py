@@ -1,5 +1,5 @@
 """Phase margins of the bias loops, by double injection into the real cells."""
-import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .wrdata import MeasurementError, figure, read, run_dir
+from .wrdata import MeasurementError, figure, read, run_dir, signoff_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "xdut"
@@ -216,10 +216,7 @@ def results(folder):
 
 def main():
     folder = run_dir()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    header, netlist = signoff_cells()
     cells_text = Path(netlist).read_text()
     amp_text = (ROOT / "spice" / "lna_amp.spice").read_text()
     nets = write_cells(cells_text, amp_text, folder)
@@ -230,6 +227,8 @@ def main():
         raise MeasurementError(f"ngspice exited with {run.returncode}, see stability.log")
     if "trim_code = " not in run.stdout:
         raise MeasurementError("the trim search did not finish, see stability.log")
+    if re.search(r"trim code at the (bottom|top) of the range", run.stdout):
+        raise MeasurementError("the trim ended at the end of the code range, see stability.log")
     found = results(folder)
     for name, (pm, ugf) in found.items():
         figure(f"{name}_pm_deg", pm)

@@ -18,8 +18,11 @@ def read(path, names, complex_values=False):
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
     width = 3 if complex_values else 2
+    text = path.read_text()
+    if text and not text.endswith("\n"):
+        raise MeasurementError(f"{path}: last line cut off")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         try:
@@ -59,6 +62,16 @@ def run_dir():
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
     return Path(folder)
+
+
+def signoff_cells():
+    """The model header and the cell netlist that signoff gives a command bench."""
+    import os
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    return header, netlist
 
 
 def figure(name, value):

@@ -3,6 +3,7 @@
 
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -19,6 +20,14 @@ BENCHES = {
     "trim_ls_q15": ("bench/sweep/trim_ls_q15.sp", False),
     "trim_ls_q1000": ("bench/sweep/trim_ls_q1000.sp", False),
     "strongarm_step": ("bench/sweep/strongarm_step.sp", False),
+}
+# figures that each bench's tables need
+NEEDED = {
+    "code_sweep": ["trim_code", "sweep_code", "nearest_code", "lsb_mean_pct", "lsb_kept_pct", "kept_core_ma",
+                   "final_error_pct", "final_error_lsb"],
+    "trim_ls_q15": ["trim_code", "core_ma", "ls_mv"],
+    "trim_ls_q1000": ["trim_code", "core_ma", "ls_mv"],
+    "strongarm_step": ["wrong_decisions"],
 }
 RUNS = {
     "codes": ["code_sweep"],
@@ -39,6 +48,8 @@ def write_config(folder):
 
 def simulate(config, out, bench, corner):
     folder = out / bench / corner
+    if folder.exists():
+        shutil.rmtree(folder)
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0",
                "--out", str(folder)]
     if BENCHES[bench][1]:
@@ -47,10 +58,10 @@ def simulate(config, out, bench, corner):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
     (out / "{}_{}.log".format(bench, corner)).write_text(done.stdout + done.stderr)
-    return collect(out, bench, corner, seconds)
+    return collect(out, bench, corner, seconds, done.returncode)
 
 
-def collect(out, bench, corner, seconds=None):
+def collect(out, bench, corner, seconds=None, returncode=0):
     summary = (out / "{}_{}.log".format(bench, corner)).read_text()
     run = out / bench / corner / "spec" / bench / corner
     text = (run / "run.log").read_text() if (run / "run.log").exists() else ""
@@ -61,7 +72,8 @@ def collect(out, bench, corner, seconds=None):
     number = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
     figures = dict(re.findall(r"(\w+)=({})(?:,|$)".format(number), summary.split("\n", 1)[0]))
     return {"bench": bench, "corner": corner, "seconds": seconds or 0.0,
-            "ok": bool(figures) and "Error" not in summary.split("\n", 1)[0],
+            "ok": returncode == 0 and all(name in figures for name in NEEDED[bench])
+                  and "Error" not in summary.split("\n", 1)[0],
             "figures": {k: float(v) for k, v in figures.items()}, "log": text, "summary": summary.strip()}
 
 

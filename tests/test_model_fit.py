@@ -78,8 +78,8 @@ def test_noise_sources_round_trip():
     resistances = [50.0, 100.0, 200.0]
     factors = [model.model_noise_factor(en2, in2, ycor, r) for r in resistances]
     fitted = model.noise_sources(resistances, factors)
-    assert fitted == pytest.approx((en2, in2, ycor), rel=1e-6)
-    assert model.noise_sources(resistances[::-1], factors[::-1]) == pytest.approx((en2, in2, ycor), rel=1e-6)
+    assert fitted == pytest.approx((en2, in2, ycor), rel=1e-6, abs=0)
+    assert model.noise_sources(resistances[::-1], factors[::-1]) == pytest.approx((en2, in2, ycor), rel=1e-6, abs=0)
 
 
 def test_noise_sources_refuse_two_points():
@@ -99,7 +99,7 @@ def test_series_rlc_known_answer():
     frequency = np.linspace(0.7e9, 1.4e9, 29)
     omega = 2 * np.pi * frequency
     impedance = 80 + 1j * omega * 20e-9 + 1 / (1j * omega * 1.5e-12)
-    assert model.series_rlc(frequency, impedance) == pytest.approx((80.0, 20e-9, 1.5e-12), rel=1e-6)
+    assert model.series_rlc(frequency, impedance) == pytest.approx((80.0, 20e-9, 1.5e-12), rel=1e-6, abs=0)
 
 
 def test_voltage_gain_of_a_matched_amplifier():

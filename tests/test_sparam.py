@@ -92,3 +92,11 @@ def test_merged_sweeps_sorted_without_repeats():
     frequency, values = sparam.merged(band, wide)
     assert list(frequency) == [0.1e9, 0.7e9, 1.0e9, 1.4e9, 10e9]
     assert list(values["s11"]) == [4, 1, 2, 3, 6]
+
+
+def test_last_line_cut_inside_a_number_fails(tmp_path):
+    # a file cut off at "1.5034e-0" would otherwise read nine decades off
+    path = tmp_path / "cut.txt"
+    path.write_text("1e9 1.0e-09\n1.1e9 1.5034e-0")
+    with pytest.raises(MeasurementError, match="cut off"):
+        read(path, ["onoise"])

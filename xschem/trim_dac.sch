@@ -30,13 +30,13 @@ C {devices/opin.sym} -380 0 0 0 {name=p11 lab=NB}
 C {devices/iopin.sym} -400 30 0 0 {name=p12 lab=VSS}
 C {devices/iopin.sym} -400 60 0 0 {name=p13 lab=ND}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MF[67:0] L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MF L=2 W=2 nf=1 mult=68 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=lf1 lab=VDD}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=lf2 lab=PB}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=lf3 lab=fixed_tap}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=lf4 lab=VDD}
 T {unit mirror, long L for matching} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MFC[67:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MFC L=0.5 W=4 nf=1 mult=68 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=lf5 lab=fixed_tap}
 C {devices/lab_pin.sym} -20 0 0 0 {name=lf6 lab=PC}
 C {devices/lab_pin.sym} 20 30 0 1 {name=lf7 lab=ND}
@@ -138,13 +138,13 @@ C {devices/lab_pin.sym} 1220 830 0 1 {name=l0_27 lab=bit0_gate}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l0_28 lab=VDD}
 T {switch as for HALF} 1260 180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -150 0 0 {name=MB1[1:0] L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -150 0 0 {name=MB1 L=2 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -180 0 1 {name=l1_1 lab=VDD}
 C {devices/lab_pin.sym} 1580 -150 0 0 {name=l1_2 lab=PB}
 C {devices/lab_pin.sym} 1620 -120 0 1 {name=l1_3 lab=bit1_tap}
 C {devices/lab_pin.sym} 1620 -150 0 1 {name=l1_4 lab=VDD}
 T {two units} 1660 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MC1[1:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MC1 L=0.5 W=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l1_5 lab=bit1_tap}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l1_6 lab=bit1_gate}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l1_7 lab=ND}
@@ -177,13 +177,13 @@ C {devices/lab_pin.sym} 1620 830 0 1 {name=l1_27 lab=bit1_gate}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l1_28 lab=VDD}
 T {switch as for HALF} 1660 180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -150 0 0 {name=MB2[3:0] L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -150 0 0 {name=MB2 L=2 W=2 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -180 0 1 {name=l2_1 lab=VDD}
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=l2_2 lab=PB}
 C {devices/lab_pin.sym} 2020 -120 0 1 {name=l2_3 lab=bit2_tap}
 C {devices/lab_pin.sym} 2020 -150 0 1 {name=l2_4 lab=VDD}
 T {four units} 2060 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MC2[3:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MC2 L=0.5 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l2_5 lab=bit2_tap}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l2_6 lab=bit2_gate}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l2_7 lab=ND}
@@ -216,13 +216,13 @@ C {devices/lab_pin.sym} 2020 830 0 1 {name=l2_27 lab=bit2_gate}
 C {devices/lab_pin.sym} 2020 800 0 1 {name=l2_28 lab=VDD}
 T {switch as for HALF} 2060 180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -150 0 0 {name=MB3[7:0] L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -150 0 0 {name=MB3 L=2 W=2 nf=1 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -180 0 1 {name=l3_1 lab=VDD}
 C {devices/lab_pin.sym} 2380 -150 0 0 {name=l3_2 lab=PB}
 C {devices/lab_pin.sym} 2420 -120 0 1 {name=l3_3 lab=bit3_tap}
 C {devices/lab_pin.sym} 2420 -150 0 1 {name=l3_4 lab=VDD}
 T {eight units} 2460 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MC3[7:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MC3 L=0.5 W=4 nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l3_5 lab=bit3_tap}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l3_6 lab=bit3_gate}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l3_7 lab=ND}
@@ -255,13 +255,13 @@ C {devices/lab_pin.sym} 2420 830 0 1 {name=l3_27 lab=bit3_gate}
 C {devices/lab_pin.sym} 2420 800 0 1 {name=l3_28 lab=VDD}
 T {switch as for HALF} 2460 180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -150 0 0 {name=MB4[15:0] L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -150 0 0 {name=MB4 L=2 W=2 nf=1 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -180 0 1 {name=l4_1 lab=VDD}
 C {devices/lab_pin.sym} 2780 -150 0 0 {name=l4_2 lab=PB}
 C {devices/lab_pin.sym} 2820 -120 0 1 {name=l4_3 lab=bit4_tap}
 C {devices/lab_pin.sym} 2820 -150 0 1 {name=l4_4 lab=VDD}
 T {16 units} 2860 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MC4[15:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MC4 L=0.5 W=4 nf=1 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l4_5 lab=bit4_tap}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l4_6 lab=bit4_gate}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l4_7 lab=ND}
@@ -294,13 +294,13 @@ C {devices/lab_pin.sym} 2820 830 0 1 {name=l4_27 lab=bit4_gate}
 C {devices/lab_pin.sym} 2820 800 0 1 {name=l4_28 lab=VDD}
 T {switch as for HALF} 2860 180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -150 0 0 {name=MB5[31:0] L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -150 0 0 {name=MB5 L=2 W=2 nf=1 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -180 0 1 {name=l5_1 lab=VDD}
 C {devices/lab_pin.sym} 3180 -150 0 0 {name=l5_2 lab=PB}
 C {devices/lab_pin.sym} 3220 -120 0 1 {name=l5_3 lab=bit5_tap}
 C {devices/lab_pin.sym} 3220 -150 0 1 {name=l5_4 lab=VDD}
 T {32 units} 3260 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=MC5[31:0] L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=MC5 L=0.5 W=4 nf=1 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -30 0 1 {name=l5_5 lab=bit5_tap}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l5_6 lab=bit5_gate}
 C {devices/lab_pin.sym} 3220 30 0 1 {name=l5_7 lab=ND}

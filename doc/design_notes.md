@@ -491,7 +491,7 @@ model/lna.va is a two-port: a series R-L-C at each port fitted to S11 and S22 ov
 
 The noise is fitted from the extracted core's noise figure at 1.05 GHz with 50, 200 and 400 ohm sources, and the model is compared with the core at 100 ohm. For a real source resistance both noise figures have the form a/Rs + b + c·Rs, so three points fix the curve, and the 100 ohm comparison shows that the compiled model and ngspice's noise of OSDI sources reproduce it (error about 1e-6 dB). A two-line Verilog-A resistor with white_noise gave exactly the hand figure in .noise, so ngspice 45 does support noise in compiled models. Because the correlation is real, a reactive source would see less noise in the model than in the core.
 
-The third-order coefficient comes from a 44 ns single-tone run on the schematic core at -36 and -30 dBm. The third harmonic grows 2.1 to 2.4 dB per dB of tone there, not exactly 2, so a3 is taken at the higher level, which gives the lower IIP3. The model bench's two-tone run then gives IIP3 at 1.05 GHz.
+The third-order coefficient comes from a 40 ns single-tone run (42 periods) on the schematic core at -36 and -30 dBm. The third harmonic grows 2.1 to 2.4 dB per dB of tone there, not exactly 2, so a3 is taken at the level with the larger cubic ratio, which is the higher level here and gives the lower IIP3. The model bench's two-tone run then gives IIP3 at 1.05 GHz.
 
 | Corner | Core NF at 1.05 GHz | nf_error_db | iip3_dbm | Wall time |
 |---|---|---|---|---|
@@ -500,7 +500,7 @@ The third-order coefficient comes from a 44 ns single-tone run on the schematic 
 | ss_cold | 1.495 dB | 1.1e-6 | -1.75 | 72 s |
 | ff_cold | 1.383 dB | 1.1e-6 | 0.70 | 77 s |
 
-Runs: `signoff sim` of the model bench at each corner with the noise fitted at 50, 100 and 200 ohm; the tt run was repeated with the 50, 200 and 400 ohm fit and gave the same figures.
+Runs: `signoff sim` of the model bench at each corner. The ss_hot, ss_cold and ff_cold rows come from an earlier fit at 50, 100 and 200 ohm, in which the 100 ohm point was inside the fit and so not a prediction. Only the tt row was rerun with the 50, 200 and 400 ohm fit, and it gave the same figures. Because three points fix the curve either way, the model's noise figure at 100 ohm only shows that the compiled model and ngspice reproduce the fitted curve, and it cannot show a poor fit.
 
 ## Calibration logic in the stock flow
 
