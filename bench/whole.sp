@@ -4,10 +4,10 @@ tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz to
 .include build/rtl/lna_cal.spice
 .include bench/board.inc
 .option num_threads=1
-* Gear with a charge tolerance far below a latch node's charge. The first step after a CLK breakpoint
-* could otherwise flip a flip-flop's slave latch with no edge at its clock: at 1e-16 C the flip's own
-* truncation error still passed, so the tolerance is ten times lower.
-.option method=gear chgtol=1e-17 klu
+* Gear with a charge tolerance far below a latch node's charge, and reltol tightened too. Looser
+* settings let a flip-flop's latch flip on the first step after a CLK breakpoint, with no edge at its
+* clock: chgtol=1e-16 C alone in 5 of 32 mismatch runs, and 1e-17 C alone in 2 of 36 at ff_cold.
+.option method=gear chgtol=1e-16 reltol=1e-4 klu
 
 .param t_release=0.8u t_tone=4.55u
 

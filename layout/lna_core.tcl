@@ -29,8 +29,12 @@ set matrix {
     "D D D D D D D"
 }
 
-# source resistors, west to east
-set resistors "S S S S S S S S R B S S S S S S S S"
+# source resistor rows on a grid of 18 slots, west to east
+# S is an RS1 unit, B is RSB, 1 to 4 are the stages of RSR from SR to LS
+# and - is an empty slot. Each kind has a foot and a head net.
+set resistors "- S S S S S S S S B S S S S S S S S"
+set replica "- 1 1 1 1 2 2 2 2 3 3 3 3 4 4 4 4 -"  ;# RSR as 4 x 4 units, RS1's area, for matching
+set ends {S {S1 LS} B {SB LS} 1 {SR SR_1} 2 {SR_2 SR_1} 3 {SR_2 SR_3} 4 {LS SR_3}}
 
 # drawing helpers
 snap internal
@@ -138,8 +142,11 @@ proc passive {name device parameters} {
     return $bbox
 }
 
-set count [llength $resistors]
-passive source_resistors sky130_fd_pr__res_generic_po [dict create w $res_w l $res_l nx $count guard 0]
+set slots [llength $resistors]
+foreach {name row} [list source_resistors $resistors replica_resistors $replica] {
+    set count [llength [lsearch -all -not -exact $row -]]
+    passive $name sky130_fd_pr__res_generic_po [dict create w $res_w l $res_l nx $count guard 0]
+}
 set lower_box [passive bypass_lower sky130_fd_pr__cap_mim_m3_1 [dict create w $bypass_side l $bypass_side]]
 set upper_box [passive bypass_upper sky130_fd_pr__cap_mim_m3_2 [dict create w $bypass_side l $bypass_side]]
 set cl_box [passive load_cap sky130_fd_pr__cap_mim_m3_1 [dict create w $cl_side l $cl_side]]
@@ -289,15 +296,24 @@ tie mbc_cell $mbc_x $cascode_y gate VCAS -1.5 -0.9
 tie mbc_cell $mbc_x $cascode_y even ND -0.3 0.3
 tie mbc_cell $mbc_x $cascode_y odd XB 0.9 1.5
 
-# resistor row
+# resistor rows
 set res_y [expr {$ring_top + 5.7 + $res_l / 2.0}]
+set replica_y [expr {$res_y + 10.0}]  ;# rows 0.93 um apart in poly, SR turns between them
+set gap_y [expr {($res_y + $replica_y) / 2.0}]
 set pad [expr {$res_l / 2.0 + 0.2}]
 set res_foot [expr {$res_y - $pad - 1.8}]
 set res_head [expr {$res_y + $pad + 1.8}]
+set res_pitch [expr {$res_w + 0.21}]
+set res_x [expr {($slots - 1) / 2.0 * $res_pitch + 0.8}]
+
+proc slot_x {i} {
+    global slots res_pitch
+    return [expr {($i - ($slots - 1) / 2.0) * $res_pitch}]
+}
 
 # lines, each run to where its net leaves
 set res_pads [expr {$res_y - $pad}]
-set exits [dict create S1 $res_pads SR $res_pads SB $res_pads X $x_bar_y XR $xr_turn XB $xb_turn \
+set exits [dict create S1 $res_pads SR [expr {$gap_y + 0.3}] SB $res_pads X $x_bar_y XR $xr_turn XB $xb_turn \
     NB $bottom LD $bottom VCAS $bottom REP $bottom VCR $bottom ND $bottom]
 set drawn {}
 dict for {key span} $reach {
@@ -356,29 +372,58 @@ lassign [lsearch -inline -index 0 $drawn XR] n x0 y0 x1
 pin XR m3 $x0 [expr {$xr_turn - 0.3}] $x1 [expr {$xr_turn + 0.3}]
 
 # source resistors
-# S1, SR and SB ends face the matrix and LS ends the capacitors. Plain poly
-# dummies stand at both ends, 0.48 um off as the poly resistor rule wants.
-place source_resistors 0 $res_y
-set res_pitch [expr {$res_w + 0.21}]
-set head [expr {$res_l / 2.0 + 2.15}]
-for {set i -1} {$i <= $count} {incr i} {
-    set x [expr {($i - ($count - 1) / 2.0) * $res_pitch}]
-    if {$i < 0 || $i == $count} {
-        set x [expr {$x + ($i < 0 ? -0.27 : 0.27)}]
-        rect poly [expr {$x - $res_w / 2.0}] [expr {$res_y - $head}] [expr {$x + $res_w / 2.0}] [expr {$res_y + $head}]
-        continue
+# Foot ends face the matrix and head ends the capacitors. Plain poly
+# dummies stand at both ends of each row, 0.48 um off as the poly resistor
+# rule wants. Neighbouring ends on the same net are joined on metal2.
+proc resistor_row {cell row y} {
+    global res_w res_l res_pitch pad ends
+    set units [lsearch -all -not -exact $row -]
+    set first [lindex $units 0]
+    set last [lindex $units end]
+    place $cell [slot_x [expr {($first + $last) / 2.0}]] $y
+    set half [expr {$res_l / 2.0 + 2.15}]
+    foreach x [list [expr {[slot_x [expr {$first - 1}]] - 0.27}] [expr {[slot_x [expr {$last + 1}]] + 0.27}]] {
+        rect poly [expr {$x - $res_w / 2.0}] [expr {$y - $half}] [expr {$x + $res_w / 2.0}] [expr {$y + $half}]
     }
-    via via1 [expr {$x - 0.8}] [expr {$res_foot + 0.05}] [expr {$x + 0.8}] [expr {$res_y - $pad}]
-    via via1 [expr {$x - 0.8}] [expr {$res_y + $pad}] [expr {$x + 0.8}] [expr {$res_head - 0.05}]
-    if {$i > 0 && [lindex $resistors $i] eq "S" && [lindex $resistors [expr {$i - 1}]] eq "S"} {
-        rect m2 [expr {$x - $res_pitch}] $res_foot $x [expr {$res_y - $pad + 0.05}]
+    foreach i $units {
+        set x [slot_x $i]
+        via via1 [expr {$x - 0.8}] [expr {$y - $pad - 1.75}] [expr {$x + 0.8}] [expr {$y - $pad}]
+        via via1 [expr {$x - 0.8}] [expr {$y + $pad}] [expr {$x + 0.8}] [expr {$y + $pad + 1.75}]
+        if {$i == $first} continue
+        lassign [dict get $ends [lindex $row $i]] foot head
+        lassign [dict get $ends [lindex $row [expr {$i - 1}]]] west_foot west_head
+        if {$foot eq $west_foot} {
+            rect m2 [expr {$x - $res_pitch}] [expr {$y - $pad - 1.8}] $x [expr {$y - $pad + 0.05}]
+        }
+        if {$head eq $west_head} {
+            rect m2 [expr {$x - $res_pitch}] [expr {$y + $pad - 0.05}] $x [expr {$y + $pad + 1.8}]
+        }
     }
 }
-set res_x [expr {($count - 1) / 2.0 * $res_pitch + 0.8}]
-rect m2 -$res_x [expr {$res_y + $pad - 0.05}] $res_x $res_head
-foreach net {S1 SR SB} {
+
+# units of a replica stage, west to east
+proc stage_x {stage} {
+    global replica
+    set units [lsearch -all -exact $replica $stage]
+    return [list [slot_x [lindex $units 0]] [slot_x [lindex $units end]]]
+}
+
+resistor_row source_resistors $resistors $res_y
+resistor_row replica_resistors $replica $replica_y
+foreach net {S1 SB} {
     drop $net via2 $res_foot [expr {$res_y - $pad + 0.05}]
 }
+
+# SR over the source row, west between the rows and up to the first stage's feet
+lassign [stage_x 1] x0 x1
+set replica_pads [expr {$replica_y - $pad}]
+rect m3 [expr {$x0 - 0.6}] [expr {$gap_y - 0.3}] [lindex [span SR] 1] [expr {$gap_y + 0.3}]
+rect m3 [expr {$x0 - 0.6}] $gap_y [expr {$x1 + 0.6}] $replica_pads
+via via2 [expr {$x0 - 0.55}] [expr {$replica_pads - 1.75}] [expr {$x1 + 0.55}] [expr {$replica_pads - 0.05}]
+
+# last stage's feet down to the source row's heads
+lassign [stage_x 4] x0 x1
+rect m2 [expr {$x0 - 0.8}] [expr {$res_head - 0.05}] [expr {$x1 + 0.8}] [expr {$replica_pads + 0.05}]
 
 # bypass capacitors
 # Each CBYP2 unit sits over a CBYP1 unit: metal3 LS, metal4 S1, metal5 LS.
@@ -394,7 +439,7 @@ set lower_east [expr {[lindex $lower_box 2] - $lower_centre}]
 set upper_west [expr {[lindex $upper_box 2] - $upper_centre + 0.2}]
 set step_x [expr {$lower_east + $upper_west + 0.5}]
 set step_y [expr {$bypass_side + 1.6}]
-set south [expr {$res_head + 3.1}]
+set south [expr {$replica_y + $pad + 1.8 + 3.1}]
 set north [expr {$south + ($bypass_rows - 1) * $step_y + $bypass_side}]
 set bypass_y [expr {$south + $b}]
 
@@ -432,13 +477,14 @@ via via4 [expr {$west + 0.3}] [expr {$north + 2.35}] [expr {$east - 0.3}] [expr 
 pin LS m3 $west [expr {$south - 2.6}] [expr {$west + 2.0}] [expr {$south - 0.6}]
 
 # S1 and LS from the matrix and resistors
-# S1 rises on metal4 to a bar under the bank, LS on metal3 into its plane.
+# S1 rises on metal4 to a bar under the bank, LS on metal3 east of SR
+# into its plane.
 set narrow [expr {$res_x + 1.0}]
 rect m4 -$narrow [expr {$ring_top + 1.2}] $narrow [expr {$south - 0.6}]
 rect m4 $west [expr {$south - 2.6}] $east [expr {$south - 0.6}]
 drop S1 via3 [expr {$ring_top + 1.2}] [expr {$ring_top + 3.2}]
-rect m3 -$narrow [expr {$res_y + $pad - 0.05}] $narrow [expr {$south - 2.6}]
-via via2 [expr {0.1 - $res_x}] [expr {$res_y + $pad + 0.05}] [expr {$res_x - 0.1}] [expr {$res_head - 0.1}]
+rect m3 0 [expr {$res_y + $pad - 0.05}] $narrow [expr {$south - 2.6}]
+via via2 0.3 [expr {$res_y + $pad + 0.05}] [expr {$res_x - 0.1}] [expr {$res_head - 0.1}]
 
 # CL east of the ring
 # Its top plate sits on the X bar, its bottom plate reaches the ring

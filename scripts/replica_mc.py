@@ -54,7 +54,8 @@ def main():
             sys.exit("missing {}/{}.spice; run make netlists first".format(CELLS, cell))
 
     # the draw must change with the seed and repeat with it
-    probe = sample(out / "probe", "tt", [1, 2, 1], args.jobs)
+    # the repeat runs in a folder of its own, since two runs of one seed would share one
+    probe = sample(out / "probe", "tt", [1, 2], args.jobs) + sample(out / "probe_repeat", "tt", [1], 1)
     if any(r is None for r in probe):
         sys.exit("probe run failed, see {}".format(out / "probe"))
     if probe[0]["ratio"] == probe[1]["ratio"] or probe[0]["ratio"] != probe[2]["ratio"]:

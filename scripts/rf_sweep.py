@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 COMBINED = PDK_ROOT / PDK / "libs.tech" / "combined"
+SPINIT = PDK_ROOT / PDK / "libs.tech" / "ngspice" / "spinit"
 TEMPLATE = ROOT / "bench" / "sweep" / "point.sp"
 BOARD = ROOT / "bench" / "board.inc"
 
@@ -217,6 +218,10 @@ def fill_template(template, corner, fields, folder, deck_name, mismatch=False):
     for key, value in fields.items():
         text = text.replace("@{}@".format(key), value)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Run with the kit's start-up file, as signoff does. Its ngbehavior=hsa bins a device with nf
+    # fingers by the finger width; without it ngspice takes another bin for M1 and MR.
+    (folder / ".spiceinit").write_text(SPINIT.read_text())
     deck = folder / deck_name
     deck.write_text(text)
     return deck

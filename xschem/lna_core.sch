@@ -152,7 +152,7 @@ C {lab_pin.sym} 1980 0 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 30 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {unit source resistors, 30 mV at 250 uA} -60 260 0 0 0.3 0.3 {}
-T {18 equal units set the 1:16 ratio} -60 520 0 0 0.2 0.2 {}
+T {equal units set the 1:16 ratio} -60 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 400 0 0 {name=RS1[15:0]
 W=2
 L=4.77
@@ -169,14 +169,40 @@ spiceprefix=X
 mult=1}
 C {lab_pin.sym} 150 370 0 0 {name=l31 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 150 430 0 0 {name=l32 sig_type=std_logic lab=LS}
-C {sky130_fd_pr/res_generic_po.sym} 300 400 0 0 {name=RSR
+T {replica source resistor, 4 x 4 units} -60 600 0 0 0.3 0.3 {}
+T {as much area as the 16 M1 resistors, for matching} -60 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 0 700 0 0 {name=RSR_A[3:0]
 W=2
 L=4.77
 model=res_generic_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 300 370 0 0 {name=l33 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 300 430 0 0 {name=l34 sig_type=std_logic lab=LS}
+C {lab_pin.sym} 0 670 0 0 {name=l100 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 0 730 0 0 {name=l101 sig_type=std_logic lab=SR_1}
+C {sky130_fd_pr/res_generic_po.sym} 150 700 0 0 {name=RSR_B[3:0]
+W=2
+L=4.77
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 150 670 0 0 {name=l102 sig_type=std_logic lab=SR_1}
+C {lab_pin.sym} 150 730 0 0 {name=l103 sig_type=std_logic lab=SR_2}
+C {sky130_fd_pr/res_generic_po.sym} 300 700 0 0 {name=RSR_C[3:0]
+W=2
+L=4.77
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 300 670 0 0 {name=l104 sig_type=std_logic lab=SR_2}
+C {lab_pin.sym} 300 730 0 0 {name=l105 sig_type=std_logic lab=SR_3}
+C {sky130_fd_pr/res_generic_po.sym} 450 700 0 0 {name=RSR_D[3:0]
+W=2
+L=4.77
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 450 670 0 0 {name=l106 sig_type=std_logic lab=SR_3}
+C {lab_pin.sym} 450 730 0 0 {name=l107 sig_type=std_logic lab=LS}
 T {source bypass, 72 pF stacked} 540 260 0 0 0.3 0.3 {}
 T {R squared C stays below Ls, so K holds below the band} 540 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=CBYP1 model=cap_mim_m3_1 W=30 L=30 MF=20 spiceprefix=X}

@@ -20,7 +20,7 @@ tenor-lband is a low-noise amplifier macro for 0.7 to 1.4 GHz on SKY130. It take
 
 | Block | Contents |
 |---|---|
-| lna_core | M1 as 16 units of 50/0.15 um (ten 5 um fingers each) in a 4 x 4 matrix with dummies, cascode M2 (42.4/0.15 um), CL (0.84 pF), bias device MB and replica MR in common centroid with M1, their cascodes, 18 unit source resistors of 120 ohm and a 72 pF MIM that bypasses M1's sources to LS. Drawn by a Magic script, 141.7 x 241.2 um |
+| lna_core | M1 as 16 units of 50/0.15 um (ten 5 um fingers each) in a 4 x 4 matrix with dummies, cascode M2 (42.4/0.15 um), CL (0.84 pF), bias device MB and replica MR in common centroid with M1, their cascodes, 33 unit source resistors of 120 ohm (MR's as 4 x 4) and a 72 pF MIM that bypasses M1's sources to LS. Drawn by a Magic script, 141.7 x 251.2 um |
 | rf_io | Cin (12.8 pF), Cout (0.9 pF), Rb (50 kohm) and the switch that bypasses it during calibration, decoupling |
 | bias_ref | self-biased VGS/R reference with start-up, mirror gates for the DAC, VCAS |
 | trim_dac | cascoded PMOS DAC, 68.5 LSB fixed, a half-LSB unit and six binary units, driving NB through a native follower |

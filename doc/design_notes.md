@@ -392,6 +392,11 @@ The second cut adds rep_reg (holds XR at X through MRC's gate), the NB follower 
 | S11 and S21 miss by about 1.5 dB once the 150 fF pads are in the fixture. | The pad at RFIN costs 2.6 dB of S11 at 1.4 GHz and the pad at LD 1 dB of S21. | Open. `make sweep` (grid of 648 points, four local searches at the four corners) found no point within -7 dB and 10 dB. |
 | VCR would have to sit above VDD at ss with MRC at 2.5 um. | MRC at 100 uA/um with its body effect. | MRC widened to 20 um, VCR 1.31 to 1.41 V. |
 | The whole circuit trims to code 15 at tt where the operating-point search gives 26 to 30. | The logic miscounted, not the analog side. The whole bench ran Gear with the default charge tolerance, which the lna_cal deck had already shown to flip flip-flops on a step across a CLK edge. | The whole bench takes the lna_cal deck's options (see Calibration timing and corners). |
+| The whole circuit trimmed to code 3 at ff_cold, with no room below for mismatch. | The DAC's fixed part of 73.5 LSB left too little current for the fast corner. | The fixed part went to 68.5 LSB, which moves every code up by about five (see DAC range). |
+| In 5 of 32 mismatch runs the logic on transistors raised DONE after 25 to 36 cycles instead of 33. | On the first step after a CLK breakpoint (144 ps, CLK at 0.13 V, the buffered clock still at 0 V) the wait flip-flop's slave latch flipped, and the step was accepted. | reltol = 1e-4 in the whole bench. chgtol = 1e-17 C at the default reltol kept that case but lost DONE at ff_cold in 2 of 36 runs (see Simulator tolerance and run time). |
+| The model's gain was 3.8 to 5.9 dB high at 1.4 GHz. | A constant voltage gain has no band shape. | A tank of one resonator and one real pole, fitted to the core's S21 over the band (see Behavioural model). |
+| The strongarm on REP decides a tenth of an LSB wrongly after a code step in up to 4 of 10 slots. | M1's gate follows NB through the 1 um Rb bypass switch, and rep_reg copies the lag from X onto XR. | Open. A 10 um switch halves it but costs the NB follower's phase margin and S11, so it is listed in signoff/pending. |
+| The whole bench read the gain 0.13 dB low with 50 ps time marks. | Gear damps the 1.05 GHz tone in the output network when steps reach 27 ps. | Time marks every 25 ps (0.04 dB low against a 6.6 ps reference). |
 
 ## Calibration timing and corners
 
@@ -422,6 +427,25 @@ Wall time of one whole run at tt, `signoff sim signoff/lna.toml whole --corner t
 | this cut, 8-cycle wait, 10 ns step | 3 min 55 s wall | with about eight other runs |
 
 The tighter tolerance costs about a fifth of the run time (589 s against 484 s of CPU with 1e-15 C, side by side), and the time is spent around the clock edges, where the cells switch. The step limit barely matters.
+
+### Simulator tolerance and run time
+
+With reltol = 1e-4 one whole run at tt took more than 13 minutes on a lightly loaded machine, which put CI at 80 minutes. We looked again at the miscount that reltol had hidden. A copy of the tt sample 1 deck, cut at 1.6 us and with the wait flip-flop's inner nodes saved, reproduces it at reltol = 1e-3: the last CLK breakpoint before the miscount is at 1.5 us, and the first step after it is 144 ps long. In that one step the flip-flop's slave latch (a_1032_413 from 1.80 to 0.46 V, a_1182_261 from 0 to 1.56 V) flips and Q falls, while CLK has only reached 0.13 V and the buffered clock is still at 0 V. The latch has two solutions for that step, Newton found the wrong one, and the step was accepted, so its truncation error in charge was inside trtol times chgtol at 1e-16 C. With chgtol = 1e-17 C the same deck keeps the latch and costs 76 s against 48 s at 1e-16 C and 113 s at reltol = 1e-4. trtol = 1 also kept it, at 102 s.
+
+chgtol = 1e-17 C alone was not enough. In `signoff run signoff/lna.toml --release` of commit 46ce178, which had it at the default reltol, DONE never rose at ff_cold in samples 2 and 8. A copy of sample 8 with the counter and the trial register saved shows count_1 falling 0.1 ns after the start of the raw CLK edges at 1.2 and 2.3 us, while the buffered clock is still at 0 V, so the wait and the first slot run long, and the trial register is then empty. The same copy with time marks that cut the steps after every CLK edge to 10 ps, and with chgtol = 1e-16 C, miscounted at more edges. With trtol = 1 (381 s for the first 2.6 us), with reltol = 1e-4 and chgtol = 1e-17 C (454 s) and with reltol = 1e-4 and chgtol = 1e-16 C (307 s, fewer runs beside it) it counted right. The whole bench therefore keeps reltol = 1e-4 with chgtol = 1e-16 C, the setting that counted 33 cycles in all 36 runs of the f2d187f sign-off, and the lna_cal deck keeps its own options. Why a latch flips on these steps at all was not found.
+
+The run was then shortened around the calibration. VDD and IREF ramp in 0.5 us, the clock starts at 0.7 us, RST_N is released with the CLK edge at 0.8 us, and the clock stops after the edge that opens the bypass (36 pulses). DONE rises at 4.1 us, the core current is averaged over 4.4 to 4.5 us (0.2 us after the bypass opens), and the tone runs from 4.55 to 4.57 us. The DAC's unit transistors are now one instance a bit with mult (68 for the fixed part), which the kit's mismatch model scales by 1/sqrt(mult), so each bit's current keeps the spread of its units.
+
+ngspice's own accounting of one tt run (`rusage all`, with chgtol = 1e-17 C at the default reltol) shows where the time goes: 72 % is device evaluation, about 2000 transistors at every Newton iteration. The drawn core alone has 493, of which 300 are the dummy fingers with all four terminals on VSS; a copy of the 1.6 us deck without them ran 27 % faster, and the DAC's multipliers saved 17 %. Of the accepted time points, 47 % lie within 2 ns of a clock edge. The old time marks (20 ps edges every 50 ps) put a third of all points into the 22 ns of the tone, because ngspice starts each interval between breakpoints with a tenth of the interval. A repeated triangle (PWL with r=0) puts breakpoints every 25 ps with nothing between. The mark spacing sets the gain through Gear's damping of the tone in the output network:
+
+| Time marks | Largest step in the tone | Points in the last 70 ns | gain_db at tt |
+|---|---|---|---|
+| 20 ps edges every 50 ps (old) | 10 ps | 6169 | 15.449 |
+| triangle, 50 ps | 27 ps | 1940 | 15.321 |
+| triangle, 25 ps (now) | 13 ps | 3863 | 15.407 |
+| triangle, 12.5 ps | 6.6 ps | 7720 | 15.447 |
+
+All four runs (chgtol = 1e-17 C, default reltol) kept code 31 and 3.9867 mA. The 25 ps marks read 0.04 dB below the finest, well inside the 0.1 dB that the step proof allows.
 
 ### DAC range
 
@@ -480,6 +504,23 @@ Every block works at every crossing. S11 and S21 miss there as at the corners, f
 | ff_cold | 1.0021 | 2.10 | 0.9451 | 1.0493 | 2 of 200 |
 
 The degeneration brought sigma from 2.3 % to about 2 %, but the share outside 5 % is 0.5 to 1 %, not well under 1 %. Two more terms add to it in the whole circuit: half an LSB of quantisation (about 0.6 %) and rep_reg's offset (sigma about 3.3 mV, which by the drain-voltage slope of 1.1 to 1.6 % per 10 mV, divided by 1.36 for the degeneration, moves MR by about 0.3 to 0.4 %; an estimate, not a run). A larger drop would cut sigma further, but above 30 mV the bypass network gives K below 1 under the band (section Second cut).
+
+### Replica mismatch with the kit's start-up file
+
+The four-corner table above came from bare ngspice. signoff, like the kit's own start-up file, runs with `set ngbehavior=hsa`, and in that mode a device with several fingers takes its model bin from the finger width (5 um for M1 and MR) rather than the total width, which moves the threshold by about 0.1 V and changes the random stream after the first draw. `make mismatch` now writes the kit's start-up file into each run folder. With it the ratio's sigma at tt is 2.30 % over 200 seeds and 2.17 % over 1000 seeds (2.01 % bare), and the same seed gives the same lna_core draws as signoff's sample of that number. The RF sweep's tables were made without the start-up file and were not rerun; at the chosen point at tt it moves S11 from -5.74 to -6.01 dB and the lower S21 from 8.67 to 8.93 dB.
+
+With both decks in the same mode, the static trim inside lna_amp (a scratch bench with the small-signal fixture and bench/trim.inc, 120 samples at tt on the schematic) gives 2.49 % and the `make mismatch` deck 2.47 %, with a correlation of 0.995 sample by sample. So the other blocks add almost nothing. The 2.8 to 3.1 % of the 24-sample run is a wide draw: in the 1000-seed run of the `make mismatch` deck, seeds 1 to 24 are the widest of 41 blocks of 24 seeds (1.45 to 3.05 %). Making device groups mismatch-free one at a time (a per-instance factor on the kit's mismatch term, in a scratch copy of the model files) leaves two terms: the threshold mismatch of M1 and MR (about 1.8 %) and MR's single source resistor RSR (about 1.5 %). RSR is one res_generic_po unit of 2 x 4.77 um, and its own mismatch of about 4 % moves its 30 mV drop by about 1.2 mV. Making bias_ref, rep_reg, trim_dac, trim_sense, rf_io or M2 mismatch-free changed the sigma by 0.02 percentage points or less, although X moves with a sigma of 32 mV from sample to sample.
+
+RSR is now four in series by four in parallel of the same unit: the same resistance with sixteen times the area, drawn as a second row of 16 units 10 um north of the other 17 with the same pitch, orientation and end dummies. The cell grew from 141.7 x 241.2 um to 141.7 x 251.2 um, and it passes DRC and LVS in `signoff run signoff/lna_core.toml`. `make mismatch`, 200 fixed seeds at each corner with the kit's start-up file:
+
+| Corner | Sigma, one RSR unit (%) | Outside 5 % | Sigma, RSR as 4 x 4 (%) | Outside 5 % |
+|---|---|---|---|---|
+| tt | 2.30 | 6 of 200 | 1.79 | 1 of 200 |
+| ss_hot | 2.26 | 5 of 200 | 1.65 | 0 of 200 |
+| ss_cold | 2.51 | 9 of 200 | 1.89 | 1 of 200 |
+| ff_cold | 2.41 | 8 of 200 | 1.95 | 3 of 200 |
+
+Over 1000 seeds at tt the sigma went from 2.17 to 1.72 % (23 to 4 outside 5 %), and the static trim inside lna_amp over 120 samples from 2.49 to 1.88 % for the ratio and from 2.54 to 1.92 % for the trimmed current (6 to 1 outside 5 %). The operating point at the four corners, and the sparam, noise and stability figures on the schematic, did not change in any printed digit; on the extracted core at tt S11 moved from -5.61 to -5.62 dB and S21 stayed at 8.87 dB. The share outside 5 % is still 1.5 % at ff_cold, above the aim of well under 1 %.
 
 ### Gate resistance
 
