@@ -187,8 +187,11 @@ degeneration, the NB follower and the shorter calibration).
      - critical
      - Sigma is traded against S21 in the RF sweep, and the share outside 5 % is recorded at
        each corner.
-     - ``make mismatch``, 200 samples at each of the four corners: sigma 1.95 to 2.11 %, 1 or 2
-       of 200 outside 5 %. The aim of well under 1 % is not met at ss_cold and ff_cold.
+     - ``make mismatch``, 200 samples at each of the four corners, now with the kit's start-up
+       file as signoff uses it: sigma 2.26 to 2.51 % with one source resistor for MR, and 1.65
+       to 1.95 % (0 to 3 of 200 outside 5 %) with MR's resistor as 4 x 4 units. The aim of well
+       under 1 % is not met at ff_cold (1.5 %). The sign-off of commit 8b7d2e8 trimmed all 32
+       samples within 5 % (worst 4.77 %).
    * - 21
      - The logic on transistors miscounted at ff_cold in 6 of 8 samples.
      - major
@@ -198,7 +201,8 @@ degeneration, the NB follower and the shorter calibration).
        three crossings once; the whole bench at every corner with its samples in CI, where
        the logic still miscounted in 5 of 32 runs with mismatch. A rerun of one of them
        with reltol = 1e-4 counted correctly; with it in the whole bench the next sign-off
-       counted 33 cycles in all 36 runs.
+       counted 33 cycles in all 36 runs. chgtol = 1e-17 C at the default reltol lost DONE at
+       ff_cold in 2 of 36 runs, so the whole bench keeps reltol = 1e-4.
    * - 22
      - S21 had 0.13 dB to spare at ss_hot before any layout.
      - major

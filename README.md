@@ -18,33 +18,33 @@ tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for
 
 ## Results
 
-The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit c67e5b9 on 2026-12-23 (49 min 53 s on 8 cores; each configuration ended SIGNOFF OPEN). lna_core is extracted from its drawn layout (capacitance only) in the sparam, noise, whole and model benches, and the other blocks are schematics; startup and stability run schematics. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
+The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit 8b7d2e8 on 2026-12-24 (52 min 0 s on 8 cores). signoff/lna_core.toml ended SIGNOFF OPEN. signoff/lna.toml ended SIGNOFF FAIL for one reason only: its pending list still held the trim_current row, which that run met, and the row has since been removed. lna_core is extracted from its drawn layout (capacitance only) in the sparam, noise, whole and model benches, and the other blocks are schematics; startup and stability run schematics. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
 | nf_corners | at most 4 dB | 3.34 | 4.19 | 2.92 | 2.51 | extracted core | pending |
 | nf_typical | at most 3.5 dB | 3.34 |  |  |  | extracted core | met |
-| s11 | at most -7 dB | -5.61 | -5.80 | -5.84 | -5.72 | extracted core | pending |
-| s21 | at least 10 dB | 8.87 | 8.29 | 9.28 | 8.56 | extracted core | pending |
-| rollett_k | at least 1 | 3.19 | 3.52 | 3.70 | 2.21 | extracted core | met |
+| s11 | at most -7 dB | -5.62 | -5.82 | -5.85 | -5.73 | extracted core | pending |
+| s21 | at least 10 dB | 8.87 | 8.27 | 9.26 | 8.56 | extracted core | pending |
+| rollett_k | at least 1 | 3.19 | 3.51 | 3.70 | 2.21 | extracted core | met |
 | delta | at most 1 | 0.995 | 0.998 | 0.997 | 0.993 | extracted core | met |
-| trim_current | at most 5 % | 7.54 (worst of 8) | 6.80 (worst of 8) | 9.58 (worst of 8) | 4.05 (worst of 8) | extracted core, transistors and logic | pending |
-| cal_cycles | at most 100 cycles | 25 to 33 | 33 to 33 | 33 to 33 | 32 to 36 | same runs | met (see below) |
+| trim_current | at most 5 % | 4.66 (worst of 8) | 3.70 (worst of 8) | 3.69 (worst of 8) | 4.77 (worst of 8) | extracted core, transistors and logic | met |
+| cal_cycles | at most 100 cycles | 33 to 33 | 33 to 33 | 33 to 33 | 33 to 33 | same runs | met |
 | power | at most 18 mW | 8.76 |  |  |  | same runs | met |
 | nf_typical_stretch (stretch) | at most 3 dB | 3.34 |  |  |  | extracted core | not met |
-| iip3 (stretch) | at least -12 dBm | 2.02 | -1.73 | -1.74 | 0.72 | model | met |
-| function_typical | at least 10 dB | 15.45 |  |  |  | extracted core, transistors and logic | met |
-| function | at least 10 dB | 15.45 | 15.32 | 16.29 | 15.53 | extracted core, transistors and logic | met |
+| iip3 (stretch) | at least -12 dBm | 2.03 | -1.73 | -1.73 | 0.73 | model | met |
+| function_typical | at least 10 dB | 15.40 |  |  |  | extracted core, transistors and logic | met |
+| function | at least 10 dB | 15.40 | 15.28 | 16.24 | 15.49 | extracted core, transistors and logic | met |
 | startup | at most 2 us | 0.005 | 0.026 | 0.239 | 0.000 | schematic | met |
 | stability | at least 45 deg | 67.0 | 64.8 | 70.3 | 69.8 | schematic | met |
-| model_nf | at most 0.3 dB | 1.0e-06 | 9.2e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
+| model_nf | at most 0.3 dB | 1.0e-06 | 9.1e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
 | logic_bench | 0 | 0 |  |  |  | Icarus | met |
 | logic_reset | 0 | 0 |  |  |  | Icarus | met |
 | flow_violations | 0 | 0 |  |  |  | routed lna_cal | met |
 | flow_setup | at least 0 ns | 19.997 |  |  |  | routed lna_cal | met |
 | flow_hold | at least 0 ns | 0.096 |  |  |  | routed lna_cal | met |
 
-Every row marked pending is listed in signoff/pending with its reason. cal_cycles meets its limit, but in 5 of the 32 mismatch runs of that sign-off the logic on transistors miscounted (25 to 36 cycles instead of 33). A rerun of tt sample 1 with reltol = 1e-4 counted correctly (33 cycles, the same code), so the miscount is the simulator's tolerance rather than the logic, and the whole bench now runs with that tolerance. The clean-clone sign-off of commit f2d187f with it (79 min 31 s) counted 33 cycles in all 36 runs and gave the same figures otherwise, with the trim errors moved by at most 0.04 percentage points except tt sample 8 (1.46 to 0.99 %); the worst is still 9.58 % at ss_cold sample 1. The sign-off with lna_core alone (signoff/lna_core.toml) passes DRC and LVS, and its one row, core_s21, is pending at 8.42 dB (ss_hot) for the same bond pad reason as s21.
+Every row marked pending is listed in signoff/pending with its reason. In that run the logic on transistors counted 33 cycles in all 36 whole-circuit runs, and all 32 mismatch samples trimmed within 5 % of 4.0 mA (worst 4.77 % at ff_cold). The trim row passes on these fixed draws, but `make mismatch` still puts 0 to 1.5 % of dies outside 5 % on the replica ratio alone (1.5 % at ff_cold). The sign-off with lna_core alone (signoff/lna_core.toml) passes DRC and LVS, and its one row, core_s21, is pending at 8.41 dB (ss_hot) for the same bond pad reason as s21. `signoff run --release` fails for both configurations while rows are pending (Design notes, section Release status).
 
 ## Set-up and use
 
@@ -105,4 +105,4 @@ The calibration logic is rtl/lna_cal.sv. Yosys maps it onto sky130_fd_sc_hd (flo
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | datasheet, design notes and the design review table |
 
-Design runs outside CI are make targets: `make sweep` (the RF sweep), `make mismatch` (200 samples of the replica ratio at each of the four corners), `make records` (the behavioural model's compression, IIP3, gain and noise figure over 0.5 to 2 GHz, from a sign-off run's fitted parameters) and `make plots` (the datasheet's figures from a sign-off run's outputs). Their results are in doc/design_notes.md and doc/datasheet.md.
+Design runs outside CI are make targets: `make sweep` (the RF sweep), `make mismatch` (200 samples of the replica ratio at each of the four corners), `make records` (the behavioural model's compression, IIP3, gain and noise figure over 0.5 to 2 GHz, from a sign-off run's fitted parameters) and `make plots` (the datasheet's figures from a sign-off run's outputs). Their results are in the design notes and the datasheet, both in doc/

@@ -425,14 +425,28 @@ Wall time of one whole run at tt, `signoff sim signoff/lna.toml whole --corner t
 | second cut, default charge tolerance (miscounting) | 285 s | alone |
 | this cut, chgtol=1e-16, 16-cycle wait, 2 ns step | 589 s CPU, 9 min 52 s wall | with about eight other runs |
 | this cut, 8-cycle wait, 10 ns step | 3 min 55 s wall | with about eight other runs |
+| reltol = 1e-4 (commit e3355dd) | more than 13 min 41 s (stopped there) | with two or three other runs |
+| chgtol = 1e-17 C at the default reltol, shorter run, DAC multipliers (46ce178, miscounts at ff_cold) | 6 min 13 s | with one or two other runs |
+| reltol = 1e-4, shorter run, DAC multipliers, 25 ps marks (8b7d2e8) | 8 min 58 s | alone |
 
 The tighter tolerance costs about a fifth of the run time (589 s against 484 s of CPU with 1e-15 C, side by side), and the time is spent around the clock edges, where the cells switch. The step limit barely matters.
+
+The aim of a third of the first cut's time (214 s) is not met: the final bench takes 538 s alone, 84 % of the first cut's, whose deck ran with the default tolerances, under which the logic miscounts. What it would take is in the next section: most of the time is device evaluation, a quarter of it in the drawn dummies and most of the rest in the logic's 1200 transistors, and reltol = 1e-4 costs 1.5 to 2.7 times the default.
 
 ### Simulator tolerance and run time
 
 With reltol = 1e-4 one whole run at tt took more than 13 minutes on a lightly loaded machine, which put CI at 80 minutes. We looked again at the miscount that reltol had hidden. A copy of the tt sample 1 deck, cut at 1.6 us and with the wait flip-flop's inner nodes saved, reproduces it at reltol = 1e-3: the last CLK breakpoint before the miscount is at 1.5 us, and the first step after it is 144 ps long. In that one step the flip-flop's slave latch (a_1032_413 from 1.80 to 0.46 V, a_1182_261 from 0 to 1.56 V) flips and Q falls, while CLK has only reached 0.13 V and the buffered clock is still at 0 V. The latch has two solutions for that step, Newton found the wrong one, and the step was accepted, so its truncation error in charge was inside trtol times chgtol at 1e-16 C. With chgtol = 1e-17 C the same deck keeps the latch and costs 76 s against 48 s at 1e-16 C and 113 s at reltol = 1e-4. trtol = 1 also kept it, at 102 s.
 
 chgtol = 1e-17 C alone was not enough. In `signoff run signoff/lna.toml --release` of commit 46ce178, which had it at the default reltol, DONE never rose at ff_cold in samples 2 and 8. A copy of sample 8 with the counter and the trial register saved shows count_1 falling 0.1 ns after the start of the raw CLK edges at 1.2 and 2.3 us, while the buffered clock is still at 0 V, so the wait and the first slot run long, and the trial register is then empty. The same copy with time marks that cut the steps after every CLK edge to 10 ps, and with chgtol = 1e-16 C, miscounted at more edges. With trtol = 1 (381 s for the first 2.6 us), with reltol = 1e-4 and chgtol = 1e-17 C (454 s) and with reltol = 1e-4 and chgtol = 1e-16 C (307 s, fewer runs beside it) it counted right. The whole bench therefore keeps reltol = 1e-4 with chgtol = 1e-16 C, the setting that counted 33 cycles in all 36 runs of the f2d187f sign-off, and the lna_cal deck keeps its own options. Why a latch flips on these steps at all was not found.
+
+For the step, two runs of the whole bench at ff_cold and ss_cold with a 1 ns largest step (commit 46ce178, chgtol = 1e-17 C at the default reltol, before MR's resistor changed) are compared with the 10 ns step of the 8b7d2e8 sign-off run at reltol = 1e-4, without mismatch:
+
+| Corner | Code, 1 ns / 10 ns | Core current, 1 ns / 10 ns | gain_db, 1 ns / 10 ns |
+|---|---|---|---|
+| ff_cold | 8 / 8 | 3.99192 / 3.99193 mA | 15.495 / 15.487 |
+| ss_cold | 50 / 50 | 3.99139 / 3.99136 mA | 16.249 / 16.242 |
+
+The currents agree within 0.001 % and the gains within 0.01 dB.
 
 The run was then shortened around the calibration. VDD and IREF ramp in 0.5 us, the clock starts at 0.7 us, RST_N is released with the CLK edge at 0.8 us, and the clock stops after the edge that opens the bypass (36 pulses). DONE rises at 4.1 us, the core current is averaged over 4.4 to 4.5 us (0.2 us after the bypass opens), and the tone runs from 4.55 to 4.57 us. The DAC's unit transistors are now one instance a bit with mult (68 for the fixed part), which the kit's mismatch model scales by 1/sqrt(mult), so each bit's current keeps the spread of its units.
 
@@ -583,6 +597,17 @@ The first clean-clone run of this cut (`bash .ci/run`, 44 min 53 s, with other d
 
 Sample 1 ends low at every corner. The same draw in a static trim on operating points (a scratch deck with the small-signal fixture and bench/trim.inc, run by `signoff sim` with 24 samples at tt) ends at -7.5 %, and there the replica ratio I(M1)/(16 I(MR)), measured with REP forced to VMID, accounts for -7.1 %. Over the 24 samples that ratio has a sigma of 2.8 % on the extracted core and 3.1 % on the schematic, while the IREF mirror adds 0.3 % and rep_reg's offset (sigma 4.2 mV on XR - X) about 0.8 %. `make mismatch` gives 1.95 % for the same ratio. Its deck holds NB, VCAS and VCR with bench sources and searches them to 4 mA, and the cause of the difference is not found yet. The trim current row therefore stays in signoff/pending.
 
+With MR's source resistor as 4 x 4 units and the whole bench at reltol = 1e-4, the clean-clone run of commit 8b7d2e8 (`bash .ci/run`, 52 min 0 s) trimmed every sample within 5 %. The resistor units draw their own mismatch, so every later device's draw changed and these samples are not the same dies as those above.
+
+| Corner | Trim error of samples 1 to 8 (%) | cal_cycles |
+|---|---|---|
+| tt | 1.93, 1.60, 1.64, 0.39, 4.66, 0.92, 0.23, 1.79 | 33 |
+| ss_hot | 0.60, 1.59, 1.54, 0.39, 3.70, 0.74, 0.30, 1.22 | 33 |
+| ss_cold | 0.40, 2.01, 1.70, 0.64, 3.69, 1.13, 1.75, 0.47 | 33 |
+| ff_cold | 2.34, 1.54, 1.15, 0.19, 4.77, 1.49, 0.31, 2.07 | 33 |
+
+The codes stayed within 5 to 55. The row passes on these 32 fixed draws, while `make mismatch` puts 0 to 3 of 200 dies outside 5 % on the replica ratio alone, which is 0.5 % or less at tt, ss_hot and ss_cold and 1.5 % at ff_cold, against an aim of well under 1 %.
+
 ### The logic with mismatch
 
 In 5 of the 32 runs DONE rose after 25, 32, 35 or 36 cycles instead of 33. A debug copy of tt sample 1 (its own run.sp with more nodes saved and signoff's .spiceinit) shows the wait flip-flop falling from 1.8 V to 0 within 0.4 ns of the start of a raw CLK edge at 1.5 us, while the buffered clock was still at 0 V and RST_N's synchronised reset had long been released. The search then ran without its wait. The same deck without mismatch, and the lna_cal deck at every corner and crossing, count correctly. A rerun of the same deck with reltol = 1e-4 (against the default 1e-3) counted correctly, 33 cycles with the same code 17, so the flip is the simulator's tolerance and not the logic. The whole bench now runs with reltol = 1e-4, which made that rerun about 1.5 times as long. The clean-clone sign-off of the next commit (f2d187f), with reltol = 1e-4, counted 33 cycles in all 36 whole runs, and the trim errors moved by at most 0.04 percentage points, except tt sample 8 (from 1.46 to 0.99 %).
@@ -624,3 +649,16 @@ Wall time of each bench in that run, with 8 runs side by side and other design r
 The spec check took 2627 s, the faults check 46 s and signoff/lna_core.toml about 30 s. A second clean-clone run (commit c67e5b9, with the machine otherwise idle) took 49 min 53 s in all, with 2834 s for the spec check and 70 s for the faults, and gave the same figures. With the tighter tolerance of the whole bench the clean-clone run of commit f2d187f took 79 min 31 s (4615 s for the spec check, 60 s for the faults), inside CI's limit of two hours but well above its aim of 30 minutes. The whole bench is nearly all of the time, and CI as a whole stays above its aim of 30 minutes.
 
 The clean-clone run of f2d187f (79 min 31 s in all) timed from its run folders: startup 87 to 106 s a run, cal_logic 145 s, flow 67 s, the spec check 4615 s and the faults 60 s. The 36 whole runs went in five rounds of up to eight, about 12 to 15 minutes a round, and set nearly all of CI's time. The times of the other benches' single runs were not read from that run; the first run's table above holds them.
+
+The clean-clone run of 8b7d2e8 (52 min 0 s in all, with the shorter whole bench, the DAC's multipliers and reltol = 1e-4) timed from its run folders: 9.5 minutes a whole run with eight side by side (tt sample 1 from 00:17:26 to 00:26:53) and 8.7 minutes for ff_cold without mismatch, the spec check 2988 s and the faults 53 s. It is still above the aim of 30 minutes, and the 36 whole runs set nearly all of it.
+
+## Release status
+
+`signoff run --release` holds every row to its limit with nothing left open. Neither configuration passes it yet:
+
+| Run | Verdict | What fails |
+|---|---|---|
+| `signoff run signoff/lna.toml --release`, commit 46ce178 (48 min 36 s) | SIGNOFF FAIL | nf_corners, s11 and s21, which are pending, and trim_current and cal_cycles, which had no value at ff_cold samples 2 and 8 because DONE never rose with the bench's tolerance of that commit (see Simulator tolerance and run time). The faults and the lock passed. |
+| `signoff run signoff/lna_core.toml --release`, commit 8b7d2e8 | SIGNOFF FAIL | core_s21, which is pending. DRC, LVS, extraction, the lock and the layout fault passed. |
+
+A row may stand at a release only with the records of three attempts in its own out_of_reach key, and the specification's rows carry none, so every pending row of the specification fails a release as it stands.
