@@ -435,9 +435,9 @@ The aim of a third of the first cut's time (214 s) is not met: the final bench t
 
 ### Simulator tolerance and run time
 
-With reltol = 1e-4 one whole run at tt took more than 13 minutes on a lightly loaded machine, which put CI at 80 minutes. We looked again at the miscount that reltol had hidden. A copy of the tt sample 1 deck, cut at 1.6 us and with the wait flip-flop's inner nodes saved, reproduces it at reltol = 1e-3: the last CLK breakpoint before the miscount is at 1.5 us, and the first step after it is 144 ps long. In that one step the flip-flop's slave latch (a_1032_413 from 1.80 to 0.46 V, a_1182_261 from 0 to 1.56 V) flips and Q falls, while CLK has only reached 0.13 V and the buffered clock is still at 0 V. The latch has two solutions for that step, Newton found the wrong one, and the step was accepted, so its truncation error in charge was inside trtol times chgtol at 1e-16 C. With chgtol = 1e-17 C the same deck keeps the latch and costs 76 s against 48 s at 1e-16 C and 113 s at reltol = 1e-4. trtol = 1 also kept it, at 102 s.
+With reltol = 1e-4 one whole run at tt took more than 13 minutes on a lightly loaded machine, which put CI at 80 minutes. We looked again at the miscount that reltol had hidden. A copy of the tt sample 1 deck, cut at 1.6 us and with the wait flip-flop's inner nodes saved, reproduces it at reltol = 1e-3: the last CLK breakpoint before the miscount is at 1.5 us, and the first step after it is 144 ps long. In that one step the flip-flop's slave latch (a_1032_413 from 1.80 to 0.46 V, a_1182_261 from 0 to 1.56 V) flips and Q falls, while CLK has only reached 0.13 V and the buffered clock is still at 0 V. Newton settled on the flipped state and the step was accepted, so its estimated truncation error passed the test at chgtol = 1e-16 C. With chgtol = 1e-17 C the same deck keeps the latch and costs 76 s against 48 s at 1e-16 C and 113 s at reltol = 1e-4. trtol = 1 also kept it, at 102 s.
 
-chgtol = 1e-17 C alone was not enough. In `signoff run signoff/lna.toml --release` of commit 46ce178, which had it at the default reltol, DONE never rose at ff_cold in samples 2 and 8. A copy of sample 8 with the counter and the trial register saved shows count_1 falling 0.1 ns after the start of the raw CLK edges at 1.2 and 2.3 us, while the buffered clock is still at 0 V, so the wait and the first slot run long, and the trial register is then empty. The same copy with time marks that cut the steps after every CLK edge to 10 ps, and with chgtol = 1e-16 C, miscounted at more edges. With trtol = 1 (381 s for the first 2.6 us), with reltol = 1e-4 and chgtol = 1e-17 C (454 s) and with reltol = 1e-4 and chgtol = 1e-16 C (307 s, fewer runs beside it) it counted right. The whole bench therefore keeps reltol = 1e-4 with chgtol = 1e-16 C, the setting that counted 33 cycles in all 36 runs of the f2d187f sign-off, and the lna_cal deck keeps its own options. Why a latch flips on these steps at all was not found.
+chgtol = 1e-17 C alone was not enough. In `signoff run signoff/lna.toml --release` of commit 46ce178, which had it at the default reltol, DONE never rose at ff_cold in samples 2 and 8. A copy of sample 8 with the counter and the trial register saved shows count_1 falling 0.1 ns after the start of the raw CLK edges at 1.2 and 2.3 us, while the buffered clock is still at 0 V, so the wait and the first slot run long, and the trial register is then empty. The same copy with time marks from 10 ps to 2.56 ns after every CLK edge, which shorten the steps there, and with chgtol = 1e-16 C miscounted at more edges. With trtol = 1 (381 s for the first 2.6 us), with reltol = 1e-4 and chgtol = 1e-17 C (454 s) and with reltol = 1e-4 and chgtol = 1e-16 C (307 s, fewer runs beside it) it counted right. The whole bench therefore keeps reltol = 1e-4 with chgtol = 1e-16 C, the setting that counted 33 cycles in all 36 runs of the f2d187f sign-off, and the lna_cal deck keeps its own options. Why a latch flips on these steps at all was not found.
 
 For the step, two runs of the whole bench at ff_cold and ss_cold with a 1 ns largest step (commit 46ce178, chgtol = 1e-17 C at the default reltol, before MR's resistor changed) are compared with the 10 ns step of the 8b7d2e8 sign-off run at reltol = 1e-4, without mismatch:
 
