@@ -8,7 +8,7 @@ import numpy as np
 
 from .noise import BOLTZMANN, T0, noise_figure_db
 from .stability import subcircuits
-from .wrdata import MeasurementError, figure, read, run_dir, signoff_cells
+from .wrdata import MeasurementError, check_trim, figure, read, run_dir, signoff_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CENTRE_HZ = 1.05e9
@@ -358,10 +358,8 @@ def simulate(folder, name, lines, trimmed=False):
         raise MeasurementError(f"ngspice exited with {run.returncode} on {deck.name}, see {log.name}")
     if re.search(r"^\s*error", run.stdout + run.stderr, re.IGNORECASE | re.MULTILINE):
         raise MeasurementError(f"ngspice reported an error on {deck.name}, see {log.name}")
-    if trimmed and "trim_code = " not in run.stdout:
-        raise MeasurementError(f"the trim search in {deck.name} did not finish, see {log.name}")
-    if trimmed and re.search(r"trim code at the (bottom|top) of the range", run.stdout):
-        raise MeasurementError(f"the trim in {deck.name} ended at the end of the code range, see {log.name}")
+    if trimmed:
+        check_trim(run.stdout, log.name)
 
 
 def compile_model(folder):

@@ -1,5 +1,4 @@
 """Phase margins of the bias loops, by double injection into the real cells."""
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -7,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .wrdata import MeasurementError, figure, read, run_dir, signoff_cells
+from .wrdata import MeasurementError, check_trim, figure, read, run_dir, signoff_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "xdut"
@@ -225,10 +224,7 @@ def main():
     (folder / "stability.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise MeasurementError(f"ngspice exited with {run.returncode}, see stability.log")
-    if "trim_code = " not in run.stdout:
-        raise MeasurementError("the trim search did not finish, see stability.log")
-    if re.search(r"trim code at the (bottom|top) of the range", run.stdout):
-        raise MeasurementError("the trim ended at the end of the code range, see stability.log")
+    check_trim(run.stdout, "stability.log")
     found = results(folder)
     for name, (pm, ugf) in found.items():
         figure(f"{name}_pm_deg", pm)

@@ -1,4 +1,5 @@
 """Reader for ngspice wrdata files."""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +63,14 @@ def run_dir():
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
     return Path(folder)
+
+
+def check_trim(output, where):
+    """Fails unless bench/trim.inc's search finished inside the code range."""
+    if "trim_code = " not in output:
+        raise MeasurementError(f"the trim search did not finish, see {where}")
+    if re.search(r"trim code at the (bottom|top) of the range", output):
+        raise MeasurementError(f"the trim ended at the end of the code range, see {where}")
 
 
 def signoff_cells():

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import sparam
-from meas.wrdata import MeasurementError, read
+from meas.wrdata import MeasurementError, check_trim, read
 
 FREQUENCY = np.linspace(0.1e9, 10e9, 100)
 
@@ -100,3 +100,11 @@ def test_last_line_cut_inside_a_number_fails(tmp_path):
     path.write_text("1e9 1.0e-09\n1.1e9 1.5034e-0")
     with pytest.raises(MeasurementError, match="cut off"):
         read(path, ["onoise"])
+
+
+def test_trim_search_checked():
+    check_trim("trim_code = 31\n", "log")
+    with pytest.raises(MeasurementError, match="did not finish"):
+        check_trim("op done\n", "log")
+    with pytest.raises(MeasurementError, match="end of the code range"):
+        check_trim("trim_code = 0\ntrim code at the bottom of the range\n", "log")
