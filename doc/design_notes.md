@@ -396,6 +396,8 @@ The second cut adds rep_reg (holds XR at X through MRC's gate), the NB follower 
 | In 5 of 32 mismatch runs the logic on transistors raised DONE after 25 to 36 cycles instead of 33. | On the first step after a CLK breakpoint (144 ps, CLK at 0.13 V, the buffered clock still at 0 V) the wait flip-flop's slave latch flipped, and the step was accepted. | reltol = 1e-4 in the whole bench. chgtol = 1e-17 C at the default reltol kept that case but lost DONE at ff_cold in 2 of 36 runs (see Simulator tolerance and run time). |
 | The model's gain was 3.8 to 5.9 dB high at 1.4 GHz. | A constant voltage gain has no band shape. | A tank of one resonator and one real pole, fitted to the core's S21 over the band (see Behavioural model). |
 | The strongarm on REP decides a tenth of an LSB wrongly after a code step in up to 4 of 10 slots. | M1's gate follows NB through the 1 um Rb bypass switch, and rep_reg copies the lag from X onto XR. | Open. A 10 um switch halves it but costs the NB follower's phase margin and S11, so it is listed in signoff/pending. |
+| `make mismatch` gave a replica sigma of 1.95 % at tt, against 2.8 to 3.1 % inside the circuit. | The script ran bare ngspice, while signoff and the kit's start-up file run ngbehavior=hsa, which bins M1 and MR by finger width and changes the random stream. | The script writes the kit's start-up file into each run folder. In the same mode the two agree within 0.02 percentage points over 120 samples. |
+| 3 of 32 mismatch samples trimmed outside 5 % (up to 9.6 %). | MR's single source resistor unit carried about 1.5 % of the replica's spread through its own mismatch. | RSR as 4 x 4 units: sigma 1.65 to 1.95 % over 200 samples a corner, all 32 sign-off samples within 5 %. |
 | The whole bench read the gain 0.13 dB low with 50 ps time marks. | Gear damps the 1.05 GHz tone in the output network when steps reach 27 ps. | Time marks every 25 ps (0.04 dB low against a 6.6 ps reference). |
 
 ## Calibration timing and corners
@@ -651,6 +653,23 @@ The spec check took 2627 s, the faults check 46 s and signoff/lna_core.toml abou
 The clean-clone run of f2d187f (79 min 31 s in all) timed from its run folders: startup 87 to 106 s a run, cal_logic 145 s, flow 67 s, the spec check 4615 s and the faults 60 s. The 36 whole runs went in five rounds of up to eight, about 12 to 15 minutes a round, and set nearly all of CI's time. The times of the other benches' single runs were not read from that run; the first run's table above holds them.
 
 The clean-clone run of 8b7d2e8 (52 min 0 s in all, with the shorter whole bench, the DAC's multipliers and reltol = 1e-4) timed from its run folders: 9.5 minutes a whole run with eight side by side (tt sample 1 from 00:17:26 to 00:26:53) and 8.7 minutes for ff_cold without mismatch, the spec check 2988 s and the faults 53 s. It is still above the aim of 30 minutes, and the 36 whole runs set nearly all of it.
+
+The clean-clone run of commit 16f8fa1 (`bash .ci/run` with an empty HOME, 59 min 11 s in all against CI's limit of 120 minutes, both configurations SIGNOFF OPEN) timed from its run folders, from the deck's writing to the last file of each run:
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| whole, nominal | 4 | 600 to 667 s |
+| whole, mismatch samples | 32 | 535 to 915 s |
+| cal_logic (ff_cold) | 1 | 138 s |
+| flow | 1 | 65 s |
+| startup | 4 | 51 to 53 s |
+| model | 4 | 23 to 30 s (from the first file written) |
+| stability | 4 | 11 to 14 s (from the first file written) |
+| sparam | 4 | 7 to 13 s |
+| noise | 4 | 6 to 12 s |
+| logic | 1 | about 1 s |
+
+The spec check took 3430 s and the faults 36 s. The 36 whole runs, eight side by side, are nearly all of CI's time.
 
 ## Release status
 
