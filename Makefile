@@ -2,16 +2,19 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-export PDK_ROOT PDK
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
 
 CELLS := lna_core rep_reg rf_io bias_ref trim_dac trim_sense strongarm
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 PYTHON ?= python3
+# a Python with the klayout module
+PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists rtl test pytest signoff main sweep mismatch trim flow model records plots clean
-all: netlists rtl layout
+.PHONY: all setup netlists rtl cal test pytest signoff main sweep mismatch trim flow model records plots clean
+all: netlists rtl layout cal
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -75,6 +78,23 @@ plots: records
 # lna_cal through the stock OpenROAD flow
 flow:
 	bash flow/run_flow.sh
+
+# the routed lna_cal as a drawn cell: its layout, and the netlist that LVS holds it to, with the
+# port order of the synthesised one
+CAL_FLOW := build/flow/results/sky130hd/lna_cal/base
+CAL_PORTS := CLK RST_N CMP CMP_CLK DONE BYPASS PRECHARGE CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
+cal: build/cal/lna_cal.gds build/cal/lna_cal.spice
+
+build/cal/flow.done: rtl/lna_cal.sv flow/config.mk flow/lna_cal.sdc flow/run_flow.sh
+	bash flow/run_flow.sh
+	@mkdir -p build/cal
+	touch $@
+
+build/cal/lna_cal.gds: build/cal/flow.done layout/lna_cal_gds.py
+	$(PYTHON_EXE) layout/lna_cal_gds.py $(CAL_FLOW)/6_final.gds $@
+
+build/cal/lna_cal.spice: build/cal/flow.done scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $(CAL_FLOW)/6_final.v $@ --ports "$(CAL_PORTS)"
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 tenor-lband lna_cal alone on transistors: count, strobes and code against a stand-in comparator
-.include build/rtl/lna_cal.spice
+.include build/cal/lna_cal.spice
 .include build/rtl/lna_cal_timing.spice
 .option num_threads=1
 * Gear with a charge tolerance far below a cell's internal charge. With the default 1e-14 C, a step

@@ -1,13 +1,14 @@
 tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz tone
 .include spice/lna_amp.spice
 .include spice/lna_top.spice
-.include build/rtl/lna_cal.spice
+.include build/cal/lna_cal.spice
 .include bench/board.inc
 .option num_threads=1
-* Gear with a charge tolerance far below a latch node's charge, and reltol tightened too. Looser
-* settings let a flip-flop's latch flip on the first step after a CLK breakpoint, with no edge at its
-* clock: chgtol=1e-16 C alone in 5 of 32 mismatch runs, and 1e-17 C alone in 2 of 36 at ff_cold.
-.option method=gear chgtol=1e-16 reltol=1e-4 klu
+* Gear with a charge tolerance far below a latch node's charge. lna_cal runs as extracted from its
+* routed layout, where the kit cells' diffusion and the wires load every node. On the kit's SPICE
+* view, which has neither, a flip-flop's latch could flip on one step with no edge at its clock
+* unless reltol was cut to 1e-4, which doubled the run.
+.option method=gear chgtol=1e-16 klu
 
 .param t_release=0.8u t_tone=4.55u
 

@@ -202,7 +202,11 @@ degeneration, the NB follower and the shorter calibration).
        the logic still miscounted in 5 of 32 runs with mismatch. A rerun of one of them
        with reltol = 1e-4 counted correctly; with it in the whole bench the next sign-off
        counted 33 cycles in all 36 runs. chgtol = 1e-17 C at the default reltol lost DONE at
-       ff_cold in 2 of 36 runs, so the whole bench keeps reltol = 1e-4.
+       ff_cold in 2 of 36 runs. The flips came from the kit's SPICE view of the cells, which
+       has no junction or wire capacitance: the whole and lna_cal benches now run lna_cal
+       extracted from its routed layout, at the default reltol with chgtol = 1e-16 C. The
+       lna_cal bench at ff_cold then gave 0 miscounts, and nine whole runs at tt (with eight
+       samples) counted 33 cycles each (design notes, Logic extracted from its routed layout).
    * - 22
      - S21 had 0.13 dB to spare at ss_hot before any layout.
      - major

@@ -29,3 +29,8 @@ export SETUP_SLACK_MARGIN = 0.5
 export TNS_END_PERCENT = 100
 export NUM_CORES = 2
 export OR_SEED = 7
+
+# The kit's clkdlybuf4s15 cells break Magic's licon.8a rule (poly overlap of a poly contact) twice
+# in each instance, and lna_cal's layout is signed off in Magic's full rules: hold repair takes
+# the other delay cells.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2

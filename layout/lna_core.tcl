@@ -18,7 +18,9 @@ set bypass_columns 4
 set bypass_rows 5
 
 # M1 matrix, top row first
-# M is an M1 unit, R is MR, B is half of MB, D is a dummy unit.
+# M is an M1 unit, R is MR, B is half of MB, D is a dummy slot: the two
+# outer fingers of a unit at each of its sides, so that every unit's edge
+# finger sees the same neighbours, and nothing in its middle.
 set matrix {
     "D D D D D D D"
     "D M M D M M D"
@@ -126,6 +128,7 @@ proc fet_cell {name w nf} {
 }
 
 fet_cell m1_unit $unit_w $unit_nf
+fet_cell dummy_pair $unit_w 2
 fet_cell mb_half $unit_w $mb_nf
 fet_cell m2_cell $m2_w $m2_nf
 fet_cell mbc_cell $mbc_w 1
@@ -233,9 +236,13 @@ for {set r 0} {$r < $rows} {incr r} {
         set x [column_x $c]
         set kind [lindex $row $c]
         set cell [dict get $cells $kind]
-        place $cell $x $y
         if {$kind eq "D"} {
-            # dummy tied whole to the tap rows
+            # a two-finger dummy where a unit's first and last two fingers
+            # would be, tied whole to the tap rows
+            set pitch [expr {($width - 0.29) / $unit_nf}]
+            set offset [grid [expr {$unit_nf * $pitch / 2.0 - $pitch}]]
+            place dummy_pair [expr {$x - $offset}] $y
+            place dummy_pair [expr {$x + $offset}] $y
             set s [expr {$width / 2.0 - 0.03}]
             foreach side {1 -1} {
                 set e [expr {$y + $side * $half_unit}]
@@ -245,6 +252,7 @@ for {set r 0} {$r < $rows} {incr r} {
             }
             continue
         }
+        place $cell $x $y
         set side [expr {[lindex $row [expr {$c + 1}]] eq "M" ? 1 : -1}]
         foreach {terminal net offsets} [dict get $lines $kind] {
             if {$kind eq "M"} {

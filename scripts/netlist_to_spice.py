@@ -258,9 +258,14 @@ def port_bits(module):
     return names
 
 
-def convert(module, kit_pins, kit_outputs, source):
+def convert(module, kit_pins, kit_outputs, source, order=None):
     ports = port_bits(module)
     nets = {port: spice_name(port) for port in ports}
+    if order is not None:
+        by_name = {nets[port]: port for port in ports}
+        if sorted(order) != sorted(by_name):
+            raise NetlistError(f"{source}: --ports {' '.join(order)} is not an order of {' '.join(sorted(by_name))}")
+        ports = [by_name[name] for name in order]
     for supply in SUPPLIES:
         if supply in nets.values():
             raise NetlistError(f"{source}: port {supply} clashes with the supply of the same name")
@@ -326,11 +331,13 @@ def main(argv=None):
     parser.add_argument("spice")
     parser.add_argument("--kit-spice", default=kit_path("spice", "sky130_fd_sc_hd.spice"))
     parser.add_argument("--kit-verilog", default=kit_path("verilog", "sky130_fd_sc_hd__blackbox.v"))
+    parser.add_argument("--ports", help="the subcircuit's port order, as SPICE names; default the module's")
     args = parser.parse_args(argv)
 
     try:
         module = parse_verilog(args.verilog)
-        lines = convert(module, read_kit_pins(args.kit_spice), read_kit_outputs(args.kit_verilog), args.verilog)
+        order = args.ports.split() if args.ports else None
+        lines = convert(module, read_kit_pins(args.kit_spice), read_kit_outputs(args.kit_verilog), args.verilog, order)
     except (NetlistError, OSError) as error:
         print(f"netlist_to_spice: error: {error}", file=sys.stderr)
         return 1

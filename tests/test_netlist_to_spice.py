@@ -9,9 +9,9 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "netlist_to_spice.py"
 
 
-def convert(case, tmp_path):
+def convert(case, tmp_path, *options):
     output = tmp_path / "out.spice"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(output)],
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(output), *options],
                             capture_output=True, text=True)
     lines = output.read_text().splitlines() if output.exists() else []
     return result, lines
@@ -26,6 +26,20 @@ def test_two_cells_in_kit_pin_order(tmp_path):
         "Xstage_0 CLK OUT0 RST_N VSS VSS VDD VDD OUT1 sky130_fd_sc_hd__dfrtp_1",
         ".ends pair",
     ]
+
+
+def test_port_order_given(tmp_path):
+    result, lines = convert("netlist_two_cells.v", tmp_path, "--ports", "IN OUT0 OUT1 RST_N CLK")
+    assert result.returncode == 0, result.stderr
+    assert lines[1] == ".subckt pair IN OUT0 OUT1 RST_N CLK VDD VSS"
+    assert lines[3] == "Xstage_0 CLK OUT0 RST_N VSS VSS VDD VDD OUT1 sky130_fd_sc_hd__dfrtp_1"
+
+
+def test_port_order_must_name_every_port(tmp_path):
+    result, lines = convert("netlist_two_cells.v", tmp_path, "--ports", "IN OUT0 OUT1 CLK")
+    assert result.returncode != 0
+    assert "is not an order of" in result.stderr
+    assert lines == []
 
 
 def test_unconnected_output_gets_its_own_net(tmp_path):

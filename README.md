@@ -88,7 +88,7 @@ Every fixture also puts 150 fF of bond pad from each of RFIN, LS and LD to groun
 
 The leaf cells (lna_core, rf_io, bias_ref, trim_dac, trim_sense, strongarm) are xschem schematics in xschem/, netlisted by the Makefile with the kit's xschemrc into build/xschem/. The levels above are hand-written SPICE: spice/lna_amp.spice holds the analog blocks with the code as inputs, and spice/lna_top.spice adds the comparator and the logic.
 
-The calibration logic is rtl/lna_cal.sv. Yosys maps it onto sky130_fd_sc_hd (flow/synth.tcl) and scripts/netlist_to_spice.py writes the gate netlist as a SPICE subcircuit of kit cells, build/rtl/lna_cal.spice. That file is what the whole-circuit bench simulates, so the logic runs as the kit's transistors. The sign-off tool adds the kit's standard-cell netlists to the deck.
+The calibration logic is rtl/lna_cal.sv. The stock OpenROAD flow places and routes it on sky130_fd_sc_hd (flow/), and `make cal` keeps the routed layout as build/cal/lna_cal.gds, with its port labels on drawn metal (layout/lna_cal_gds.py), and the routed gate netlist as a SPICE subcircuit of kit cells, build/cal/lna_cal.spice (scripts/netlist_to_spice.py). The sign-off checks that layout for DRC and LVS like lna_core's, extracts it with its capacitance, and the whole-circuit and lna_cal benches simulate that extraction, so the logic runs as the transistors and wires that were drawn. Yosys alone (flow/synth.tcl) also maps the RTL into build/rtl/, for the timing parameters that the lna_cal bench reads.
 
 | Folder | Contents |
 |---|---|
@@ -98,8 +98,8 @@ The calibration logic is rtl/lna_cal.sv. Yosys maps it onto sky130_fd_sc_hd (flo
 | bench/ | ngspice decks, the board parts and the design sweeps' templates |
 | meas/ | Python measurements (numpy, scikit-rf) that the benches' post steps run |
 | tests/ | pytest tests, the logic testbench, cases/ and fixtures/ |
-| flow/ | Yosys synthesis for the transistor-level runs, and the stock OpenROAD flow of lna_cal |
-| layout/ | the Magic script that draws lna_core, and its picture |
+| flow/ | the stock OpenROAD flow of lna_cal, and a Yosys synthesis that gives the lna_cal bench its timing parameters |
+| layout/ | the Magic script that draws lna_core and its picture, and the script that labels the routed lna_cal |
 | model/ | the Verilog-A behavioural model |
 | scripts/ | netlist writer, RF sweep, replica mismatch run, model records and datasheet figures |
 | signoff/ | configurations, the locked limits and the pending list |

@@ -20,14 +20,14 @@ tenor-lband is a low-noise amplifier macro for 0.7 to 1.4 GHz on SKY130. It take
 
 | Block | Contents |
 |---|---|
-| lna_core | M1 as 16 units of 50/0.15 um (ten 5 um fingers each) in a 4 x 4 matrix with dummies, cascode M2 (42.4/0.15 um), CL (0.84 pF), bias device MB and replica MR in common centroid with M1, their cascodes, 33 unit source resistors of 120 ohm (MR's as 4 x 4) and a 72 pF MIM that bypasses M1's sources to LS. Drawn by a Magic script, 141.7 x 251.2 um |
+| lna_core | M1 as 16 units of 50/0.15 um (ten 5 um fingers each) in a 4 x 4 matrix within two-finger dummies, cascode M2 (42.4/0.15 um), CL (0.84 pF), bias device MB and replica MR in common centroid with M1, their cascodes, 33 unit source resistors of 120 ohm (MR's as 4 x 4) and a 72 pF MIM that bypasses M1's sources to LS. Drawn by a Magic script, 141.7 x 251.2 um |
 | rf_io | Cin (12.8 pF), Cout (0.9 pF), Rb (50 kohm) and the switch that bypasses it during calibration, decoupling |
 | bias_ref | self-biased VGS/R reference with start-up, mirror gates for the DAC, VCAS |
 | trim_dac | cascoded PMOS DAC, 68.5 LSB fixed, a half-LSB unit and six binary units, driving NB through a native follower |
 | trim_sense | IREF mirror into REP, REP's precharge, VMID |
 | rep_reg | two-stage amplifier that holds the replica's drain at X |
 | strongarm | preamp, StrongARM latch and SR latch |
-| lna_cal | SAR logic on sky130_fd_sc_hd, 98 cells and 1221 um2 after the stock OpenROAD flow |
+| lna_cal | SAR logic on sky130_fd_sc_hd, 99 cells and 1162 um2 after the stock OpenROAD flow, 60.6 x 60.6 um; its routed layout passes DRC and LVS, and the whole-circuit runs simulate its extraction |
 
 ## Pins
 
@@ -139,7 +139,7 @@ Lg moves the input match in frequency, so it is chosen first, for the best S11 a
 - The trim is made once, at start-up. The core current then follows the bias reference over temperature and supply, and this drift after the trim has not been simulated.
 - The trim is limited by the replica's mismatch. All 32 mismatch samples of the sign-off run end within 5 % of 4.0 mA (worst 4.77 %), but 200-sample runs of the replica ratio put its sigma at 1.65 to 1.95 % and up to 1.5 % of dies outside 5 % (at ff_cold).
 - The DAC has little range left at the process extremes. In the run above the codes stay within 5 to 55, but in an earlier run with other mismatch draws (`signoff run signoff/lna.toml --release` of commit 46ce178) the search ended at code 0 in two ff_cold samples and at code 63 in one ss_cold sample, each still within 5 %.
-- The whole-circuit simulation of the calibration logic needs a tight simulator tolerance (reltol = 1e-4 with a charge tolerance of 1e-16 C). With looser settings a flip-flop can flip on the first time step after a clock edge, before its clock has moved, and the count goes wrong. The tighter tolerance removes this, and the logic counts right in Icarus and on transistors alone, so we take it for a simulator effect, although its cause inside ngspice was not found.
+- The whole-circuit simulation runs the calibration logic as extracted from its routed layout. On the kit's SPICE view of the cells, which has no junction or wire capacitance, a flip-flop could flip on one time step with no edge at its clock unless the simulator's tolerance was cut to reltol = 1e-4. With the extraction it counts right at the default reltol with a charge tolerance of 1e-16 C.
 - After a large code step the comparator can decide a tenth of an LSB wrongly, because M1's gate follows the bias node through a weak bypass switch. This costs at most about one LSB (0.8 to 1.2 %).
 - The behavioural model's noise is white and fitted at 1.05 GHz, and its noise correlation is real, so it holds for resistive sources near mid-band.
 - Extraction is capacitance only. M1's gate resistance is an explicit resistor computed from the finger geometry.

@@ -260,6 +260,8 @@ The synthesised netlist has 81 cells and 777.0 um2 of cell area (Yosys 0.69 stat
 | clkbuf_4 on CLK, and the buf_1 that splits the CLK port from the buffer's input | 2 |
 | combinational, drive 1 | 61 |
 
+The whole-circuit and lna_cal benches no longer simulate this netlist. They run lna_cal as extracted from its routed layout (see Logic extracted from its routed layout); build/rtl/ still holds it, and the timing parameters that the lna_cal bench reads (build/rtl/lna_cal_timing.spice).
+
 ### Logic results
 
 | Run | Result |
@@ -399,6 +401,9 @@ The second cut adds rep_reg (holds XR at X through MRC's gate), the NB follower 
 | `make mismatch` gave a replica sigma of 1.95 % at tt, against 2.8 to 3.1 % inside the circuit. | The script ran bare ngspice, while signoff and the kit's start-up file run ngbehavior=hsa, which bins M1 and MR by finger width and changes the random stream. | The script writes the kit's start-up file into each run folder. In the same mode the two agree within 0.02 percentage points over 120 samples. |
 | 3 of 32 mismatch samples trimmed outside 5 % (up to 9.6 %). | MR's single source resistor unit carried about 1.5 % of the replica's spread through its own mismatch. | RSR as 4 x 4 units: sigma 1.65 to 1.95 % over 200 samples a corner, all 32 sign-off samples within 5 %. |
 | The whole bench read the gain 0.13 dB low with 50 ps time marks. | Gear damps the 1.05 GHz tone in the output network when steps reach 27 ps. | Time marks every 25 ps (0.04 dB low against a 6.6 ps reference). |
+| The logic on transistors needed reltol = 1e-4 to count right, which doubled the whole run. | The kit's SPICE view of the cells has no junction or wire capacitance, so inner nodes of a flip-flop hold almost no charge and the truncation test does not see a latch flip on them. | The benches run lna_cal extracted from its routed layout, at the default reltol with chgtol = 1e-16 C (see Logic extracted from its routed layout). |
+| Every signal port of the routed lna_cal extracted open. | The flow puts each pin label at the middle of its pin shape, which reaches the die's edge beyond the drawn wire, and the extraction reads labels on drawn metal only. | layout/lna_cal_gds.py moves each label onto the drawn metal of its pin. The fault tests/faults/cal_labels_on_pins.patch keeps them where they were. |
+| The routed lna_cal failed Magic's licon.8a rule 24 times. | All 24 marks lie in the kit's clkdlybuf4s15_1, which the flow's hold repair chose. | flow/config.mk keeps the clkdlybuf4s15 cells out; the repair takes clkdlybuf4s25_1. |
 
 ## Calibration timing and corners
 
@@ -430,10 +435,11 @@ Wall time of one whole run at tt, `signoff sim signoff/lna.toml whole --corner t
 | reltol = 1e-4 (commit e3355dd) | more than 13 min 41 s (stopped there) | with two or three other runs |
 | chgtol = 1e-17 C at the default reltol, shorter run, DAC multipliers (46ce178, miscounts at ff_cold) | 6 min 13 s | with one or two other runs |
 | reltol = 1e-4, shorter run, DAC multipliers, 25 ps marks (8b7d2e8) | 8 min 58 s | alone |
+| lna_cal extracted from its routed layout, default reltol with chgtol = 1e-16 C, 120 dummy fingers in lna_core | 8 min 18 s | alone |
 
 The tighter tolerance costs about a fifth of the run time (589 s against 484 s of CPU with 1e-15 C, side by side), and the time is spent around the clock edges, where the cells switch. The step limit barely matters.
 
-The aim of a third of the first cut's time (214 s) is not met: the final bench takes 538 s alone, 84 % of the first cut's, whose deck ran with the default tolerances, under which the logic miscounts. What it would take is in the next section: most of the time is device evaluation, a quarter of it in the drawn dummies and most of the rest in the logic's 1200 transistors, and reltol = 1e-4 costs 1.5 to 2.7 times the default.
+The aim of a third of the first cut's time (214 s) is not met: the bench takes 498 s alone, 78 % of the first cut's, whose deck ran the kit's SPICE view of the logic at the default tolerances, under which the logic miscounts. Three attempts are recorded: chgtol = 1e-17 C at the default reltol (fast, but DONE never rose in 2 of 36 runs), the shorter run with the DAC's multipliers and the 25 ps marks (538 s, at reltol = 1e-4), and the logic extracted from its routed layout at the default reltol with fewer dummies (498 s; see Logic extracted from its routed layout). Most of the time is device evaluation: the routed logic has 1277 transistors and 4433 wire capacitors, and the charge tolerance of 1e-16 C that it keeps took 520 s against 379 s for 1e-15 C in one pair of runs side by side, a setting that has one run behind it.
 
 ### Simulator tolerance and run time
 
@@ -462,6 +468,36 @@ ngspice's own accounting of one tt run (`rusage all`, with chgtol = 1e-17 C at t
 | triangle, 12.5 ps | 6.6 ps | 7720 | 15.447 |
 
 All four runs (chgtol = 1e-17 C, default reltol) kept code 31 and 3.9867 mA. The 25 ps marks read 0.04 dB below the finest, well inside the 0.1 dB that the step proof allows.
+
+### Logic extracted from its routed layout
+
+The kit's SPICE view of sky130_fd_sc_hd gives each transistor its width and length and nothing else: no drain and source areas, so no junction capacitance, and no wire. A node between two stacked transistors of a flip-flop then has almost no capacitance (in one run a_1270_413 of a dfrtp_1 sat at 2.33 V, above the supply, between steps). The latch flips of the sections above all happened on steps where the truncation test, which reads charges, saw nothing on such nodes. The cause was looked for on copies of the failing decks (ff_cold sample 8 cut at 2.6 us, ff_cold sample 2 at 3.45 us and tt sample 1 of the older deck at 1.6 us), at default reltol unless given:
+
+| Change to the deck (kit's SPICE view unless given) | Counted right |
+|---|---|
+| chgtol 1e-17 or 1e-16 C (the failing settings) | no |
+| transient iteration limit 50, abstol 1e-15, vntol 1e-8, gmin 1e-10, reltol 3e-4, or the Sparse solver at 1e-16 C | yes in the one deck, at 1.2 to 1.6 times the time; the same settings with another chgtol or pivot tolerance failed at the same edge |
+| reltol 1e-4 with trtol 70, the trapezoidal rule, Gear of order 1, KLU's pivot tolerance 0.5, or the Sparse solver at 1e-17 C | no |
+| device bypass on | yes, with 30 % more iterations |
+| a clock of 0.1 ns edges in place of 2 ns (reltol 1e-4) | yes, with the same number of points: the edge's rate does not set the cost |
+| a smooth clock with no breakpoints (tanh of a sine) | no, at many edges and even at reltol 1e-4 or a 1 ns step limit: single steps of up to 4 ns crossed a whole clock edge |
+| drain and source areas estimated for every cell transistor (0.29 um of diffusion) | yes in all three decks, at chgtol 1e-17 and 1e-16 C |
+| the 32 kit cells extracted by Magic from the kit's layout, each matched by netgen to the kit's SPICE view | 7 of 7 whole runs (tt, ff_cold, ss_cold, ss_hot, ff_cold samples 2 and 8, tt sample 1), same codes as the 16f8fa1 sign-off, gain within 0.005 dB, 351 to 395 s each with seven side by side |
+
+So the flips come from the cell view, not from the logic or the bench. The sign-off tool supplies the kit's SPICE view for kit cells in a deck and drops a deck's own copies, so the extracted cells can only enter as a drawn cell of the project: lna_cal as the stock flow routes it (build/cal/lna_cal.gds, made by `make cal`), with the routed netlist (build/cal/lna_cal.spice, from the flow's 6_final.v in the port order of the synthesised one). The sign-off tool checks it for DRC and LVS and extracts it with its capacitance, and the whole and lna_cal benches run that extraction: 1277 transistors (hold repair and the clock tree included) and 4433 capacitors, 834.8 fF of wiring. layout/lna_cal_gds.py renames the bus bits' labels (code[5] becomes CODE5) and moves each label from the flow's pin shape, which reaches the die's edge beyond the drawn wire, onto the drawn metal; with the labels where the flow puts them every port extracted open. The kit's clkdlybuf4s15 cells, which the flow's hold repair chose, break Magic's licon.8a rule twice each (24 marks, all in the 12 hold buffers), so flow/config.mk keeps them out and the repair takes clkdlybuf4s25 instead (hold slack 0.095 ns, setup 19.907 ns, 99 cells).
+
+Run of the whole bench at tt with the extracted routed logic at chgtol 1e-16 C and the default reltol (`signoff sim signoff/lna.toml whole --corner tt`, nine runs side by side): all nine counted 33 cycles, trim_current worst 4.66 % (sample 5), trim code 31 and gain 15.398 dB without mismatch, the same as the 16f8fa1 sign-off. Copies of tt sample 1 of that run, four side by side:
+
+| Deck | Time | Cycles |
+|---|---|---|
+| extracted routed logic, chgtol 1e-16 C (the bench) | 520 s | 33 |
+| same without the 4433 wire capacitors | 416 s | 33 |
+| chgtol 1e-15 C | 379 s | 33 |
+| chgtol 1e-14 C (the default) | 275 s | 32, a miscount |
+
+The bench keeps 1e-16 C, which counted right in every run so far; 1e-15 C has one run behind it.
+
+The 300 dummy fingers of lna_core, all four terminals on VSS, cost 23 % of a whole run (620.7 s with them and 478.1 s without, a copy of the tt deck side by side with other runs). Each dummy slot of the matrix now holds two fingers at each of its sides, where a unit's outer fingers would be, so that every unit's edge finger still sees the same neighbours; the middle of the slot is empty. That leaves 120 dummy fingers, and DRC, LVS and extraction of lna_core pass (`signoff run signoff/lna_core.toml --only drc,lvs,pex`).
 
 ### DAC range
 
@@ -569,6 +605,8 @@ flow/run_flow.sh runs OpenROAD-flow-scripts on lna_cal (sky130hd, read through s
 | worst setup slack | 19.997 ns (the RST_N bound at the fast corner; 67.0 ns on the clocked path from CMP) |
 | worst hold slack | 0.096 ns (code[3]'s feedback at the fast corner) |
 | routed cells, taps and fillers left out | 98 cells, 1221 um2 (23 flip-flops, 50 gates, 19 repair buffers, 3 clock buffers, 3 inverters) |
+
+Those figures are from the flow before the clkdlybuf4s15 cells were kept out (see Logic extracted from its routed layout). With them kept out, `make cal` gives 0 route violations, a worst setup slack of 19.907 ns, a worst hold slack of 0.095 ns and 99 cells of 1162.36 um2, of which 12 clkdlybuf4s25_1 and 6 dlygate4sd3_1 are the hold repair. Two runs of the flow on the same inputs wrote the same 6_final.v and 6_final.def.
 | stock flow's synthesis | 76 cells, 996 um2 |
 | the project's synthesis for the transistor-level runs (build/rtl/synth.log) | 77 cells, 917 um2 |
 | wall time of `bash flow/run_flow.sh` | 68 to 81 s over five runs |
@@ -581,6 +619,7 @@ flow/run_flow.sh runs OpenROAD-flow-scripts on lna_cal (sky130hd, read through s
 | rep_reg's Miller capacitor on VSS instead of the first stage's output | tests/faults/rep_reg_cc_on_vss.patch | stability row | phase margin 1.85, 4.17, 2.70 and 8.58 degrees at tt, ss_hot, ss_cold and ff_cold (67.0 to 69.9 without it) |
 | Rb drawn with L = 5 instead of 50 um (about 5 kohm) | tests/faults/rb_short_length.patch | nf_typical row | NF 3.59 dB at tt (3.34 without it); the model's NF at 1.05 GHz moves from 1.76 to 1.98 dB, its gain from 15.47 to 15.30 dB and its IIP3 from 1.97 to 1.94 dBm |
 | the SAR clears the next trial bit instead of the decided one | tests/faults/sar_clears_next_bit.patch | logic bench | 5238 failed checks, every search ends at code 63 |
+| the routed lna_cal's pin labels left on the flow's pin shapes | tests/faults/cal_labels_on_pins.patch | LVS of lna_cal | 605 nets in the layout against 594, every signal port short of its buffer's transistors (the same layout in a scratch configuration that runs only LVS) |
 
 Leaving rep_reg's Miller capacitor out entirely is not caught, because the loop still has 61 to 66 degrees with its unity gain near 160 MHz. The planted slip is the one that hangs the capacitor on ground. Runs: `signoff sim` of the named bench on a copy of the tree with the patch applied, at the corners given.
 
