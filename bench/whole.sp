@@ -56,9 +56,10 @@ let t_read = 4.5u
 let t_average = 4.4u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 
-* calibration time
+* calibration time, from the first rise of DONE after the release: while VDD ramps, before the
+* held reset takes hold near 1 V, DONE can follow VDD up (to 1.02 V at 0.28 us in one run)
 let t_done = -1
-meas tran t_done when v(done) = $&vhalf rise = 1
+meas tran t_done when v(done) = $&vhalf rise = 1 td = $&t_release
 if t_done > 0
   let cycles = (t_done - t_release) / 100n
   echo "cal_cycles = $&cycles"

@@ -88,7 +88,7 @@ Every fixture also puts 150 fF of bond pad from each of RFIN, LS and LD to groun
 
 The leaf cells (lna_core, rf_io, bias_ref, trim_dac, trim_sense, strongarm) are xschem schematics in xschem/, netlisted by the Makefile with the kit's xschemrc into build/xschem/. The levels above are hand-written SPICE: spice/lna_amp.spice holds the analog blocks with the code as inputs, and spice/lna_top.spice adds the comparator and the logic.
 
-The calibration logic is rtl/lna_cal.sv. The stock OpenROAD flow places and routes it on sky130_fd_sc_hd (flow/), and `make cal` keeps the routed layout as build/cal/lna_cal.gds, with its port labels on drawn metal (layout/lna_cal_gds.py), and the routed gate netlist as a SPICE subcircuit of kit cells, build/cal/lna_cal.spice (scripts/netlist_to_spice.py). The sign-off checks that layout for DRC and LVS like lna_core's, extracts it with its capacitance, and the whole-circuit and lna_cal benches simulate that extraction, so the logic runs as the transistors and wires that were drawn. Yosys alone (flow/synth.tcl) also maps the RTL into build/rtl/, for the timing parameters that the lna_cal bench reads.
+The calibration logic is rtl/lna_cal.sv. The stock OpenROAD flow places and routes it on sky130_fd_sc_hd (flow/), and `make cal` keeps the routed layout as build/cal/lna_cal.gds, with its port labels on drawn metal (layout/lna_cal_gds.py), and the routed gate netlist as a SPICE subcircuit of kit cells, build/cal/lna_cal.spice (scripts/netlist_to_spice.py). The sign-off checks that layout for DRC and LVS beside lna_core's (signoff/lna_core.toml), extracts it with its capacitance, and the whole-circuit and lna_cal benches simulate that extraction, so the logic runs as the transistors and wires that were drawn. Yosys alone (flow/synth.tcl) also maps the RTL into build/rtl/, for the timing parameters that the lna_cal bench reads.
 
 | Folder | Contents |
 |---|---|

@@ -140,6 +140,7 @@ Lg moves the input match in frequency, so it is chosen first, for the best S11 a
 - The trim is limited by the replica's mismatch. All 32 mismatch samples of the sign-off run end within 5 % of 4.0 mA (worst 4.77 %), but 200-sample runs of the replica ratio put its sigma at 1.65 to 1.95 % and up to 1.5 % of dies outside 5 % (at ff_cold).
 - The DAC has little range left at the process extremes. In the run above the codes stay within 5 to 55, but in an earlier run with other mismatch draws (`signoff run signoff/lna.toml --release` of commit 46ce178) the search ended at code 0 in two ff_cold samples and at code 63 in one ss_cold sample, each still within 5 %.
 - The whole-circuit simulation runs the calibration logic as extracted from its routed layout. On the kit's SPICE view of the cells, which has no junction or wire capacitance, a flip-flop could flip on one time step with no edge at its clock unless the simulator's tolerance was cut to reltol = 1e-4. With the extraction it counts right at the default reltol with a charge tolerance of 1e-16 C.
+- While VDD ramps and RST_N is held low, DONE follows VDD up until the reset takes hold near 1 V: in the sign-off runs it peaked at 0.53 to 1.02 V (VDD 0.9 to 1.04 V) before falling to 0 V. DONE is valid once VDD is up.
 - After a large code step the comparator can decide a tenth of an LSB wrongly, because M1's gate follows the bias node through a weak bypass switch. This costs at most about one LSB (0.8 to 1.2 %).
 - The behavioural model's noise is white and fitted at 1.05 GHz, and its noise correlation is real, so it holds for resistive sources near mid-band.
 - Extraction is capacitance only. M1's gate resistance is an explicit resistor computed from the finger geometry.
