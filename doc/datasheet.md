@@ -78,37 +78,37 @@ DONE rises 33 CLK cycles after RST_N is released (measured from the release edge
 
 ## Performance
 
-The table gives every row of the specification with its limit. The figures come from one whole sign-off run (`bash .ci/run` on commit 8b7d2e8, 2026-12-24): lna_core is extracted from its layout (capacitance only) in the RF, whole-circuit and model benches, the other blocks are schematics, and the trim rows run the whole circuit on transistors, logic included, with 8 fixed-seed mismatch samples a corner (worst shown). Rows marked pending are not met.
+The table gives every row of the specification with its limit. The figures come from one whole sign-off run (`bash .ci/run` on commit 36068c9, 2026-12-24): lna_core is extracted from its layout (capacitance only) in the RF, whole-circuit and model benches, lna_cal from its routed layout in the whole-circuit runs, the other blocks are schematics, and the trim rows run the whole circuit on transistors, logic included, with 8 fixed-seed mismatch samples a corner (worst shown). Rows marked pending are not met.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
 | nf_corners | at most 4 dB | 3.34 | 4.19 | 2.92 | 2.51 | extracted core | pending |
 | nf_typical | at most 3.5 dB | 3.34 |  |  |  | extracted core | met |
 | s11 | at most -7 dB | -5.62 | -5.82 | -5.85 | -5.73 | extracted core | pending |
-| s21 | at least 10 dB | 8.87 | 8.27 | 9.26 | 8.56 | extracted core | pending |
-| rollett_k | at least 1 | 3.19 | 3.51 | 3.70 | 2.21 | extracted core | met |
+| s21 | at least 10 dB | 8.87 | 8.28 | 9.26 | 8.56 | extracted core | pending |
+| rollett_k | at least 1 | 3.19 | 3.50 | 3.69 | 2.21 | extracted core | met |
 | delta | at most 1 | 0.995 | 0.998 | 0.997 | 0.993 | extracted core | met |
-| trim_current | at most 5 % | 4.66 (worst of 8) | 3.70 (worst of 8) | 3.69 (worst of 8) | 4.77 (worst of 8) | extracted core, transistors and logic | met |
+| trim_current | at most 5 % | 3.26 (worst of 8) | 3.23 (worst of 8) | 3.59 (worst of 8) | 3.36 (worst of 8) | extracted core and logic, transistors | met |
 | cal_cycles | at most 100 cycles | 33 to 33 | 33 to 33 | 33 to 33 | 33 to 33 | same runs | met |
 | power | at most 18 mW | 8.76 |  |  |  | same runs | met |
 | nf_typical_stretch (stretch) | at most 3 dB | 3.34 |  |  |  | extracted core | not met |
-| iip3 (stretch) | at least -12 dBm | 2.03 | -1.73 | -1.73 | 0.73 | model | met |
-| function_typical | at least 10 dB | 15.40 |  |  |  | extracted core, transistors and logic | met |
-| function | at least 10 dB | 15.40 | 15.28 | 16.24 | 15.49 | extracted core, transistors and logic | met |
+| iip3 (stretch) | at least -12 dBm | 2.03 | -1.73 | -1.74 | 0.73 | model | met |
+| function_typical | at least 10 dB | 15.40 |  |  |  | extracted core and logic, transistors | met |
+| function | at least 10 dB | 15.40 | 15.28 | 16.24 | 15.49 | extracted core and logic, transistors | met |
 | startup | at most 2 us | 0.005 | 0.026 | 0.239 | 0.000 | schematic | met |
 | stability | at least 45 deg | 67.0 | 64.8 | 70.3 | 69.8 | schematic | met |
 | model_nf | at most 0.3 dB | 1.0e-06 | 9.1e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
 | logic_bench | 0 | 0 |  |  |  | Icarus | met |
 | logic_reset | 0 | 0 |  |  |  | Icarus | met |
 | flow_violations | 0 | 0 |  |  |  | routed lna_cal | met |
-| flow_setup | at least 0 ns | 19.997 |  |  |  | routed lna_cal | met |
-| flow_hold | at least 0 ns | 0.096 |  |  |  | routed lna_cal | met |
+| flow_setup | at least 0 ns | 19.907 |  |  |  | routed lna_cal | met |
+| flow_hold | at least 0 ns | 0.095 |  |  |  | routed lna_cal | met |
 
 ![S11 and S21 at the four corners](lna_sparam.png)
 
 ![Noise figure over the band](lna_noise.png)
 
-The noise figure is the extracted core's from a 100 ohm source at 290 K. The two-tone run of the behavioural model at tt gives 15.45 dB of gain, an input P1dB of -12.4 dBm per tone and an IIP3 of 1.97 dBm (`make records` on that run's fitted parameters).
+The noise figure is the extracted core's from a 100 ohm source at 290 K. The two-tone run of the behavioural model at tt gives 15.46 dB of gain, an input P1dB of -12.4 dBm per tone and an IIP3 of 1.96 dBm (`make records` on that run's fitted parameters).
 
 ![Two-tone compression of the model at tt](lna_compression.png)
 
@@ -137,10 +137,10 @@ Lg moves the input match in frequency, so it is chosen first, for the best S11 a
 - S11 and S21 miss their limits over the band with the 150 fF bond pads included: S11 is -5.6 to -5.8 dB at the band edges, and S21 falls to 8.3 to 9.3 dB at 0.7 or 1.4 GHz. The mid-band gain is 15.3 to 16.3 dB. Three recorded searches of the input and output networks found no point that holds both band edges with the pads.
 - The noise figure at the upper band edge exceeds 4 dB at ss_hot (4.19 dB) and at the fast hot low-supply crossing (4.02 dB).
 - The trim is made once, at start-up. The core current then follows the bias reference over temperature and supply, and this drift after the trim has not been simulated.
-- The trim is limited by the replica's mismatch. All 32 mismatch samples of the sign-off run end within 5 % of 4.0 mA (worst 4.77 %), but 200-sample runs of the replica ratio put its sigma at 1.65 to 1.95 % and up to 1.5 % of dies outside 5 % (at ff_cold).
+- The trim is limited by the replica's mismatch. All 32 mismatch samples of the sign-off run end within 5 % of 4.0 mA (worst 3.59 %), but 200-sample runs of the replica ratio put its sigma at 1.65 to 1.95 % and up to 1.5 % of dies outside 5 % (at ff_cold).
 - The DAC has little range left at the process extremes. In the run above the codes stay within 5 to 55, but in an earlier run with other mismatch draws (`signoff run signoff/lna.toml --release` of commit 46ce178) the search ended at code 0 in two ff_cold samples and at code 63 in one ss_cold sample, each still within 5 %.
 - The whole-circuit simulation runs the calibration logic as extracted from its routed layout. On the kit's SPICE view of the cells, which has no junction or wire capacitance, a flip-flop could flip on one time step with no edge at its clock unless the simulator's tolerance was cut to reltol = 1e-4. With the extraction it counts right at the default reltol with a charge tolerance of 1e-16 C.
-- While VDD ramps and RST_N is held low, DONE follows VDD up until the reset takes hold near 1 V: in the sign-off runs it peaked at 0.53 to 1.02 V (VDD 0.9 to 1.04 V) before falling to 0 V. DONE is valid once VDD is up.
+- While VDD ramps and RST_N is held low, DONE follows VDD up until the reset takes hold near 1 V: in the 36 whole runs of the sign-off it peaked at 0.50 to 1.04 V, 0.23 to 0.32 us into the 0.5 us ramp, before falling to 0 V. DONE is valid once VDD is up.
 - After a large code step the comparator can decide a tenth of an LSB wrongly, because M1's gate follows the bias node through a weak bypass switch. This costs at most about one LSB (0.8 to 1.2 %).
 - The behavioural model's noise is white and fitted at 1.05 GHz, and its noise correlation is real, so it holds for resistive sources near mid-band.
 - Extraction is capacitance only. M1's gate resistance is an explicit resistor computed from the finger geometry.

@@ -403,7 +403,7 @@ The second cut adds rep_reg (holds XR at X through MRC's gate), the NB follower 
 | The whole bench read the gain 0.13 dB low with 50 ps time marks. | Gear damps the 1.05 GHz tone in the output network when steps reach 27 ps. | Time marks every 25 ps (0.04 dB low against a 6.6 ps reference). |
 | The logic on transistors needed reltol = 1e-4 to count right, which doubled the whole run. | The kit's SPICE view of the cells has no junction or wire capacitance, so inner nodes of a flip-flop hold almost no charge and the truncation test does not see a latch flip on them. | The benches run lna_cal extracted from its routed layout, at the default reltol with chgtol = 1e-16 C (see Logic extracted from its routed layout). |
 | Every signal port of the routed lna_cal extracted open. | The flow puts each pin label at the middle of its pin shape, which reaches the die's edge beyond the drawn wire, and the extraction reads labels on drawn metal only. | layout/lna_cal_gds.py moves each label onto the drawn metal of its pin. The fault tests/faults/cal_labels_on_pins.patch keeps them where they were. |
-| In one whole run (tt sample 4) cal_cycles read -5.3. | While VDD ramps with RST_N held low, DONE follows VDD until the reset takes hold near 1 V; the routed logic holds it up to 0.53 to 1.02 V (0.43 to 0.56 V on the kit's SPICE view), and that run crossed VDD/2 at 0.28 us, so the bench took it for DONE. | The bench takes the first rise of DONE after the release. The datasheet gives DONE as valid once VDD is up. |
+| In one whole run (tt sample 4) cal_cycles read -5.3. | While VDD ramps with RST_N held low, DONE follows VDD until the reset takes hold near 1 V; over the 36 whole runs of the 36068c9 sign-off the routed logic let it peak at 0.50 to 1.04 V (0.41 to 0.57 V on the kit's SPICE view in the 16f8fa1 sign-off), and that run crossed VDD/2 at 0.28 us, so the bench took it for DONE. | The bench takes the first rise of DONE after the release. The datasheet gives DONE as valid once VDD is up. |
 | The routed lna_cal failed Magic's licon.8a rule 24 times. | All 24 marks lie in the kit's clkdlybuf4s15_1, which the flow's hold repair chose. | flow/config.mk keeps the clkdlybuf4s15 cells out; the repair takes clkdlybuf4s25_1. |
 
 ## Calibration timing and corners
@@ -499,6 +499,8 @@ Run of the whole bench at tt with the extracted routed logic at chgtol 1e-16 C a
 The bench keeps 1e-16 C, which counted right in every run so far; 1e-15 C has one run behind it.
 
 The 300 dummy fingers of lna_core, all four terminals on VSS, cost 23 % of a whole run (620.7 s with them and 478.1 s without, a copy of the tt deck side by side with other runs). Each dummy slot of the matrix now holds two fingers at each of its sides, where a unit's outer fingers would be, so that every unit's edge finger still sees the same neighbours; the middle of the slot is empty. That leaves 120 dummy fingers, and DRC, LVS and extraction of lna_core pass (`signoff run signoff/lna_core.toml --only drc,lvs,pex`).
+
+In the clean-clone sign-off of commit 36068c9 (51 min 3 s, both configurations SIGNOFF OPEN) the extracted logic counted 33 cycles in all 36 whole runs, the lna_cal bench at ff_cold gave 0 miscounts, lna_cal passed DRC and LVS beside lna_core, and its planted fault was caught. The RF rows moved by at most 0.01 dB with the new dummies (s21 at ss_hot 8.28 dB against 8.27, nf_corners 4.19 dB). One whole run at tt alone (`signoff sim signoff/lna.toml whole --corner tt --samples 0`, this configuration) took 8 min 18 s.
 
 ### DAC range
 
@@ -650,6 +652,17 @@ With MR's source resistor as 4 x 4 units and the whole bench at reltol = 1e-4, t
 
 The codes stayed within 5 to 55. The row passes on these 32 fixed draws, while `make mismatch` puts 0 to 3 of 200 dies outside 5 % on the replica ratio alone, which is 0.5 % or less at tt, ss_hot and ss_cold and 1.5 % at ff_cold, against an aim of well under 1 %.
 
+With lna_cal extracted from its routed layout, the whole bench at the default reltol and lna_core's dummy slots at two fingers a side, the clean-clone run of commit 36068c9 (`bash .ci/run` with an empty HOME, 51 min 3 s) again trimmed every sample within 5 %. The new dummy slots change the order of lna_core's extracted devices, so every device's draw changed again and these are other dies:
+
+| Corner | Trim error of samples 1 to 8 (%) | cal_cycles |
+|---|---|---|
+| tt | 0.49, 2.23, 2.58, 2.20, 0.21, 0.69, 3.26, 1.72 | 33 |
+| ss_hot | 0.79, 2.54, 3.07, 2.10, 0.62, 0.62, 3.23, 1.19 | 33 |
+| ss_cold | 1.23, 2.57, 3.59, 3.54, 0.76, 0.35, 3.32, 2.21 | 33 |
+| ff_cold | 0.33, 3.36, 2.03, 2.45, 0.53, 1.23, 3.28, 2.36 | 33 |
+
+The codes stayed within 3 to 53.
+
 ### The logic with mismatch
 
 In 5 of the 32 runs DONE rose after 25, 32, 35 or 36 cycles instead of 33. A debug copy of tt sample 1 (its own run.sp with more nodes saved and signoff's .spiceinit) shows the wait flip-flop falling from 1.8 V to 0 within 0.4 ns of the start of a raw CLK edge at 1.5 us, while the buffered clock was still at 0 V and RST_N's synchronised reset had long been released. The search then ran without its wait. The same deck without mismatch, and the lna_cal deck at every corner and crossing, count correctly. A rerun of the same deck with reltol = 1e-4 (against the default 1e-3) counted correctly, 33 cycles with the same code 17, so the flip is the simulator's tolerance and not the logic. The whole bench now runs with reltol = 1e-4, which made that rerun about 1.5 times as long. The clean-clone sign-off of the next commit (f2d187f), with reltol = 1e-4, counted 33 cycles in all 36 whole runs, and the trim errors moved by at most 0.04 percentage points, except tt sample 8 (from 1.46 to 0.99 %).
@@ -710,6 +723,23 @@ The clean-clone run of commit 16f8fa1 (`bash .ci/run` with an empty HOME, 59 min
 | logic | 1 | about 1 s |
 
 The spec check took 3430 s and the faults 36 s. The 36 whole runs, eight side by side, are nearly all of CI's time.
+
+The clean-clone run of commit 36068c9 (`bash .ci/run` with an empty HOME, 51 min 3 s in all, both configurations SIGNOFF OPEN), with lna_cal extracted from its routed layout and the whole bench at the default reltol, timed the same way:
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| whole, nominal | 4 | 491 to 514 s |
+| whole, mismatch samples | 32 | 478 to 722 s |
+| cal_logic (ff_cold) | 1 | 279 s |
+| flow | 1 | 78 s |
+| startup | 4 | 45 to 51 s |
+| model | 4 | 22 to 30 s |
+| stability | 4 | 8 to 14 s |
+| sparam | 4 | 5 to 9 s |
+| noise | 4 | 5 to 7 s |
+| logic | 1 | under 1 s |
+
+The spec check took 2847 s and the faults 28 s, and `make cal` adds one run of the flow to the build. The lna_cal bench takes twice as long as on the kit's SPICE view (279 against 138 s), since the extracted logic carries its wires at the same charge tolerance. CI is still above its aim of 30 minutes.
 
 ## Release status
 
