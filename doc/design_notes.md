@@ -402,7 +402,7 @@ The second cut adds rep_reg (holds XR at X through MRC's gate), the NB follower 
 | 3 of 32 mismatch samples trimmed outside 5 % (up to 9.6 %). | MR's single source resistor unit carried about 1.5 % of the replica's spread through its own mismatch. | RSR as 4 x 4 units: sigma 1.65 to 1.95 % over 200 samples a corner, all 32 sign-off samples within 5 %. |
 | The whole bench read the gain 0.13 dB low with 50 ps time marks. | Gear damps the 1.05 GHz tone in the output network when steps reach 27 ps. | Time marks every 25 ps (0.04 dB low against a 6.6 ps reference). |
 | The logic on transistors needed reltol = 1e-4 to count right, which doubled the whole run. | The kit's SPICE view of the cells has no junction or wire capacitance, so inner nodes of a flip-flop hold almost no charge and the truncation test does not see a latch flip on them. | The benches run lna_cal extracted from its routed layout, at the default reltol with chgtol = 1e-16 C (see Logic extracted from its routed layout). |
-| Every signal port of the routed lna_cal extracted open. | The flow puts each pin label at the middle of its pin shape, which reaches the die's edge beyond the drawn wire, and the extraction reads labels on drawn metal only. | layout/lna_cal_gds.py moves each label onto the drawn metal of its pin. The fault tests/faults/cal_labels_on_pins.patch keeps them where they were. |
+| Eleven ports of the routed lna_cal extracted open. | The flow puts each pin label at the middle of its pin shape, which reaches the die's edge beyond the drawn wire, and the extraction reads labels on drawn metal only. | layout/lna_cal_gds.py moves each label onto the drawn metal of its pin. The fault tests/faults/cal_labels_on_pins.patch keeps them where they were. |
 | In one whole run (tt sample 4) cal_cycles read -5.3. | While VDD ramps with RST_N held low, DONE follows VDD until the reset takes hold near 1 V; over the 36 whole runs of the 36068c9 sign-off the routed logic let it peak at 0.50 to 1.04 V (0.41 to 0.57 V on the kit's SPICE view in the 16f8fa1 sign-off), and that run crossed VDD/2 at 0.28 us, so the bench took it for DONE. | The bench takes the first rise of DONE after the release. The datasheet gives DONE as valid once VDD is up. |
 | The routed lna_cal failed Magic's licon.8a rule 24 times. | All 24 marks lie in the kit's clkdlybuf4s15_1, which the flow's hold repair chose. | flow/config.mk keeps the clkdlybuf4s15 cells out; the repair takes clkdlybuf4s25_1. |
 
@@ -485,7 +485,7 @@ The kit's SPICE view of sky130_fd_sc_hd gives each transistor its width and leng
 | drain and source areas estimated for every cell transistor (0.29 um of diffusion) | yes in all three decks, at chgtol 1e-17 and 1e-16 C |
 | the 32 kit cells extracted by Magic from the kit's layout, each matched by netgen to the kit's SPICE view | 7 of 7 whole runs (tt, ff_cold, ss_cold, ss_hot, ff_cold samples 2 and 8, tt sample 1), same codes as the 16f8fa1 sign-off, gain within 0.005 dB, 351 to 395 s each with seven side by side |
 
-So the flips come from the cell view, not from the logic or the bench. The sign-off tool supplies the kit's SPICE view for kit cells in a deck and drops a deck's own copies, so the extracted cells can only enter as a drawn cell of the project: lna_cal as the stock flow routes it (build/cal/lna_cal.gds, made by `make cal`), with the routed netlist (build/cal/lna_cal.spice, from the flow's 6_final.v in the port order of the synthesised one). signoff/lna_core.toml checks it for DRC and LVS beside lna_core, signoff/lna.toml extracts it with its capacitance, and the whole and lna_cal benches run that extraction: 1277 transistors (hold repair and the clock tree included) and 4433 capacitors, 834.8 fF of wiring. layout/lna_cal_gds.py renames the bus bits' labels (code[5] becomes CODE5) and moves each label from the flow's pin shape, which reaches the die's edge beyond the drawn wire, onto the drawn metal; with the labels where the flow puts them every port extracted open. The kit's clkdlybuf4s15 cells, which the flow's hold repair chose, break Magic's licon.8a rule twice each (24 marks, all in the 12 hold buffers), so flow/config.mk keeps them out and the repair takes clkdlybuf4s25 instead (hold slack 0.095 ns, setup 19.907 ns, 99 cells).
+So the flips come from the cell view, not from the logic or the bench. The sign-off tool supplies the kit's SPICE view for kit cells in a deck and drops a deck's own copies, so the extracted cells can only enter as a drawn cell of the project: lna_cal as the stock flow routes it (build/cal/lna_cal.gds, made by `make cal`), with the routed netlist (build/cal/lna_cal.spice, from the flow's 6_final.v in the port order of the synthesised one). signoff/lna_core.toml checks it for DRC and LVS beside lna_core, signoff/lna.toml extracts it with its capacitance, and the whole and lna_cal benches run that extraction: 1277 transistors (hold repair and the clock tree included) and 4433 capacitors, 834.8 fF of wiring. layout/lna_cal_gds.py renames the bus bits' labels (code[5] becomes CODE5) and moves each label from the flow's pin shape, which reaches the die's edge beyond the drawn wire, onto the drawn metal; with the labels where the flow puts them, eleven of its ports extracted open. The kit's clkdlybuf4s15 cells, which the flow's hold repair chose, break Magic's licon.8a rule twice each (24 marks, all in the 12 hold buffers), so flow/config.mk keeps them out and the repair takes clkdlybuf4s25 instead (hold slack 0.095 ns, setup 19.907 ns, 99 cells).
 
 Run of the whole bench at tt with the extracted routed logic at chgtol 1e-16 C and the default reltol (`signoff sim signoff/lna.toml whole --corner tt`, nine runs side by side): all nine counted 33 cycles, trim_current worst 4.66 % (sample 5), trim code 31 and gain 15.398 dB without mismatch, the same as the 16f8fa1 sign-off. Copies of tt sample 1 of that run, four side by side:
 
@@ -611,7 +611,7 @@ flow/run_flow.sh runs OpenROAD-flow-scripts on lna_cal (sky130hd, read through s
 
 Those figures are from the flow before the clkdlybuf4s15 cells were kept out (see Logic extracted from its routed layout). With them kept out, `make cal` gives 0 route violations, a worst setup slack of 19.907 ns, a worst hold slack of 0.095 ns and 99 cells of 1162.36 um2, of which 12 clkdlybuf4s25_1 and 6 dlygate4sd3_1 are the hold repair. Two runs of the flow on the same inputs wrote the same 6_final.v and 6_final.def.
 | stock flow's synthesis | 76 cells, 996 um2 |
-| the project's synthesis for the transistor-level runs (build/rtl/synth.log) | 77 cells, 917 um2 |
+| the project's own synthesis, the transistor-level netlist until the routed layout took its place (build/rtl/synth.log) | 77 cells, 917 um2 |
 | wall time of `bash flow/run_flow.sh` | 68 to 81 s over five runs |
 
 ## Planted faults
