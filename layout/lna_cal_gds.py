@@ -1,15 +1,16 @@
 # Copies the routed lna_cal from the stock flow to build/cal/lna_cal.gds with its port labels where
-# LVS and extraction read them. Each bus bit's label is named as the SPICE netlist names its port
-# (code[5] becomes CODE5), and each label moves onto the drawn metal of its pin: the flow puts it
+# LVS and extraction read them. Each label is named as scripts/netlist_to_spice.py names the port
+# (code[5] becomes CODE5, clk becomes CLK), and each label moves onto the drawn metal of its pin: the flow puts it
 # at the middle of the pin shape, which reaches the die's edge beyond the drawn wire. Nothing else
 # changes.
 # $PYTHON_EXE layout/lna_cal_gds.py FLOW_GDS OUT_GDS
-import re
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-BIT = re.compile(r"(.+)\[(\d+)\]")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from netlist_to_spice import spice_name  # noqa: E402  the netlist's own naming of a port
 
 # sky130 GDS purposes: 5 label, 16 pin, 20 drawing
 LABEL, PIN, DRAWING = 5, 16, 20
@@ -51,9 +52,9 @@ def main(source, target):
             continue
         for shape in top.shapes(index).each(db.Shapes.STexts):
             text = shape.text
-            match = BIT.fullmatch(text.string)
-            if match:
-                text.string = f"{match.group(1)}{match.group(2)}".upper()
+            name = spice_name(text.string)
+            if name != text.string:
+                text.string = name
                 renamed += 1
             point = db.Point(text.x, text.y)
             place = on_metal(layout, top, info.layer, point)
@@ -64,7 +65,7 @@ def main(source, target):
                 moved += 1
             shape.text = text
     if renamed == 0:
-        sys.exit(f"lna_cal_gds: no bus-bit label in {source}")
+        sys.exit(f"lna_cal_gds: no label in {source} needed the netlist's name")
     layout.write(target)
     print(f"lna_cal_gds: {renamed} labels renamed, {moved} moved onto drawn metal, {target} written")
 

@@ -404,6 +404,7 @@ The second cut adds rep_reg (holds XR at X through MRC's gate), the NB follower 
 | The logic on transistors needed reltol = 1e-4 to count right, which doubled the whole run. | The kit's SPICE view of the cells has no junction or wire capacitance, so inner nodes of a flip-flop hold almost no charge and the truncation test does not see a latch flip on them. | The benches run lna_cal extracted from its routed layout, at the default reltol with chgtol = 1e-16 C (see Logic extracted from its routed layout). |
 | Eleven ports of the routed lna_cal extracted open. | The flow puts each pin label at the middle of its pin shape, which reaches the die's edge beyond the drawn wire, and the extraction reads labels on drawn metal only. | layout/lna_cal_gds.py moves each label onto the drawn metal of its pin. The fault tests/faults/cal_labels_on_pins.patch keeps them where they were. |
 | In one whole run (tt sample 4) cal_cycles read -5.3. | While VDD ramps with RST_N held low, DONE follows VDD until the reset takes hold near 1 V; over the 36 whole runs of the 36068c9 sign-off the routed logic let it peak at 0.50 to 1.04 V (0.41 to 0.57 V on the kit's SPICE view in the 16f8fa1 sign-off), and that run crossed VDD/2 at 0.28 us, so the bench took it for DONE. | The bench takes the first rise of DONE after the release. The datasheet gives DONE as valid once VDD is up. |
+| The first CI run with the routed lna_cal would have failed its planted label fault. | The fault sat in signoff/lna.toml, whose kind (models) runs no DRC or LVS, so nothing could catch it there. | lna_cal's DRC, LVS and fault moved to signoff/lna_core.toml beside lna_core's; that run was stopped and the next one caught the fault. |
 | The routed lna_cal failed Magic's licon.8a rule 24 times. | All 24 marks lie in the kit's clkdlybuf4s15_1, which the flow's hold repair chose. | flow/config.mk keeps the clkdlybuf4s15 cells out; the repair takes clkdlybuf4s25_1. |
 
 ## Calibration timing and corners
@@ -483,9 +484,9 @@ The kit's SPICE view of sky130_fd_sc_hd gives each transistor its width and leng
 | a clock of 0.1 ns edges in place of 2 ns (reltol 1e-4) | yes, with the same number of points: the edge's rate does not set the cost |
 | a smooth clock with no breakpoints (tanh of a sine) | no, at many edges and even at reltol 1e-4 or a 1 ns step limit: single steps of up to 4 ns crossed a whole clock edge |
 | drain and source areas estimated for every cell transistor (0.29 um of diffusion) | yes in all three decks, at chgtol 1e-17 and 1e-16 C |
-| the 32 kit cells extracted by Magic from the kit's layout, each matched by netgen to the kit's SPICE view | 7 of 7 whole runs (tt, ff_cold, ss_cold, ss_hot, ff_cold samples 2 and 8, tt sample 1), same codes as the 16f8fa1 sign-off, gain within 0.005 dB, 351 to 395 s each with seven side by side |
+| the 32 kit cells extracted by Magic from the kit's layout, each matched by netgen to the kit's SPICE view | 7 of 7 whole runs (copies of the 16f8fa1 sign-off's decks for tt, ff_cold, ss_cold, ss_hot, ff_cold samples 2 and 8 and tt sample 1), same codes as that sign-off, gain within 0.005 dB, 351 to 395 s each with seven side by side |
 
-So the flips come from the cell view, not from the logic or the bench. The sign-off tool supplies the kit's SPICE view for kit cells in a deck and drops a deck's own copies, so the extracted cells can only enter as a drawn cell of the project: lna_cal as the stock flow routes it (build/cal/lna_cal.gds, made by `make cal`), with the routed netlist (build/cal/lna_cal.spice, from the flow's 6_final.v in the port order of the synthesised one). signoff/lna_core.toml checks it for DRC and LVS beside lna_core, signoff/lna.toml extracts it with its capacitance, and the whole and lna_cal benches run that extraction: 1277 transistors (hold repair and the clock tree included) and 4433 capacitors, 834.8 fF of wiring. layout/lna_cal_gds.py renames the bus bits' labels (code[5] becomes CODE5) and moves each label from the flow's pin shape, which reaches the die's edge beyond the drawn wire, onto the drawn metal; with the labels where the flow puts them, eleven of its ports extracted open. The kit's clkdlybuf4s15 cells, which the flow's hold repair chose, break Magic's licon.8a rule twice each (24 marks, all in the 12 hold buffers), so flow/config.mk keeps them out and the repair takes clkdlybuf4s25 instead (hold slack 0.095 ns, setup 19.907 ns, 99 cells).
+So the flips come from the cell view, not from the logic or the bench. The sign-off tool supplies the kit's SPICE view for kit cells in a deck and drops a deck's own copies, so the extracted cells can only enter as a drawn cell of the project: lna_cal as the stock flow routes it (build/cal/lna_cal.gds, made by `make cal`), with the routed netlist (build/cal/lna_cal.spice, from the flow's 6_final.v in the port order of the synthesised one). signoff/lna_core.toml checks it for DRC and LVS beside lna_core, signoff/lna.toml extracts it with its capacitance, and the whole and lna_cal benches run that extraction: 1277 transistors (hold repair and the clock tree included) and 4433 capacitors, 834.8 fF of wiring. layout/lna_cal_gds.py names each label as scripts/netlist_to_spice.py names the port (code[5] becomes CODE5) and moves each label from the flow's pin shape, which reaches the die's edge beyond the drawn wire, onto the drawn metal; with the labels where the flow puts them, eleven of its ports extracted open. The kit's clkdlybuf4s15 cells, which the flow's hold repair chose, break Magic's licon.8a rule twice each (24 marks, all in the 12 hold buffers), so flow/config.mk keeps them out and the repair takes clkdlybuf4s25 instead (hold slack 0.095 ns, setup 19.907 ns, 99 cells).
 
 Run of the whole bench at tt with the extracted routed logic at chgtol 1e-16 C and the default reltol (`signoff sim signoff/lna.toml whole --corner tt`, nine runs side by side): all nine counted 33 cycles, trim_current worst 4.66 % (sample 5), trim code 31 and gain 15.398 dB without mismatch, the same as the 16f8fa1 sign-off. Copies of tt sample 1 of that run, four side by side:
 
@@ -498,7 +499,7 @@ Run of the whole bench at tt with the extracted routed logic at chgtol 1e-16 C a
 
 The bench keeps 1e-16 C, which counted right in every run so far; 1e-15 C has one run behind it.
 
-The 300 dummy fingers of lna_core, all four terminals on VSS, cost 23 % of a whole run (620.7 s with them and 478.1 s without, a copy of the tt deck side by side with other runs). Each dummy slot of the matrix now holds two fingers at each of its sides, where a unit's outer fingers would be, so that every unit's edge finger still sees the same neighbours; the middle of the slot is empty. That leaves 120 dummy fingers, and DRC, LVS and extraction of lna_core pass (`signoff run signoff/lna_core.toml --only drc,lvs,pex`).
+The 300 dummy fingers of lna_core, all four terminals on VSS, cost 23 % of a whole run (620.7 s with them and 478.1 s without, copies of the tt deck of a `signoff sim signoff/lna.toml whole --corner tt --samples 0` run of 8b7d2e8, side by side with other runs). Each dummy slot of the matrix now holds two fingers at each of its sides, where a unit's outer fingers would be, so that every unit's edge finger still sees the same neighbours; the middle of the slot is empty. That leaves 120 dummy fingers, and DRC, LVS and extraction of lna_core pass (`signoff run signoff/lna_core.toml --only drc,lvs,pex`).
 
 In the clean-clone sign-off of commit 36068c9 (51 min 3 s, both configurations SIGNOFF OPEN) the extracted logic counted 33 cycles in all 36 whole runs, the lna_cal bench at ff_cold gave 0 miscounts, lna_cal passed DRC and LVS beside lna_core, and its planted fault was caught. The RF rows moved by at most 0.01 dB with the new dummies (s21 at ss_hot 8.28 dB against 8.27, nf_corners 4.19 dB). One whole run at tt alone (`signoff sim signoff/lna.toml whole --corner tt --samples 0`, this configuration) took 8 min 18 s.
 
@@ -739,7 +740,9 @@ The clean-clone run of commit 36068c9 (`bash .ci/run` with an empty HOME, 51 min
 | noise | 4 | 5 to 7 s |
 | logic | 1 | under 1 s |
 
-The spec check took 2847 s and the faults 28 s, and `make cal` adds one run of the flow to the build. The lna_cal bench takes twice as long as on the kit's SPICE view (279 against 138 s), since the extracted logic carries its wires at the same charge tolerance. CI is still above its aim of 30 minutes.
+The spec check took 2847 s and the faults 28 s, and `make cal` adds one run of the flow to the build (72 s in the next run).
+
+A second clean-clone run, of commit f25fb28 (documents and plots changed since 36068c9; `bash .ci/run` with an empty HOME, 44 min 27 s in all, both configurations SIGNOFF OPEN, values.csv identical to 36068c9's), timed the same way: whole 385 to 435 s nominal and 442 to 547 s with mismatch, cal_logic 249 s, flow 63 s, startup 39 to 44 s, model 19 to 24 s, stability 8 to 11 s, sparam 5 to 7 s, noise 4 to 7 s, logic about 1 s; the spec check took 2472 s and the faults 24 s. The whole bench sets CI's time in both runs. The lna_cal bench takes twice as long as on the kit's SPICE view (279 against 138 s), since the extracted logic carries its wires at the same charge tolerance. CI is still above its aim of 30 minutes.
 
 ## Release status
 
