@@ -13,7 +13,7 @@ PYTHON ?= python3
 # a Python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists rtl cal test pytest signoff main sweep mismatch trim flow model records plots clean
+.PHONY: all setup netlists rtl cal test pytest signoff main sweep mismatch trim flow model records plots clean tolerance
 all: netlists rtl layout cal
 
 setup:
@@ -47,11 +47,16 @@ test: all
 
 # design runs outside CI, recorded in doc/design_notes.md
 sweep: build/xschem/lna_core.spice build/xschem/rf_io.spice
-	$(PYTHON) scripts/rf_sweep.py
-	$(PYTHON) scripts/rf_sweep.py --xschem --point --corners tt,ss_hot,ss_cold,ff_cold --out build/sweep/xschem
+	$(PYTHON) scripts/rf_sweep.py --jobs 2
 
 mismatch: build/xschem/lna_core.spice build/xschem/rf_io.spice
 	$(PYTHON) scripts/replica_mc.py
+
+# board parts off their values one at a time, table in build/tolerance/table.md;
+# TOLERANCE_OPTIONS=--schematic takes lna_core's schematic in place of its extraction
+TOLERANCE_OPTIONS ?=
+tolerance: $(NETLISTS)
+	$(PYTHON) scripts/board_tolerance.py $(TOLERANCE_OPTIONS)
 
 # the whole circuit at typical
 main: setup all

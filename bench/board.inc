@@ -1,5 +1,5 @@
 * Board parts outside the IP: ideal L with the series R of its Q at 1 GHz
-.param lg_nh=26 ls_nh=3.2 ld_nh=20
+.param lg_nh=10.7 ls_nh=0.99 ld_nh=30.8
 
 * Lg, Q = 30
 .subckt board_lg a b

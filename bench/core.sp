@@ -18,9 +18,9 @@ rb nb g 50k
 * ports, board parts, pads and DC blocks
 vport1 p1 0 dc 0 ac 1 portnum 1 z0 100
 xlg p1 rfin board_lg
-cin rfin g 12.8p
+cin rfin g 21.9p
 vport2 out 0 dc 0 ac 0 portnum 2 z0 50
-cout ld out 0.9p
+cout ld out 0.95p
 xchoke vdd ld board_choke
 xls ls 0 board_ls
 xpads rfin ls ld bond_pads

@@ -13,7 +13,10 @@ preamp in front of the StrongARM latch. That round used the kit's models in shor
 operating-point runs besides hand calculation. Rows 19 to 26 are from a review of the
 first cut that measured it with the kit's models, and rows 27 to 31 from a fresh reading
 of the plan as that review changed it (rep_reg, the Rb bypass, REP's precharge, source
-degeneration, the NB follower and the shorter calibration).
+degeneration, the NB follower and the shorter calibration). Rows 32 to 36 are from a
+review of the landed second cut that ran its sign-off on a clean clone and analysed its RF
+limit, and rows 37 to 41 from one fresh reading of the plan as that review changed it
+(shunt feedback Rf and Cf from LD to G).
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +284,80 @@ degeneration, the NB follower and the shorter calibration).
        too.
      - Reference runs at ff_cold and ss_cold: gain equal to 0.001 dB; the CI log's times in the
        design notes.
+   * - 32
+     - The RF rows miss on the extracted core with the 150 fF pads (S11 -5.62 dB, S21 8.28 dB,
+       NF 4.19 dB at ss_hot). Each port has one resonator, which reaches about -4.8 dB of S11
+       against a lossless bound of -15.7 dB, and the output L-section peaks the gain at
+       1.05 GHz.
+     - critical
+     - Shunt feedback Rf (res_high_po, 2.5 kohm) and Cf (5.3 pF MIM) from LD to G inside
+       lna_core, with Lg, Ls, the choke, Cin and Cout set again.
+     - sparam and noise at the four corners on the extracted core: S11 -8.66 dB or better,
+       S21 11.08 dB or more, NF 2.79 dB at worst and 2.23 dB at tt, K 1.18 or more (design
+       notes, RF path with shunt feedback). ``make sweep`` prints the bound.
+   * - 33
+     - Extraction costs more than the schematic's wire loads foresee (0.45 dB of S11, up to
+       0.87 dB of S21, 0.4 dB of NF), so a point tuned on the schematic misses once drawn.
+     - major
+     - The point was set by a search on the extracted core, with Rf and Cf drawn west of the
+       matrix on metal4 and the LD-to-G loop clear of the G bus.
+     - The same runs; core_s21 in signoff/lna_core.toml.
+   * - 34
+     - K of the first feedback point is 1.19 to 1.23, and a choke 10 % low puts S11 at
+       ff_cold on its limit.
+     - major
+     - K of 1.3 was the aim and was not reached (1.18 to 1.27, least below the band and at
+       1.78 GHz at ss_cold). Every row is held with the board parts off their values.
+     - ``make tolerance`` at tt and ss_hot with the choke and Lg at +-10 % and Ls at +-20 %:
+       every RF row, K above 1 and the stability row hold (worst S11 -8.05 dB, S21 10.77 dB,
+       K 1.224).
+   * - 35
+     - At the fast hot low-supply crossing the mid-band gain is 2.3 dB below the other
+       corners, cause not found.
+     - major
+     - To be found or explained once the feedback is in.
+     - Not run yet.
+   * - 36
+     - The trimmed current sits low on average with mismatch (the same eight seeds 1.1 to
+       1.6 % low at every corner, a second draw 2.7 to 4.4 % low).
+     - major
+     - A static-trim study of 120 or more samples to find the term.
+     - Not run yet.
+   * - 37
+     - At the first feedback point CL (0.22 pF) no longer gives the second input resonance.
+     - major
+     - CL stays at 0.84 pF and Rf supplies the rest of the low-edge match.
+     - Removing CL costs 2.0 dB of S11 at 0.7 GHz at tt, 2.6 dB at ss_hot and 1.4 dB at
+       ff_cold on the extracted core; the trade at 0.46, 0.84 and 1.6 pF is in the design
+       notes.
+   * - 38
+     - The Rf loop is shown only by K and Delta, which assume no right-half-plane poles, and
+       Cf adds to NB's load while the bypass is closed.
+     - major
+     - The stability bench breaks the Rf loop with a probe in series with Cf and prints its
+       peak and gain margin. The follower's loop is broken with the bypass open and closed.
+     - Stability at the four corners: the Rf loop peaks at -2.59 dB at most (ff_cold) with a
+       gain margin of 20.4 dB or more, and the worst phase margin is 58.9 degrees (follower,
+       bypass closed, ff_cold). ``make tolerance`` with the choke at +-10 %.
+   * - 39
+     - At power-up Cf couples the ramp into G, which settles through Rb and 22 pF, and the
+       bypass switch conducts weakly at ss_cold.
+     - major
+     - The bypass switch is 10 um wide (2.65 kohm at ss_cold instead of 72 kohm), so G
+       follows NB while the bypass is closed. The start-up bench with LD through the choke
+       and G's settling is still to come.
+     - The whole bench at the four corners without mismatch ends 0.30 to 0.58 % from
+       4.0 mA (2.8 % at ss_cold with the 1 um switch). The start-up bench is not run yet.
+   * - 40
+     - Rf's noise is under-booked at Rs/Rf.
+     - minor
+     - Budget corrected from .noise.
+     - At 1.4 GHz and ss_hot Rf adds 0.131 to a noise factor of 1.90 (0.31 dB), from the
+       device contributions of the extracted core's noise deck.
+   * - 41
+     - The third harmonic at 3.15 GHz sees another output network and loop than the in-band
+       product, so IIP3 from HD3 at RFOUT reads about 2.4 dB high.
+     - minor
+     - a3 from M2's drain current with the output network removed, and a two-tone run on the
+       transistors.
+     - Not run yet.

@@ -13,6 +13,10 @@ set mrc_nf 4
 set res_w 2.0
 set res_l 4.77
 set cl_side 20.34
+set rf_w 1.41
+set rf_l 9.8
+set cf_side 25.64
+set cf_units 4
 set bypass_side 30.0
 set bypass_columns 4
 set bypass_rows 5
@@ -153,6 +157,11 @@ foreach {name row} [list source_resistors $resistors replica_resistors $replica]
 set lower_box [passive bypass_lower sky130_fd_pr__cap_mim_m3_1 [dict create w $bypass_side l $bypass_side]]
 set upper_box [passive bypass_upper sky130_fd_pr__cap_mim_m3_2 [dict create w $bypass_side l $bypass_side]]
 set cl_box [passive load_cap sky130_fd_pr__cap_mim_m3_1 [dict create w $cl_side l $cl_side]]
+set cf_box [passive feedback_cap sky130_fd_pr__cap_mim_m3_1 [dict create w $cf_side l $cf_side]]
+
+# The kit draws res_high_po only at its fixed widths, with a generator for each.
+set rf_device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rf_w]]
+set rf_box [passive feedback_resistor $rf_device [dict create w $rf_w l $rf_l]]
 
 load lna_core -silent
 box values 0 0 0 0
@@ -513,6 +522,70 @@ via via1 [expr {$ring_x + 0.3}] [expr {$tie0 + 0.2}] [expr {$ring_x + 2.0}] [exp
 via via2 [expr {$ring_x + 0.3}] [expr {$tie0 + 0.2}] [expr {$ring_x + 2.0}] [expr {$tie1 - 0.2}]
 rect m3 [expr {$ring_x + 0.25}] $tie0 [expr {$cl_cx - $c + 1.0}] $tie1
 pin VSS m1 [expr {$ring_x + 0.13}] $tie0 [expr {$ring_x + 2.2}] [expr {$tie0 + 2.0}]
+
+# feedback network west of the matrix
+# Rf lies east to west under the G pin and Cf stands below it, so that the
+# G approach from the west passes neither FB nor LD. Cf's west column is
+# mirrored, so that the bottom plate contacts (LD) face out and the top
+# plates (FB) join across the middle on metal4.
+set rf_half [lindex $rf_box 3]
+set rf_side [lindex $rf_box 2]
+set rf_x [expr {-$ring_x - 1.1 - $rf_half}]
+set rf_y [expr {$g_y - 2.0 - $rf_side}]
+place feedback_resistor $rf_x $rf_y 90
+foreach {net side} {G 1 FB -1} {
+    set x0 [expr {$rf_x + $side * ($rf_l / 2.0 + 0.1)}]
+    set x1 [expr {$rf_x + $side * ($rf_half - 1.0)}]
+    set rf_pad($net) [list [expr {min($x0, $x1)}] [expr {$rf_y - 0.5}] [expr {max($x0, $x1)}] [expr {$rf_y + 0.5}]]
+    foreach name {via1 via2 via3} {
+        via $name {*}$rf_pad($net)
+    }
+}
+lassign $rf_pad(G) x0 y0 x1
+rect m4 $x0 $y0 $x1 [expr {$g_y + 0.5}]
+
+set cf_half [expr {$cf_side / 2.0}]
+set cf_centre [expr {[lindex $cf_box 0] + 0.2 + $cf_half}]
+set cf_reach [expr {[lindex $cf_box 2] - $cf_centre}]
+set cf_pitch [expr {$cf_side + 1.2}]
+set cf_x [expr {-$ring_x - 1.6 - $cf_reach}]
+set cf_y [expr {$rf_y - $rf_side - 1.4 - $cf_half}]
+for {set i 0} {$i < $cf_units} {incr i} {
+    set column [expr {$i % 2}]
+    set row [expr {$i / 2}]
+    set ux [expr {$cf_x - $column * $cf_pitch}]
+    set uy [expr {$cf_y - $row * $cf_pitch}]
+    if {$column == 0} {
+        place feedback_cap [expr {$ux - $cf_centre}] $uy
+    } else {
+        place feedback_cap [expr {$ux + $cf_centre}] $uy h
+    }
+
+    # joins to the west and north neighbours
+    if {$column == 0 && $i + 1 < $cf_units} {
+        set x0 [expr {$ux - $cf_pitch + $cf_half}]
+        set x1 [expr {$ux - $cf_half}]
+        rect m3 $x0 [expr {$uy - $cf_half - 0.2}] $x1 [expr {$uy + $cf_half + 0.2}]
+        rect m4 [expr {$x0 - 0.5}] [expr {$uy - 2.0}] [expr {$x1 + 0.5}] [expr {$uy + 2.0}]
+    }
+    if {$row > 0} {
+        set y0 [expr {$uy + $cf_half}]
+        set y1 [expr {$uy + $cf_pitch - $cf_half}]
+        rect m3 [expr {$ux - $cf_half - 0.2}] $y0 [expr {$ux + $cf_half + 0.2}] $y1
+        rect m4 [expr {$ux - 2.0}] [expr {$y0 - 0.5}] [expr {$ux + 2.0}] [expr {$y1 + 0.5}]
+    }
+}
+
+# FB down from Rf, LD across from M2's drain line under the cascode row
+lassign $rf_pad(FB) x0 y0 x1
+rect m4 $x0 [expr {$cf_y + $cf_half - 1.0}] $x1 $y0
+set ld_y [expr {$bottom + 3.5}]
+lassign [lsearch -inline -index 0 $drawn LD] n x0 y0 x1
+via via3 [expr {$x0 + 0.05}] [expr {$ld_y - 0.7}] [expr {$x1 - 0.05}] [expr {$ld_y + 0.7}]
+set contact [expr {$cf_x + $cf_reach - 0.4}]
+set last_y [expr {$cf_y - ($cf_units - 1) / 2 * $cf_pitch}]
+rect m4 $contact [expr {$ld_y - 0.8}] $x1 [expr {$ld_y + 0.8}]
+rect m4 $contact [expr {min($ld_y, $last_y)}] [expr {$contact + 0.3}] [expr {max($ld_y, $last_y)}]
 
 save lna_core
 gds write lna_core

@@ -29,6 +29,11 @@ GRID_HZ = 10e6
 # as weakly nonlinear. a3 is taken from the level with the larger cubic ratio, which gives the
 # lower IIP3 of the two.
 SLOPE_TOLERANCE_DB = 3.0
+# a series capacitor that is a short at RF, and a pole far above it
+SHORT_FARAD = 1.0
+NO_POLE_HZ = 1e15
+# a resonator of lower Q varies by under 0.05 dB over the band
+MIN_QUALITY = 0.1
 
 
 # Fit equations
@@ -38,18 +43,26 @@ def port_impedance(s, z0):
 
 
 def series_rlc(frequency, impedance, port="input"):
-    """R, L and C of a series circuit, R exact at the band centre and X by least squares."""
+    """R, L and C of a series circuit, R exact at the band centre and X by least squares.
+
+    The input with shunt feedback has two resonances in the band, and no series L and C with
+    positive values follow its reactance. It is then taken as R and one reactance exact at the
+    centre (C with no L, or L with C a short), and the band's shape is left to H.
+    """
     ratio = np.asarray(frequency) / CENTRE_HZ
     rows = np.column_stack([ratio, -1 / ratio])
     (inductive, capacitive), *_ = np.linalg.lstsq(rows, np.imag(impedance), rcond=None)
     centre = 2 * np.pi * CENTRE_HZ
     inductance, elastance = inductive / centre, capacitive * centre
-    if inductance < 0 or elastance <= 0:
-        raise MeasurementError(f"{port} reactance fits L = {inductance:.3g} H, 1/C = {elastance:.3g} /F")
-    resistance = float(np.real(np.interp(CENTRE_HZ, frequency, impedance)))
+    at_centre = centre_value(np.asarray(frequency), np.asarray(impedance, dtype=complex))
+    resistance = float(at_centre.real)
     if resistance <= 0:
         raise MeasurementError(f"{port} resistance {resistance:.3g} ohm at the centre")
-    return resistance, float(inductance), float(1 / elastance)
+    if inductance >= 0 and elastance > 0:
+        return resistance, float(inductance), float(1 / elastance)
+    if at_centre.imag < 0:
+        return resistance, 0.0, float(-1 / (centre * at_centre.imag))
+    return resistance, float(at_centre.imag / centre), SHORT_FARAD
 
 
 def series_impedance(frequency, resistance, inductance, capacitance):
@@ -86,7 +99,8 @@ def fit_band_shape(frequency, gain):
 
     a cubic in u whose coefficients are found by linear least squares. Its roots are -up and a
     complex pair of modulus u0 and real part u0 (1 - 1 / (2 Q^2)). Each row is weighted by
-    |gain|^2, so its residual is about twice the relative error in |gain|.
+    |gain|^2, so its residual is about twice the relative error in |gain|. Where no pole fits,
+    the resonator alone leaves a quadratic, and fp is returned far above the band.
     """
     frequency = np.asarray(frequency, dtype=float)
     magnitude = np.abs(np.asarray(gain))
@@ -98,19 +112,43 @@ def fit_band_shape(frequency, gain):
         raise MeasurementError("frequency or gain not positive")
 
     u = (frequency / CENTRE_HZ)**2
-    rows = np.column_stack([u**2, u, np.ones_like(u), 1 / u]) * magnitude[:, None]**2
+    try:
+        return resonator_fit(frequency, u, magnitude, with_pole=True)
+    except MeasurementError as with_pole:
+        # the gain with shunt feedback peaks within the band and needs no pole
+        try:
+            return resonator_fit(frequency, u, magnitude, with_pole=False)
+        except MeasurementError as alone:
+            raise MeasurementError(f"{with_pole}; alone, {alone}") from None
+
+
+def resonator_fit(frequency, u, magnitude, with_pole):
+    """The least-squares step of fit_band_shape, with the pole or with the resonator alone."""
+    columns = [u**2, u, np.ones_like(u), 1 / u] if with_pole else [u, np.ones_like(u), 1 / u]
+    rows = np.column_stack(columns) * magnitude[:, None]**2
     coefficients, *_ = np.linalg.lstsq(rows, np.ones_like(u), rcond=None)
     roots = np.roots(coefficients)
     real, pair = roots[roots.imag == 0].real, roots[roots.imag > 0]
-    if roots.size != 3 or real.size != 1 or pair.size != 1 or real[0] >= 0:
-        raise MeasurementError(f"the gain fits no resonator and pole: roots {np.round(roots, 4)}")
+    if with_pole:
+        fits = roots.size == 3 and pair.size == 1 and real.size == 1 and real[0] < 0
+        resonator = [pair[0], np.conj(pair[0])] if fits else []
+    else:
+        # below Q = 0.5 the resonator's two roots are real and negative
+        resonator = list(roots)
+        fits = roots.size == 2 and (pair.size == 1 or (real.size == 2 and np.all(real < 0)))
+    if not fits:
+        shape = "resonator and pole" if with_pole else "resonator"
+        raise MeasurementError(f"the gain fits no {shape}: roots {np.round(roots, 4)}")
 
-    u0 = abs(pair[0])
+    # the resonator's roots have product u0^2 and sum u0 (2 - 1/Q^2)
+    u0 = float(np.sqrt(np.real(resonator[0] * resonator[1])))
     resonance = CENTRE_HZ * np.sqrt(u0)
-    if not frequency.min() <= resonance <= frequency.max():
-        raise MeasurementError(f"the gain's resonance at {resonance:.4g} Hz is outside the sweep")
-    quality = np.sqrt(1 / (2 * (1 - pair[0].real / u0)))
-    pole = CENTRE_HZ * np.sqrt(-real[0])
+    if not frequency.min() / 2 <= resonance <= 2 * frequency.max():
+        raise MeasurementError(f"the gain's resonance at {resonance:.4g} Hz is more than an octave outside the sweep")
+    quality = 1 / np.sqrt(2 - np.real(resonator[0] + resonator[1]) / u0)
+    if quality < MIN_QUALITY:
+        raise MeasurementError(f"the gain's resonator has Q = {quality:.3g}: a flat band, not a resonator")
+    pole = CENTRE_HZ * np.sqrt(-real[0]) if with_pole else NO_POLE_HZ
     return float(resonance), float(quality), float(pole)
 
 

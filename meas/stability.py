@@ -1,4 +1,4 @@
-"""Phase margins of the bias loops, by double injection into the real cells."""
+"""Phase margins of the bias loops and the Rf feedback loop, by double injection into the real cells."""
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -11,23 +11,64 @@ from .wrdata import MeasurementError, check_trim, figure, read, run_dir, signoff
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "xdut"
 SWEEP = "ac dec 50 100 10G"
+# fine enough to resolve the choke's tank in the Rf loop
+FEEDBACK_SWEEP = "ac dec 200 100meg 10G"
 
 
 @dataclass(frozen=True)
 class Break:
-    """A loop cut at one pin of one instance, the pin's side being the loop's input."""
+    """A loop cut at one pin of one instance, the pin's side being the loop's input unless returning."""
     loop: str
     cell: str
     path: str
     instance: str
     pin: int
+    returning: bool = False
+
+    def pins(self, name, nodes, model):
+        if name.lower() != self.instance.lower():
+            return []
+        if self.pin >= len(nodes):
+            raise MeasurementError(f"{self.instance} has no pin {self.pin}")
+        return [self.pin]
+
+    def missing(self):
+        return f"no instance {self.instance} in {self.cell}"
+
+
+@dataclass(frozen=True)
+class NetBreak:
+    """A loop cut at every pin on one net of the devices of one kind.
+
+    An extraction renumbers devices and may split one into several, so the cut follows the
+    net and the model name, not an instance name. With returning set, the loop's signal
+    arrives through the cut devices, so their side is the loop's output and the net its input.
+    """
+    loop: str
+    cell: str
+    path: str
+    net: str
+    kind: str
+    returning: bool = False
+
+    def pins(self, name, nodes, model):
+        if self.kind.lower() not in model.lower():
+            return []
+        return [k for k, node in enumerate(nodes) if node.lower() == self.net.lower()]
+
+    def missing(self):
+        return f"no {self.kind} device on net {self.net} in {self.cell}"
 
 
 BREAKS = [
     Break("bias_ref", "bias_ref", TOP + ".xref", "XM2", 1),
     Break("follower", "lna_amp", TOP, "xdac", 10),
     Break("replica", "lna_amp", TOP, "xcore", 8),
+    NetBreak("rf", "lna_core", TOP + ".xcore", "FB", "cap_mim", returning=True),
 ]
+
+# loops that start from zero gain at DC, judged by their peak and gain margin as well
+FEEDBACK = {"rf"}
 
 # loop, state name, deck lines that set the state
 CASES = [
@@ -36,6 +77,7 @@ CASES = [
     ("follower", "follower_bypass_on", ["alter vbypass dc = $vhigh"]),
     ("replica", "replica_precharge", ["alter vbypass dc = $vhigh", "alter vprecharge dc = $vhigh"]),
     ("replica", "replica_integrating", ["alter vbypass dc = $vhigh", "alter rhold = 1"]),
+    ("rf", "feedback", []),
 ]
 
 
@@ -63,31 +105,45 @@ def subcircuits(text):
     return cells
 
 
+def device(line):
+    """Name, nodes and model of a device line, or None for a comment or a control line."""
+    words = line.split()
+    if not words or not words[0][0].isalpha() or "=" in words[0]:
+        return None
+    positional = []
+    for word in words:
+        if "=" in word:
+            break
+        positional.append(word)
+    return positional[0], positional[1:-1], positional[-1]
+
+
 def break_loop(lines, cut):
-    """Return the subcircuit with the probe spliced in at the cut, and the net that it cut."""
+    """Return the subcircuit with the probe spliced in at the cut, and the probe's output and input nodes.
+
+    The cut pins move to a node of their own. The probe source runs from the loop's input
+    side to its output side, and the current probe feeds the output side.
+    """
+    moved = f"{cut.loop}_return" if cut.returning else f"{cut.loop}_input"
     out = []
     net = None
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == cut.instance.lower():
-            positional = []
-            for word in words:
-                if "=" in word:
-                    break
-                positional.append(word)
-            nodes = positional[1:-1]
-            if cut.pin >= len(nodes):
-                raise MeasurementError(f"{cut.instance} has no pin {cut.pin}")
-            net = nodes[cut.pin]
-            words[1 + cut.pin] = f"{cut.loop}_input"
+    for line in lines[:-1]:
+        found = device(line)
+        pins = cut.pins(*found) if found else []
+        if pins:
+            words = line.split()
+            net = net or words[1 + pins[0]]
+            for pin in pins:
+                words[1 + pin] = moved
             line = " ".join(words)
-        if words and words[0].lower() == ".ends":
-            if net is None:
-                raise MeasurementError(f"no instance {cut.instance} in {cut.cell}")
-            out.append(f"v{cut.loop}_probe {cut.loop}_input {net} dc 0 ac 0")
-            out.append(f"i{cut.loop}_probe 0 {net} dc 0 ac 0")
         out.append(line)
-    return out, net
+    if net is None:
+        raise MeasurementError(cut.missing())
+
+    output, input_side = (moved, net) if cut.returning else (net, moved)
+    out.append(f"v{cut.loop}_probe {input_side} {output} dc 0 ac 0")
+    out.append(f"i{cut.loop}_probe 0 {output} dc 0 ac 0")
+    return out + lines[-1:], (output, input_side)
 
 
 def loop_gain(v_out, v_in, i_probe):
@@ -96,6 +152,7 @@ def loop_gain(v_out, v_in, i_probe):
     The probe source sits between the loop's output side and its input side, with
     v_in = v_out + 1 in the voltage run. The current source injects 1 A into the output
     side in the current run, and i_probe is ngspice's branch current of the probe source.
+    Negative feedback gives a positive T, which goes unstable where it reaches -1.
     """
     voltage_gain = -v_out / v_in
     into_input = -i_probe
@@ -120,6 +177,13 @@ def margin(frequency, gain):
     crossings = np.nonzero(above[:-1] & ~above[1:])[0]
     if crossings.size == 0:
         raise MeasurementError("loop gain stays above 1 over the whole sweep")
+    return worst_margin(frequency, gain, crossings)
+
+
+def worst_margin(frequency, gain, crossings):
+    """The worst phase margin and its frequency over the sweep steps where |T| crosses 1."""
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.angle(gain))
     worst = None
     for k in crossings:
         share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
@@ -132,51 +196,91 @@ def margin(frequency, gain):
     return worst
 
 
+def feedback(frequency, gain):
+    """Peak |T| in dB, gain margin in dB, and the phase margin where |T| crosses 1 (else None).
+
+    The gain margin is how far |T| stays below 1 where T crosses the negative real axis,
+    the worst such crossing. Both edges of a crossing of 1 count, since the loop starts
+    from zero gain at DC.
+    """
+    magnitude = np.abs(gain)
+    if magnitude[0] >= 1 or magnitude[-1] >= 1:
+        raise MeasurementError(f"loop gain at or above 1 at an end of the sweep, {frequency[0]:.3g} to "
+                               f"{frequency[-1]:.3g} Hz, so a crossing may lie outside it")
+    peak_db = 20 * np.log10(magnitude.max())
+
+    above = magnitude > 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    phase_margin = worst_margin(frequency, gain, crossings) if crossings.size else None
+
+    phase = np.degrees(np.angle(gain))
+    step = (np.diff(phase) + 180) % 360 - 180
+    end = phase[:-1] + step
+    turns = np.nonzero((end >= 180) | (end <= -180))[0]
+    gain_margin_db = None
+    for k in turns:
+        target = 180 if end[k] >= 180 else -180
+        share = (target - phase[k]) / step[k] if step[k] else 0.0
+        log_magnitude = np.log10(magnitude[k]) + share * (np.log10(magnitude[k + 1]) - np.log10(magnitude[k]))
+        margin_db = -20 * log_magnitude
+        if gain_margin_db is None or margin_db < gain_margin_db:
+            gain_margin_db = margin_db
+    if gain_margin_db is None:
+        # A phase that never reaches 180 degrees leaves no gain margin proper, so the
+        # distance of the peak from 1 stands in for it.
+        gain_margin_db = -peak_db
+    return float(peak_db), float(gain_margin_db), phase_margin
+
+
 def write_cells(cells_text, amp_text, folder):
-    """Write every cell with the probes spliced in, and return the net cut in each loop."""
+    """Write every cell with the probes spliced in, and return each loop's probe nodes."""
     cells = subcircuits(cells_text)
     amp = subcircuits(amp_text)
-    nets = {}
+    probes = {}
     for cut in BREAKS:
         source = cells if cut.cell in cells else amp
         if cut.cell not in source:
             raise MeasurementError(f"no subcircuit {cut.cell}")
-        source[cut.cell], nets[cut.loop] = break_loop(source[cut.cell], cut)
+        source[cut.cell], probes[cut.loop] = break_loop(source[cut.cell], cut)
     text = "\n".join(line for cell in list(cells.values()) + list(amp.values()) for line in cell)
     (folder / "cells_probed.spice").write_text(text + "\n")
-    return nets
+    return probes
 
 
-def injection_lines(path, loop, net, name):
+def injection_lines(path, loop, nodes, name, sweep=SWEEP):
     """The two AC runs of one case, each written to its own file."""
     prefix = f"{path}." if path else ""
+    output, input_side = nodes
     source = f"@v.{prefix}v{loop}_probe[acmag]"
     current = f"@i.{prefix}i{loop}_probe[acmag]"
     return [
-        f"alter {source} = 1", SWEEP,
-        f"wrdata {name}_voltage.txt v({prefix}{net}) v({prefix}{loop}_input)",
-        f"alter {source} = 0", f"alter {current} = 1", SWEEP,
+        f"alter {source} = 1", sweep,
+        f"wrdata {name}_voltage.txt v({prefix}{output}) v({prefix}{input_side})",
+        f"alter {source} = 0", f"alter {current} = 1", sweep,
         f"wrdata {name}_current.txt v.{prefix}v{loop}_probe#branch",
         f"alter {current} = 0",
     ]
 
 
-def control_lines(nets):
+def control_lines(probes):
     lines = [".control", "let supply = v(vdd)", "set vhigh = \"$&supply\""]
     for loop, name, state in CASES:
         cut = next(c for c in BREAKS if c.loop == loop)
-        lines += [f"* {name}"] + state + injection_lines(cut.path, loop, nets[loop], name)
+        sweep = FEEDBACK_SWEEP if loop in FEEDBACK else SWEEP
+        lines += [f"* {name}"] + state + injection_lines(cut.path, loop, probes[loop], name, sweep)
         lines += ["alter vbypass dc = 0", "alter vprecharge dc = 0", "alter rhold = 1e15"]
     return lines + [".endc"]
 
 
-def write_deck(folder, header, nets):
+def write_deck(folder, header, probes):
     deck = [
-        "tenor-lband loop gains of the bias loops",
-        f".include {header}",
-        ".include cells_probed.spice",
+        "tenor-lband loop gains of the bias loops and the Rf loop",
+        "* ngspice keeps the last .param of a name, so the header follows the board's values",
+        "* and a parameter that signoff sets overrides them.",
         f".include {ROOT / 'bench' / 'board.inc'}",
         f".include {ROOT / 'bench' / 'ac_fixture.inc'}",
+        f".include {header}",
+        ".include cells_probed.spice",
         ".option num_threads=1",
         "rport1 port1 0 100",
         "rload rfout 0 50",
@@ -194,12 +298,14 @@ def write_deck(folder, header, nets):
         "vhold rep_mid 0 {vdd/2}",
         "",
         f".include {ROOT / 'bench' / 'trim.inc'}",
-    ] + control_lines(nets) + [".end"]
+    ] + control_lines(probes) + [".end"]
     (folder / "stability.sp").write_text("\n".join(deck) + "\n")
 
 
 def results(folder):
-    found = {}
+    """Phase margins of the bias loops, and the feedback figures of the loops in FEEDBACK."""
+    margins = {}
+    feedbacks = {}
     for loop, name, _ in CASES:
         frequency, sides = read(folder / f"{name}_voltage.txt", ["out", "in"], complex_values=True)
         frequency_i, probe = read(folder / f"{name}_current.txt", ["probe"], complex_values=True)
@@ -207,10 +313,29 @@ def results(folder):
             raise MeasurementError(f"{name}: the two runs differ in frequency")
         gain = loop_gain(sides["out"], sides["in"], probe["probe"])
         try:
-            found[name] = margin(frequency, gain)
+            if loop in FEEDBACK:
+                peak_db, gain_margin_db, crossing = feedback(frequency, gain)
+                feedbacks[name] = (peak_db, gain_margin_db)
+                if crossing is not None:
+                    margins[name] = crossing
+            else:
+                margins[name] = margin(frequency, gain)
         except MeasurementError as error:
             raise MeasurementError(f"{name}: {error}") from None
-    return found
+    return margins, feedbacks
+
+
+def figures(folder):
+    margins, feedbacks = results(folder)
+    values = {}
+    for name, (pm, ugf) in margins.items():
+        values[f"{name}_pm_deg"] = pm
+        values[f"{name}_ugf_mhz"] = ugf / 1e6
+    for name, (peak_db, gain_margin_db) in feedbacks.items():
+        values[f"{name}_peak_db"] = peak_db
+        values[f"{name}_gain_margin_db"] = gain_margin_db
+    values["phase_margin_deg"] = min(pm for pm, _ in margins.values())
+    return values
 
 
 def main():
@@ -218,18 +343,15 @@ def main():
     header, netlist = signoff_cells()
     cells_text = Path(netlist).read_text()
     amp_text = (ROOT / "spice" / "lna_amp.spice").read_text()
-    nets = write_cells(cells_text, amp_text, folder)
-    write_deck(folder, header, nets)
+    probes = write_cells(cells_text, amp_text, folder)
+    write_deck(folder, header, probes)
     run = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "stability.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise MeasurementError(f"ngspice exited with {run.returncode}, see stability.log")
     check_trim(run.stdout, "stability.log")
-    found = results(folder)
-    for name, (pm, ugf) in found.items():
-        figure(f"{name}_pm_deg", pm)
-        figure(f"{name}_ugf_mhz", ugf / 1e6)
-    figure("phase_margin_deg", min(pm for pm, _ in found.values()))
+    for name, value in figures(folder).items():
+        figure(name, value)
 
 
 if __name__ == "__main__":

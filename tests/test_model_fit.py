@@ -102,6 +102,44 @@ def test_series_rlc_known_answer():
     assert model.series_rlc(frequency, impedance) == pytest.approx((80.0, 20e-9, 1.5e-12), rel=1e-6, abs=0)
 
 
+def lossy_tank(frequency, resistance=80.0, resonance=0.95e9, quality=2.0):
+    # a parallel R-L-C, whose reactance falls through its resonance, as the feedback adds at the input
+    omega, omega0 = 2 * np.pi * frequency, 2 * np.pi * resonance
+    inductance, capacitance = resistance / (quality * omega0), quality / (resistance * omega0)
+    return 1 / (1 / resistance + 1 / (1j * omega * inductance) + 1j * omega * capacitance)
+
+
+def double_tuned(frequency):
+    return 50 + 1 / (1j * 2 * np.pi * frequency * 6e-12) + lossy_tank(frequency)
+
+
+def test_series_rlc_of_a_double_tuned_input_is_exact_at_the_centre():
+    frequency = np.linspace(0.7e9, 1.4e9, 29)
+    impedance = double_tuned(frequency)
+    resistance, inductance, capacitance = model.series_rlc(frequency, impedance)
+    centre = model.centre_value(frequency, impedance)
+    assert inductance == 0
+    assert model.series_impedance(model.CENTRE_HZ, resistance, inductance, capacitance) == pytest.approx(
+        centre, rel=1e-9)
+
+
+def test_series_rlc_of_an_inductive_double_tuned_input_is_exact_at_the_centre():
+    frequency = np.linspace(0.7e9, 1.4e9, 29)
+    impedance = 50 + 1j * 2 * np.pi * frequency * 12e-9 + lossy_tank(frequency)
+    resistance, inductance, capacitance = model.series_rlc(frequency, impedance)
+    centre = model.centre_value(frequency, impedance)
+    assert capacitance == model.SHORT_FARAD
+    assert inductance == pytest.approx(centre.imag / (2 * np.pi * model.CENTRE_HZ), rel=1e-9)
+    assert resistance == pytest.approx(centre.real, rel=1e-9)
+
+
+def test_series_rlc_refuses_a_negative_resistance():
+    frequency = np.linspace(0.7e9, 1.4e9, 29)
+    impedance = double_tuned(frequency) - 200
+    with pytest.raises(MeasurementError):
+        model.series_rlc(frequency, impedance)
+
+
 def test_voltage_gain_of_a_matched_amplifier():
     # matched both ends: S21 = -2 sqrt(2) av / 4, so |S21| = 5 needs av = 7.071
     assert model.voltage_gain(5.0, 100.0 + 0j, 50.0 + 0j) == pytest.approx(5 * np.sqrt(2), rel=1e-9)
@@ -117,6 +155,36 @@ def test_band_shape_known_answer():
     upper = 0.9e9 * (1 + np.sqrt(5)) / 2
     assert model.band_shape(upper, 0.9e9, 1.0, 1e20) == pytest.approx(1 / (1 + 1j), rel=1e-9)
     assert model.band_shape(0.9e9, 0.9e9, 3.0, 0.9e9) == pytest.approx(1 / (1 + 1j), rel=1e-9)
+
+
+def test_band_shape_fit_recovers_a_resonator_with_no_pole():
+    frequency = np.linspace(*model.BAND_HZ, 29)
+    gain = 3.0 * model.band_shape(frequency, 1.1e9, 0.6, 1e30)
+    resonance, quality, pole = model.fit_band_shape(frequency, gain)
+    assert (resonance, quality) == pytest.approx((1.1e9, 0.6), rel=1e-6)
+    assert pole == model.NO_POLE_HZ
+
+
+def test_band_shape_fit_recovers_an_overdamped_resonator():
+    frequency = np.linspace(*model.BAND_HZ, 29)
+    gain = 3.0 * model.band_shape(frequency, 1.3e9, 0.4, 1e30)
+    resonance, quality, pole = model.fit_band_shape(frequency, gain)
+    assert (resonance, quality) == pytest.approx((1.3e9, 0.4), rel=1e-6)
+    assert pole == model.NO_POLE_HZ
+
+
+def test_band_shape_fit_takes_a_resonance_within_an_octave_of_the_band_only():
+    frequency = np.linspace(*model.BAND_HZ, 29)
+    near = 3.0 * model.band_shape(frequency, 1.8e9, 0.8, 1e30)
+    assert model.fit_band_shape(frequency, near)[0] == pytest.approx(1.8e9, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        model.fit_band_shape(frequency, 3.0 * model.band_shape(frequency, 3.5e9, 0.8, 1e30))
+
+
+def test_band_shape_fit_refuses_a_gain_that_falls_across_the_band():
+    frequency = np.linspace(*model.BAND_HZ, 29)
+    with pytest.raises(MeasurementError):
+        model.fit_band_shape(frequency, 1e9 / frequency)
 
 
 def test_band_shape_fit_recovers_a_known_resonator():

@@ -215,3 +215,18 @@ T {CL: 0.84 pF, second input resonance} 940 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=CL model=cap_mim_m3_1 W=20.34 L=20.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l39 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1000 430 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {Rf 2.5 kohm, Cf 5.3 pF: shunt feedback from LD to G} 1340 260 0 0 0.3 0.3 {}
+T {Rf sets the real part at G with the choke's tank, Cf blocks DC} 1340 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=RF
+W=1.41
+L=9.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1400 370 0 0 {name=l41 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1400 430 0 0 {name=l42 sig_type=std_logic lab=G}
+C {lab_pin.sym} 1380 400 0 0 {name=l43 sig_type=std_logic lab=VSS}
+T {bottom plates on LD, away from G} 1540 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CF model=cap_mim_m3_1 W=25.64 L=25.64 MF=4 spiceprefix=X}
+C {lab_pin.sym} 1600 370 0 0 {name=l44 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 1600 430 0 0 {name=l45 sig_type=std_logic lab=LD}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Cin: 12.8 pF, part of the input match} -60 -140 0 0 0.3 0.3 {}
+T {Cin: 21.9 pF, part of the input match} -60 -140 0 0 0.3 0.3 {}
 T {Rb: 50 kohm, noise well below M1} 340 -140 0 0 0.3 0.3 {}
-T {Cout: 0.9 pF, L-section with the choke} 740 -140 0 0 0.3 0.3 {}
+T {Cout: 0.95 pF, L-section with the choke} 740 -140 0 0 0.3 0.3 {}
 T {decoupling: NB 2 pF, VCAS 4 pF, VMID 3 pF} 1140 -140 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=RFIN}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=G}
@@ -17,7 +17,7 @@ C {iopin.sym} -400 0 0 0 {name=p6 lab=VCAS}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=VMID}
 C {iopin.sym} -400 80 0 0 {name=p8 lab=BYPASS}
 C {iopin.sym} -400 120 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CIN model=cap_mim_m3_1 W=79.85 L=79.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CIN model=cap_mim_m3_1 W=104.5 L=104.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=G}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RB
@@ -29,7 +29,7 @@ mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 400 30 0 0 {name=l4 sig_type=std_logic lab=G}
 C {lab_pin.sym} 380 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=COUT model=cap_mim_m3_1 W=21.06 L=21.06 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=COUT model=cap_mim_m3_1 W=21.64 L=21.64 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l6 sig_type=std_logic lab=LD}
 C {lab_pin.sym} 800 30 0 0 {name=l7 sig_type=std_logic lab=RFOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CNB model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
@@ -42,17 +42,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CVMID model=cap_mim_m3_1 W=38
 C {lab_pin.sym} 1500 -30 0 0 {name=l12 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1500 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
 T {bypass of Rb during the search} 340 160 0 0 0.3 0.3 {}
-T {small, so its charge on G stays near 0.1 mV} 340 250 0 0 0.2 0.2 {}
+T {2.7 kohm at ss_cold with NB at 0.84 V, so G follows NB through Cin and Cf within 0.1 us} 340 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MBYP
 L=0.15
-W=1
-nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
-nrd=0.29
-nrs=0.29
+W=10
+nf=2
+ad=1.45
+as=2.9
+pd=10.58
+ps=21.16
+nrd=0.058
+nrs=0.058
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

@@ -1,11 +1,12 @@
 # tenor-lband
 
-tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for 0.7 to 1.4 GHz. It takes its signal from a 100 ohm antenna port and drives a 50 ohm load. The amplifier is an inductively degenerated cascode with a MIM capacitor CL from the cascode node to ground, which adds a second input resonance near the lower band edge through Cgd. At start-up a six-step SAR trims the bias with a 6-bit current DAC, comparing a 1:16 replica of the core against a 250 uA bench reference, so that the core draws 4.0 mA at every corner.
+tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for 0.7 to 1.4 GHz. It takes its signal from a 100 ohm antenna port and drives a 50 ohm load. The amplifier is an inductively degenerated cascode with a MIM capacitor CL from the cascode node to ground, which adds a second input resonance near the lower band edge through Cgd, and shunt feedback (Rf with a DC-blocking MIM Cf) from the cascode drain back to the gate, which couples the load choke's tank to the input and flattens the gain over the band. At start-up a six-step SAR trims the bias with a 6-bit current DAC, comparing a 1:16 replica of the core against a 250 uA bench reference, so that the core draws 4.0 mA at every corner.
 
 ```
              Lg (board)                                   choke (board) to VDD
  100 ohm ─────┤├── RFIN ─ Cin ─┬─ G ──┐                LD ─┬─ Cout ─ RFOUT ── 50 ohm
-                               Rb     │  M1 x16 ─ X ─ M2 ───┘
+                               Rb     ├──── Rf ─ Cf ───────┤   (feedback inside lna_core)
+                               │      │  M1 x16 ─ X ─ M2 ───┘
                                │      │   │       │
                   NB ──────────┴ MB/MBC  LS ─ Ls (board) to ground; MB, MR sources on LS
     bias_ref ─ PB,PC ─ trim_dac ─► NB        CL to VSS
@@ -63,9 +64,11 @@ Lg, Ls and the load choke are not part of the IP. The benches model each as an i
 
 | Part | Value | Q at 1 GHz | Series R |
 |---|---|---|---|
-| Lg | 26 nH | 30 | 5.45 ohm |
-| Ls | 3.2 nH | 15 | 1.34 ohm |
-| Load choke | 20 nH | 10 | 12.6 ohm |
+| Lg | 10.7 nH | 30 | 2.24 ohm |
+| Ls | 0.99 nH | 15 | 0.41 ohm |
+| Load choke | 30.8 nH | 10 | 19.4 ohm |
+
+Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot (`make tolerance`, table in doc/design_notes.md).
 
 Every fixture also puts 150 fF of bond pad from each of RFIN, LS and LD to ground (bench/board.inc).
 
@@ -105,4 +108,4 @@ The calibration logic is rtl/lna_cal.sv. The stock OpenROAD flow places and rout
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | datasheet, design notes and the design review table |
 
-Design runs outside CI are make targets: `make sweep` (the RF sweep), `make mismatch` (200 samples of the replica ratio at each of the four corners), `make records` (the behavioural model's compression, IIP3, gain and noise figure over 0.5 to 2 GHz, from a sign-off run's fitted parameters) and `make plots` (the datasheet's figures from a sign-off run's outputs). Their results are in the design notes and the datasheet, both in doc/
+Design runs outside CI are make targets: `make sweep` (the RF sweep with the shunt feedback and the Bode-Fano bound of the input), `make tolerance` (the sparam, noise and stability benches at tt and ss_hot with each board part off its value), `make mismatch` (200 samples of the replica ratio at each of the four corners), `make records` (the behavioural model's compression, IIP3, gain and noise figure over 0.5 to 2 GHz, from a sign-off run's fitted parameters) and `make plots` (the datasheet's figures from a sign-off run's outputs). Their results are in the design notes and the datasheet, both in doc/

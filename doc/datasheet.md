@@ -20,8 +20,8 @@ tenor-lband is a low-noise amplifier macro for 0.7 to 1.4 GHz on SKY130. It take
 
 | Block | Contents |
 |---|---|
-| lna_core | M1 as 16 units of 50/0.15 um (ten 5 um fingers each) in a 4 x 4 matrix within two-finger dummies, cascode M2 (42.4/0.15 um), CL (0.84 pF), bias device MB and replica MR in common centroid with M1, their cascodes, 33 unit source resistors of 120 ohm (MR's as 4 x 4) and a 72 pF MIM that bypasses M1's sources to LS. Drawn by a Magic script, 141.7 x 251.2 um |
-| rf_io | Cin (12.8 pF), Cout (0.9 pF), Rb (50 kohm) and the switch that bypasses it during calibration, decoupling |
+| lna_core | M1 as 16 units of 50/0.15 um (ten 5 um fingers each) in a 4 x 4 matrix within two-finger dummies, cascode M2 (42.4/0.15 um), CL (0.84 pF), bias device MB and replica MR in common centroid with M1, their cascodes, 33 unit source resistors of 120 ohm (MR's as 4 x 4) a 72 pF MIM that bypasses M1's sources to LS, and the shunt feedback from LD to G (Rf, 2.5 kohm res_high_po, and Cf, 5.3 pF MIM). Drawn by a Magic script, 149.1 x 269.0 um |
+| rf_io | Cin (21.9 pF), Cout (0.95 pF), Rb (50 kohm) and the 10 um switch that bypasses it during calibration, decoupling |
 | bias_ref | self-biased VGS/R reference with start-up, mirror gates for the DAC, VCAS |
 | trim_dac | cascoded PMOS DAC, 68.5 LSB fixed, a half-LSB unit and six binary units, driving NB through a native follower |
 | trim_sense | IREF mirror into REP, REP's precharge, VMID |
@@ -78,7 +78,7 @@ DONE rises 33 CLK cycles after RST_N is released (measured from the release edge
 
 ## Performance
 
-The table gives every row of the specification with its limit. The figures come from one whole sign-off run (`bash .ci/run` on commit 36068c9, 2026-12-24): lna_core is extracted from its layout (capacitance only) in the RF, whole-circuit and model benches, lna_cal from its routed layout in the whole-circuit runs, the other blocks are schematics, and the trim rows run the whole circuit on transistors, logic included, with 8 fixed-seed mismatch samples a corner (worst shown). Rows marked pending are not met.
+The figures in this section predate the shunt feedback, and the README's results table gives those of the present design. The table gives every row of the specification with its limit. The figures come from one whole sign-off run (`bash .ci/run` on commit 36068c9, 2026-12-24): lna_core is extracted from its layout (capacitance only) in the RF, whole-circuit and model benches, lna_cal from its routed layout in the whole-circuit runs, the other blocks are schematics, and the trim rows run the whole circuit on transistors, logic included, with 8 fixed-seed mismatch samples a corner (worst shown). Rows marked pending are not met.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -126,11 +126,11 @@ Lg, Ls and the load choke sit on the board. The figures above were simulated wit
 
 | Part | Value | Q at 1 GHz | Purpose |
 |---|---|---|---|
-| Lg | 26 nH | 30 | resonates the input with Cin and M1's Cgs |
-| Ls | 3.2 nH | 15 | sets the real part of the input impedance, gm·Ls/Cgs |
-| Load choke | 20 nH | 10 | DC path to VDD and, with Cout, the output's high-pass match |
+| Lg | 10.7 nH | 30 | resonates the input with Cin and M1's Cgs |
+| Ls | 0.99 nH | 15 | sets part of the real part of the input impedance, gm·Ls/Cgs |
+| Load choke | 30.8 nH | 10 | DC path to VDD; its tank, seen at the gate through Rf, is the input's second resonator, and with Cout it matches the output |
 
-Lg moves the input match in frequency, so it is chosen first, for the best S11 at the two band edges together with the board's own pad and trace capacitance. Ls sets the level of the match: a larger Ls raises the real part and lowers the gain. The choke and Cout peak the gain near 1.05 GHz. A choke of lower Q than 10 lowers the gain at 1.4 GHz first. The series resistance of Ls carries the core's 4 mA at DC, but MB and MR sense their sources at the LS pin beside M1's, so its drop does not move the trim.
+Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot. The tightest cases are S11 with Ls 20 % low (-8.05 dB at ss_hot) and S21 with Ls 20 % high (10.77 dB at ss_hot). The series resistance of Ls carries the core's 4 mA at DC, but MB and MR sense their sources at the LS pin beside M1's, so its drop does not move the trim.
 
 ## Known limits
 

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes follow the first cut of tenor-lband, in which every analog block is on transistors and the calibration logic runs as the kit's standard cells. Each figure names the run that made it. All of them are from schematics with estimated wire loads, since no block is drawn yet.
+These notes follow tenor-lband's cuts in order, except that the RF path of the third cut, which added shunt feedback, comes first. Each figure names the run that made it. The sections on the first cut are from schematics with estimated wire loads, since no block was drawn then.
 
 ## Whole circuit
 
@@ -23,7 +23,150 @@ The small-signal bench's own search finds the same code (35) at tt, and its S21 
 
 Note that bias_ref's VCAS is 1.40 V at tt, where the RF sweep assumed the value that puts X at 0.5 V (1.46 to 1.67 V over the corners). X therefore sits at 0.33 to 0.35 V at tt in the full circuit (operating points of the sparam bench after its trim). The match of MR's drain to X and the headroom at the corners follow from it, so VCAS is the first thing to revisit.
 
-## RF path
+## RF path with shunt feedback
+
+The first two cuts had one resonator at each port, and no search of their sizes and board values met S11, S21 and the corner noise figure once the 150 fF bond pads were in the fixture. The third cut closes the RF rows with shunt feedback from the cascode drain to the gate. Rf (res_high_po) and Cf (MIM, to block DC) run from LD back to G inside lna_core, so their wire is drawn and extracted. Through Rf the choke's tank loads the gate, which adds a second resonator to the input, and the feedback trades the surplus mid-band gain for bandwidth at the output.
+
+### Why one resonator could not do it
+
+The gate is a series R-C: gm·Ls/Cgs in series with Cgs and CL's Miller branch. For such a load the Bode-Fano bound, with a flat reflection over a band from ω1 to ω2, is
+
+    ln(1/|Γ|) ≤ π · R · C · ω1 · ω2 / (ω2 - ω1),
+
+so an S11 of -7 dB (|Γ| = 0.447) over 0.7 to 1.4 GHz needs R·C of at least about 29 ps. The gate of the second cut had about 65 ps at 1.4 GHz, so the row sat inside the lossless bound (about -15.7 dB), but one series resonator with the RFIN pad reaches only about -4.8 dB and two about -9.5 dB. The output was the same story: the choke and Cout formed one L-section that lifted 50 ohm to about 620 ohm at LD with Q near 3.4, so the gain peaked at 1.05 GHz and fell 6 to 7 dB at both edges, where 10 dB needs only about 80 ohm at 0.7 GHz and 170 to 190 ohm at 1.4 GHz. The second cut measured S11 of -5.62 to -5.85 dB, S21 of 8.28 to 9.26 dB and NF of 4.19 dB at ss_hot on the extracted core (clean-clone `.ci/run` of commit 2dfe76b). The bound figures are hand analysis of that cut. `make sweep` computes the same bound from its own netlist, with the feedback taken out and Lg removed, from the series R and C at 1.4 GHz (scripts/rf_sweep.py, `make sweep` at the present point, tt):
+
+| Port | Netlist | R (ohm) | C (pF) | Bode-Fano bound (dB) | One series L from 100 ohm (dB) |
+|---|---|---|---|---|---|
+| gate | with wire loads | 48.6 | 1.311 | -15.3 | -4.6 |
+| RFIN (with the pad) | with wire loads | 38.5 | 1.350 | -12.5 | -3.8 |
+| gate | without wire loads | 50.6 | 1.295 | -15.7 | -4.8 |
+| RFIN (with the pad) | without wire loads | 40.0 | 1.334 | -12.8 | -3.9 |
+
+The bound leaves room for the row, and one resonator does not reach it. With the feedback the same netlist reaches -9.60 dB at tt with wire loads.
+
+### Design point
+
+| Part | Value | Reason |
+|---|---|---|
+| Rf | res_high_po 1.41/9.8 um, 2.5 kohm | with the choke's tank it sets the real part at G. Less Rf raises S21 at 1.4 GHz and lowers K |
+| Cf | four cap_mim_m3_1 units of 25.64 um, 5.3 pF | a short at RF next to Rf, bottom plates on LD so that their substrate capacitance loads LD and not G |
+| CL | 0.84 pF | the second input resonance near 0.7 GHz (below) |
+| Cin | 21.9 pF | DC block and part of the input match |
+| Cout | 0.95 pF | output match with the choke |
+| MBYP (Rb bypass) | 10/0.15 um, two fingers | G follows NB during calibration (Design failures of the third cut) |
+| Lg | 10.7 nH, Q = 30 | board |
+| Ls | 0.99 nH, Q = 15 | board |
+| Load choke | 30.8 nH, Q = 10 | board |
+
+The point started from a search on the schematic with the pads and wire loads (Rf 3.23 kohm, Cf 5.32 pF, Lg 10.7, Ls 1.14, choke 33.8 nH, CL 0.22 pF, Cin 15.0, Cout 1.085 pF), with CL then raised to 0.84 pF so that it keeps its job. A coordinate search of Lg, Ls, the choke, Rf, Cf, Cin and Cout on the extracted core (CL held) then traded some K for S11 and S21 margin. The aims of the search were S11 of -9 dB, S21 of 11.5 dB, NF of 3.0 dB at tt and K of 1.3 at every corner. No point reached all four, because every step that raised S21 at 1.4 GHz lowered K below the band, where Rf's loop through the choke is strongest.
+
+### Results on the extracted core
+
+Sign-off decks through `signoff sim` (sparam and noise benches, lna_core extracted from its drawn layout with capacitance) at the chosen point. Each figure is the worst over 0.7 to 1.4 GHz, K and |Δ| over 0.1 to 10 GHz.
+
+| Corner | S11 (dB) | S21 (dB) | S21 at 1.05 GHz (dB) | NF (dB) | K min | \|Δ\| max | Trim code |
+|---|---|---|---|---|---|---|---|
+| tt | -9.96 | 12.10 | 16.40 | 2.23 | 1.250 | 0.927 | 31 |
+| ss_hot | -9.26 | 11.08 | 15.97 | 2.79 | 1.273 | 0.947 | 50 |
+| ss_cold | -10.59 | 12.70 | 17.44 | 1.84 | 1.182 | 0.942 | 50 |
+| ff_cold | -8.66 | 11.85 | 16.41 | 1.74 | 1.211 | 0.892 | 8 |
+
+Every RF row is met at every corner. Against the aims, S11 at ff_cold (-8.66 dB at 0.7 GHz), S21 at ss_hot (11.08 dB at 1.4 GHz) and K at every corner (1.18 to 1.27, least at 0.32 to 0.49 GHz and at 1.78 GHz at ss_cold) fall short, and the noise figure has a wide margin.
+
+### Sweep with the feedback
+
+`make sweep` (scripts/rf_sweep.py, 1926 runs in 14 min 41 s on 2 workers) holds Rf and Cf in its own netlist of the core, with estimated wire loads and an ideal bias, and checks first that its base point equals the netlisted schematic and bench/board.inc. At the point that the sign-off benches gave before the last tuning (Rf 3.23 kohm, Cin 15 pF, Cout 1.085 pF, Ls 1.14 nH, choke 33.8 nH) its netlist without wire loads agreed with the sign-off decks on the schematic within 0.08 dB at tt, ss_hot and ss_cold and 0.29 dB of S11 at ff_cold, where the real bias puts X higher than the sweep's 0.5 V. At the present point:
+
+| Corner | Netlist | S11 max (dB) | S11 at 0.7 GHz (dB) | S21 min (dB) | S21 at 1.05 GHz (dB) | NF max (dB) | K min |
+|---|---|---|---|---|---|---|---|
+| tt | wire loads | -9.60 | -9.60 | 12.38 | 16.24 | 2.12 | 1.243 |
+| ss_hot | wire loads | -9.42 | -11.05 | 11.45 | 15.94 | 2.62 | 1.267 |
+| ss_cold | wire loads | -10.64 | -12.15 | 12.96 | 17.25 | 1.74 | 1.177 |
+| ff_cold | wire loads | -8.38 | -8.38 | 11.30 | 15.96 | 1.74 | 1.214 |
+
+Removing CL from the sweep's netlist costs 2.06, 2.52, 2.84 and 1.42 dB of S11 at 0.7 GHz at tt, ss_hot, ss_cold and ff_cold. The sweep's search, scored on the aims and on that 1 dB step, found a point with better margins on the schematic (Rf 2.85 kohm, Cf 6.24 pF, Lg 11.02 nH, Ls 1.175 nH, choke 28.06 nH, CL 0.47 pF, Cin 21.5 pF, Cout 1.27 pF: S11 -8.57 dB, S21 11.45 dB, K 1.246 without wire loads), but its CL is worth only 0.79 dB at 0.7 GHz, so it fails CL's aim, and with wire loads its S21 falls to 11.05 dB. The present point stays. The full tables are written to build/sweep/.
+
+### CL's share of the match
+
+CL's Miller branch must still give the specification's second resonance near the lower band edge. At 0.84 pF, ωCL is about 3.7 mS at 0.7 GHz, and Rf supplies the rest of the low-edge match. The table is from the scratch decks of the coordinate search (the sign-off decks' text with the extracted core and only CL's size changed, without signoff's start-up file, which moves figures by up to 0.05 dB). S11 at 0.7 GHz is the figure that CL moves.
+
+| CL | tt: S11 worst / at 0.7 GHz | ss_hot: S11 / at 0.7 | ff_cold: S11 / at 0.7 | S21 worst (dB) | NF worst (dB) | K min |
+|---|---|---|---|---|---|---|
+| removed | -7.93 / -7.93 | -8.01 / -9.08 | -7.24 / -7.24 | 11.93 | 2.48 | 1.167 |
+| 0.46 pF | -9.00 / -9.00 | -8.81 / -10.47 | -7.98 / -7.98 | 11.55 | 2.63 | 1.195 |
+| 0.84 pF (chosen) | -9.93 / -9.96 | -9.23 / -11.63 | -8.65 / -8.65 | 11.06 | 2.79 | 1.185 |
+| 1.60 pF | -10.06 / -11.98 | -8.89 / -13.55 | -10.14 / -10.14 | 9.96 | 3.18 | 1.163 |
+
+Removing CL costs 2.0 dB of S11 at 0.7 GHz at tt, 2.6 dB at ss_hot and 1.4 dB at ff_cold, and without it S11 at ff_cold is only 0.24 dB inside its limit. A larger CL helps the low edge further but costs S21 at 1.4 GHz (9.96 dB at ss_hot with 1.6 pF, below the row) and noise, so 0.84 pF is where the two meet.
+
+### Rf's noise
+
+Rf's current enters at G and leaves LD in phase, so it costs more than Rs/Rf. At 1.4 GHz and ss_hot, the device contributions of .noise on the extracted core (scratch copy of the noise deck with a summary at 1.4 GHz) give F = 1.90 (2.79 dB): the source 1.00, Rf 0.131, M1's gate resistance 0.022, Lg 0.015, the choke 0.004, Ls and Rb 0.003 each, and the transistors the rest. Rf therefore costs about 0.31 dB at the band's worst point, more than the 0.06 to 0.10 of the plan's budget, because Rf is 2.5 kohm rather than 3.2 kohm.
+
+### Stability of the feedback
+
+K and |Δ| assume a network with no poles in the right half plane, so the Rf loop is shown directly. The stability bench breaks it with a probe in series with Cf (every MIM with a plate on FB, which finds the four units of the extraction too) and measures the loop gain by double injection. |T| never reaches 1, so its gain margin is the figure. The NB follower's loop is broken with the Rb bypass closed and open, because Cf adds to the 22 pF that NB drives through the bypass.
+
+Stability bench at the chosen point (`signoff sim signoff/lna.toml stability`, lna_core extracted), phase margins in degrees:
+
+| Corner | bias_ref | Follower, bypass open | Follower, bypass closed | Replica, precharge | Replica, integrating | Rf loop peak (dB) | Rf loop gain margin (dB) | Worst phase margin |
+|---|---|---|---|---|---|---|---|---|
+| tt | 84.8 | 73.3 | 68.8 | 67.5 | 98.6 | -4.78 | 23.0 | 67.5 |
+| ss_hot | 85.9 | 72.0 | 90.1 | 64.9 | 79.3 | -6.53 | 24.9 | 64.9 |
+| ss_cold | 82.9 | 70.5 | 94.7 | 73.0 | 80.7 | -4.71 | 23.5 | 70.5 |
+| ff_cold | 83.8 | 75.0 | 58.9 | 70.3 | 140.7 | -2.59 | 20.4 | 58.9 |
+
+The Rf loop peaks near the choke's tank (0.7 to 0.8 GHz) with |T| of 0.74 at most (ff_cold), and where its phase passes 180 degrees |T| is 20 dB or more below 1. The wider bypass switch brings the follower's loop with the bypass closed down to 58.9 degrees at ff_cold (it was above 90 degrees with the 1 um switch), which is still the worst loop there and above the row's 45 degrees.
+
+### Board tolerance
+
+`make tolerance` (scripts/board_tolerance.py) runs the sparam, noise and stability benches at tt and ss_hot on the extracted core with one board part off its value at a time, through `signoff sim --at`. The table is from the run at the chosen point (176 s).
+
+| Case | Corner | S11 (dB) | S21 (dB) | NF (dB) | K min | \|Δ\| max | Phase margin (deg) | Rf loop peak (dB) | Rf loop gain margin (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | tt | -9.96 | 12.10 | 2.23 | 1.250 | 0.927 | 67.5 | -4.78 | 23.0 |
+| nominal | ss_hot | -9.26 | 11.08 | 2.79 | 1.273 | 0.947 | 64.9 | -6.53 | 24.9 |
+| choke +10 % | tt | -9.79 | 11.81 | 2.22 | 1.231 | 0.927 | 62.6 | -4.29 | 22.9 |
+| choke +10 % | ss_hot | -9.12 | 10.78 | 2.79 | 1.251 | 0.948 | 65.0 | -6.02 | 24.9 |
+| choke -10 % | tt | -8.29 | 12.14 | 2.23 | 1.272 | 0.927 | 67.4 | -5.32 | 23.0 |
+| choke -10 % | ss_hot | -9.39 | 11.44 | 2.79 | 1.299 | 0.947 | 64.9 | -7.13 | 24.9 |
+| Lg +10 % | tt | -9.76 | 12.05 | 2.27 | 1.252 | 0.928 | 67.5 | -4.50 | 22.5 |
+| Lg +10 % | ss_hot | -9.02 | 11.02 | 2.83 | 1.275 | 0.948 | 64.9 | -6.25 | 24.4 |
+| Lg -10 % | tt | -9.49 | 12.11 | 2.20 | 1.248 | 0.927 | 67.5 | -5.06 | 23.5 |
+| Lg -10 % | ss_hot | -9.25 | 11.10 | 2.76 | 1.271 | 0.947 | 64.9 | -6.80 | 25.4 |
+| Ls +20 % | tt | -10.69 | 11.79 | 2.23 | 1.275 | 0.927 | 67.5 | -4.99 | 22.5 |
+| Ls +20 % | ss_hot | -10.48 | 10.77 | 2.80 | 1.273 | 0.947 | 65.0 | -6.73 | 24.5 |
+| Ls -20 % | tt | -8.68 | 12.37 | 2.23 | 1.224 | 0.927 | 67.5 | -4.58 | 23.6 |
+| Ls -20 % | ss_hot | -8.05 | 11.36 | 2.79 | 1.244 | 0.947 | 64.9 | -6.33 | 25.5 |
+
+Every RF row, K above 1 and the stability row hold in every case. The tightest are S11 with Ls 20 % low at ss_hot (-8.05 dB) and S21 with Ls 20 % high at ss_hot (10.77 dB).
+
+### Whole circuit with the feedback
+
+The whole bench still calibrates with Rf and Cf in place. Without mismatch, at the four corners side by side (`signoff sim signoff/lna.toml whole --samples 0`, lna_core and lna_cal extracted, 10 min 23 s for the four with other runs on the machine):
+
+| Corner | Cycles to DONE | Code | Core current (mA) | Error (%) | Power (mW) | Gain at 1.05 GHz (dB) |
+|---|---|---|---|---|---|---|
+| tt | 33.0 | 31 | 3.985 | 0.38 | 8.76 | 16.34 |
+| ss_hot | 33.0 | 50 | 3.987 | 0.32 | 8.30 | 15.91 |
+| ss_cold | 33.0 | 50 | 3.988 | 0.30 | 8.30 | 17.38 |
+| ff_cold | 33.0 | 8 | 3.977 | 0.58 | 9.20 | 16.35 |
+
+The codes equal those of the small-signal benches' search. The mismatch samples are in the sign-off run.
+
+`make trim` was run again with the feedback and the 10 um bypass switch (build/trim_runs/trim_runs.md). The 64-code sweep keeps the code nearest 4.0 mA at every corner, and Ls's DC drop moves the trimmed current by 0.05 to 0.19 %. The strongarm deck still decides 0.1 LSB wrongly after a code step or a railed slot in 4 of 10 slots at ss_cold, and in none at ff_cold (1 before). With G now following NB, the wrong slots are those where REP is still 75 to 466 mV from VMID after its precharge, so REP's precharge at ss_cold is the open cause. The case stays listed as comparator_after_step.
+
+### Design failures of the third cut
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With Cf in place the whole bench read the core 2.8 % low at ss_cold without mismatch (3.86 mA at DONE, 3.89 mA at the read), where the code equalled the small-signal search's. | The 1 um Rb bypass switch is about 72 kohm at ss_cold (NB at 0.84 V on its source, and the narrow device's threshold), so it did not hold G at NB. G settled through Rb and Cin + Cf + Cgs, now 22 pF, with a time constant near 1.6 us, and was still rising at the read (3.985 mA in a copy of the bench run on to 9.6 us). | MBYP is 10 um in two fingers (2.65 kohm at ss_cold). The same run then reads 3.995 mA at DONE and an error of 0.37 %, and the four corners without mismatch end 0.30 to 0.58 % from 4.0 mA. The follower's loop with the bypass closed drops to 58.9 degrees at ff_cold. |
+| The stability bench's first cut of the Rf loop, with Cf's plates as the probe's input side, gave -T/(1 + 2T) in place of T. | The loop's signal returns to G through Cf, so Cf's side of the cut is the loop's output. | Cf's plates move to a node of their own on the probe's output side. A toy loop in tests/test_stability.py holds both directions. |
+| The model bench failed at every corner with the feedback: the input's reactance fitted a negative L, and the gain fitted no resonator and pole. | With Rf the input has two resonances in the band, so no series R-L-C follows it, and the voltage gain peaks within the band with no pole above it. | The input is taken as R and one reactance exact at 1.05 GHz. The band shape may peak up to an octave outside the band, and where no pole fits it falls back to a resonator alone, which may be overdamped. `signoff sim signoff/lna.toml model` then fits a resonator alone at tt and ff_cold (Q 0.61 and 0.77) and a resonator at 1.65 GHz with a pole at 0.33 to 0.37 GHz at ss_hot and ss_cold, and gives NF errors near 1e-6 dB, S21 within 0.077 dB of the core over the band and IIP3 of -5.35 to -3.32 dBm at the four corners. The model's S11 is right only at 1.05 GHz. |
+| The planted Rb slip (tests/faults/rb_short_length.patch) no longer fails nf_typical. | With the feedback the impedance at G is low, so 5 kohm of Rb raises the noise figure at tt only from 2.23 to 2.34 dB. | The fault stays and is listed in signoff/pending as not caught. tests/faults/gate_resistance_per_unit.patch (M1's gate resistance ten times too high) is the circuit fault that moves the model's figures now. A Cout with its digits swapped failed s21 too, but the model's fit failed on it outright, so it moves no model figure and was not kept. |
+| The stability bench ignored `--at` for the board parts. | It included the kit's header before bench/board.inc, and ngspice keeps the last `.param` of a name. | The header is included after board.inc, as in the decks. |
+
+## RF path of the first two cuts
 
 The core is 16 unit nfet_01v8 cells of 50/0.15 um for M1, a cascode M2 of 40 um in eight parts, and a 1 pF MIM (CL) from X to VSS. M2 is kept small on purpose, because its low gm2 makes the Miller branch of CL strong enough to add the second input resonance near the lower band edge. The board values and the device sizes come from one schematic sweep at tt and ss_hot (`make sweep`, tables below). The sweep trims the core to 4.0 mA with a bench current into NB and sets VCAS so that X sits at 0.5 V. The full circuit trims the current, but its VCAS is lower (see the whole circuit above).
 
@@ -620,8 +763,9 @@ Those figures are from the flow before the clkdlybuf4s15 cells were kept out (se
 | Fault | Patch | Caught by | Figures |
 |---|---|---|---|
 | MR's source strapped to S1 in the layout script | tests/faults/mr_source_on_s1.patch | LVS of lna_core | |
-| rep_reg's Miller capacitor on VSS instead of the first stage's output | tests/faults/rep_reg_cc_on_vss.patch | stability row | phase margin 1.85, 4.17, 2.70 and 8.58 degrees at tt, ss_hot, ss_cold and ff_cold (67.0 to 69.9 without it) |
-| Rb drawn with L = 5 instead of 50 um (about 5 kohm) | tests/faults/rb_short_length.patch | nf_typical row | NF 3.59 dB at tt (3.34 without it); the model's NF at 1.05 GHz moves from 1.76 to 1.98 dB, its gain from 15.47 to 15.30 dB and its IIP3 from 1.97 to 1.94 dBm |
+| rep_reg's Miller capacitor on VSS instead of the first stage's output | tests/faults/rep_reg_cc_on_vss.patch | stability row | phase margin 2.2 to 7.9 degrees over the four corners with the feedback in place (`signoff run signoff/lna.toml --only faults`) |
+| Rb drawn with L = 5 instead of 50 um (about 5 kohm) | tests/faults/rb_short_length.patch | not caught since the shunt feedback, listed in signoff/pending | NF 2.34 dB at tt (2.23 without it) in a scratch copy of the noise deck. Before the feedback it gave 3.59 dB against 3.34 dB, and moved the model's NF at 1.05 GHz from 1.76 to 1.98 dB |
+| M1's gate resistance divided among the 16 units instead of the 160 fingers (43 ohm in place of 4.3 ohm) | tests/faults/gate_resistance_per_unit.patch | nf_corners row | NF 4.30 dB at ss_hot (2.79 without it) and 3.60 dB at tt; the model's NF at 1.05 GHz moves from 2.24 to 3.73 dB at ss_hot and from 1.81 to 3.18 dB at tt, and its IIP3 at tt from -3.46 to -2.38 dBm (`signoff sim` of noise and model on a patched copy) |
 | the SAR clears the next trial bit instead of the decided one | tests/faults/sar_clears_next_bit.patch | logic bench | 5238 failed checks, every search ends at code 63 |
 | the routed lna_cal's pin labels left on the flow's pin shapes | tests/faults/cal_labels_on_pins.patch | LVS of lna_cal | 605 nets in the layout against 594, every signal port short of its buffer's transistors (the same layout in a scratch configuration that runs only LVS) |
 
