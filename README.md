@@ -19,33 +19,33 @@ tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for
 
 ## Results
 
-The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit 36068c9 on 2026-12-24 (51 min 3 s on 8 cores, with an empty HOME). Both signoff/lna_core.toml and signoff/lna.toml ended SIGNOFF OPEN. lna_core is extracted from its drawn layout (capacitance only) in the sparam, noise, whole and model benches, lna_cal is extracted from its routed layout in the whole and lna_cal benches, and the other blocks are schematics; startup and stability run schematics. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
+The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit 3642a26 on 2026-12-24 (52 min 1 s on 8 cores, with an empty HOME). signoff/lna_core.toml ended SIGNOFF PASS and signoff/lna.toml SIGNOFF OPEN, with every row met and one planted fault listed as not caught. lna_core is extracted from its drawn layout (capacitance only) in every bench that holds it, and lna_cal from its routed layout in the whole and lna_cal benches. The other blocks are schematics. signoff's own table labels a row "on the schematic" whenever its bench holds any schematic cell, even where lna_core in it is extracted. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| nf_corners | at most 4 dB | 3.34 | 4.19 | 2.92 | 2.51 | extracted core | pending |
-| nf_typical | at most 3.5 dB | 3.34 |  |  |  | extracted core | met |
-| s11 | at most -7 dB | -5.62 | -5.82 | -5.85 | -5.73 | extracted core | pending |
-| s21 | at least 10 dB | 8.87 | 8.28 | 9.26 | 8.56 | extracted core | pending |
-| rollett_k | at least 1 | 3.19 | 3.50 | 3.69 | 2.21 | extracted core | met |
-| delta | at most 1 | 0.995 | 0.998 | 0.997 | 0.993 | extracted core | met |
-| trim_current | at most 5 % | 3.26 (worst of 8) | 3.23 (worst of 8) | 3.59 (worst of 8) | 3.36 (worst of 8) | extracted core and logic, transistors | met |
-| cal_cycles | at most 100 cycles | 33 to 33 | 33 to 33 | 33 to 33 | 33 to 33 | same runs | met |
+| nf_corners | at most 4 dB | 2.23 | 2.79 | 1.84 | 1.74 | extracted core | met |
+| nf_typical | at most 3.5 dB | 2.23 |  |  |  | extracted core | met |
+| s11 | at most -7 dB | -9.96 | -9.26 | -10.58 | -8.66 | extracted core | met |
+| s21 | at least 10 dB | 12.10 | 11.08 | 12.70 | 11.85 | extracted core | met |
+| rollett_k | at least 1 | 1.250 | 1.273 | 1.182 | 1.211 | extracted core | met |
+| delta | at most 1 | 0.927 | 0.947 | 0.942 | 0.892 | extracted core | met |
+| trim_current | at most 5 % | 4.15 (worst of 8) | 3.60 (worst of 8) | 4.28 (worst of 8) | 4.92 (worst of 8) | extracted core and logic, transistors | met |
+| cal_cycles | at most 100 cycles | 33 | 33 | 33 | 33 | same runs | met |
 | power | at most 18 mW | 8.76 |  |  |  | same runs | met |
-| nf_typical_stretch (stretch) | at most 3 dB | 3.34 |  |  |  | extracted core | not met |
-| iip3 (stretch) | at least -12 dBm | 2.03 | -1.73 | -1.74 | 0.73 | model | met |
-| function_typical | at least 10 dB | 15.40 |  |  |  | extracted core and logic, transistors | met |
-| function | at least 10 dB | 15.40 | 15.28 | 16.24 | 15.49 | extracted core and logic, transistors | met |
-| startup | at most 2 us | 0.005 | 0.026 | 0.239 | 0.000 | schematic | met |
-| stability | at least 45 deg | 67.0 | 64.8 | 70.3 | 69.8 | schematic | met |
-| model_nf | at most 0.3 dB | 1.0e-06 | 9.1e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
+| nf_typical_stretch (stretch) | at most 3 dB | 2.23 |  |  |  | extracted core | met |
+| iip3 (stretch) | at least -12 dBm | -3.46 | -3.32 | -4.91 | -5.35 | model | met |
+| function_typical | at least 10 dB | 16.34 |  |  |  | extracted core and logic, transistors | met |
+| function | at least 10 dB | 16.34 | 15.91 | 17.38 | 16.35 | extracted core and logic, transistors | met |
+| startup | at most 2 us | 0.104 | 0.135 | 0.223 | 0.063 | extracted core, schematic bias | met |
+| stability | at least 45 deg | 67.5 | 64.9 | 70.5 | 58.9 | extracted core, schematic bias | met |
+| model_nf | at most 0.3 dB | 9.9e-07 | 9.0e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
 | logic_bench | 0 | 0 |  |  |  | Icarus | met |
 | logic_reset | 0 | 0 |  |  |  | Icarus | met |
 | flow_violations | 0 | 0 |  |  |  | routed lna_cal | met |
 | flow_setup | at least 0 ns | 19.907 |  |  |  | routed lna_cal | met |
 | flow_hold | at least 0 ns | 0.095 |  |  |  | routed lna_cal | met |
 
-Every row marked pending is listed in signoff/pending with its reason. In that run the extracted logic counted 33 cycles in all 36 whole-circuit runs, and all 32 mismatch samples trimmed within 5 % of 4.0 mA (worst 3.59 % at ss_cold). The trim row passes on these fixed draws, but `make mismatch` still puts 0 to 1.5 % of dies outside 5 % on the replica ratio alone (1.5 % at ff_cold). The drawn blocks' sign-off (signoff/lna_core.toml) passes DRC and LVS for lna_core and the routed lna_cal, and its one row, core_s21, is pending at 8.41 dB (ss_hot) for the same bond pad reason as s21. `signoff run --release` fails for both configurations while rows are pending (Design notes, section Release status).
+The drawn core alone (signoff/lna_core.toml) gives core_s21 of 12.34, 11.55, 13.24 and 12.88 dB at tt, ss_hot, ss_cold and ff_cold, and passes DRC and LVS for lna_core and the routed lna_cal. All 36 whole-circuit runs counted 33 cycles. The trim row passes on these fixed draws, but its worst sample (ff_cold sample 2, 4.92 %) is close to the limit, and the samples sit 0.6 to 1.1 % high on average at every corner. signoff/pending lists the rows of the project's own that still miss and the planted Rb fault, which the shunt feedback has made harmless to its row. `signoff run --release` fails while anything is open (Design notes, section Release status).
 
 ## Set-up and use
 

@@ -156,6 +156,25 @@ The codes equal those of the small-signal benches' search. The mismatch samples 
 
 `make trim` was run again with the feedback and the 10 um bypass switch (build/trim_runs/trim_runs.md). The 64-code sweep keeps the code nearest 4.0 mA at every corner, and Ls's DC drop moves the trimmed current by 0.05 to 0.19 %. The strongarm deck still decides 0.1 LSB wrongly after a code step or a railed slot in 4 of 10 slots at ss_cold, and in none at ff_cold (1 before). With G now following NB, the wrong slots are those where REP is still 75 to 466 mV from VMID after its precharge, so REP's precharge at ss_cold is the open cause. The case stays listed as comparator_after_step.
 
+### Sign-off run
+
+`bash .ci/run` in a fresh clone of commit 3642a26 with an empty HOME took 52 min 1 s on 8 cores. signoff/lna_core.toml ended SIGNOFF PASS (core_s21 12.34, 11.55, 13.24 and 12.88 dB), and signoff/lna.toml SIGNOFF OPEN with all 20 rows met and rb_short_length the one open item. The spec check took 2918 s and the faults 28 s. All 36 whole runs counted 33 cycles. The trim error's worst samples were 4.15, 3.60, 4.28 and 4.92 % at tt, ss_hot, ss_cold and ff_cold, and in every corner sample 2 is the worst, 3.6 to 4.9 % high. The eight samples average 0.6 to 1.1 % high, where the nominal runs end 0.3 to 0.6 % low, so the mean term of review row 36 has changed sign with the new draws and is still to be found.
+
+Wall time of each run in that sign-off, read from the run folders, with up to 8 runs side by side:
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| whole, nominal | 4 | 559 to 601 s |
+| whole, samples | 32 | 535 to 646 s |
+| cal_logic | 1 | 364 s |
+| flow | 1 | 95 s |
+| startup | 4 | 58 to 61 s |
+| model | 4 | 22 to 24 s |
+| stability | 4 | 12 to 18 s |
+| sparam | 4 | 5 to 7 s |
+| noise | 4 | 5 to 8 s |
+| logic | 1 | 1 s |
+
 ### Design failures of the third cut
 
 | Failure | Cause | Fix |
