@@ -58,7 +58,7 @@ The bound leaves room for the row, and one resonator does not reach it. With the
 | Ls | 0.99 nH, Q = 15 | board |
 | Load choke | 30.8 nH, Q = 10 | board |
 
-The point started from a search on the schematic with the pads and wire loads (Rf 3.23 kohm, Cf 5.32 pF, Lg 10.7, Ls 1.14, choke 33.8 nH, CL 0.22 pF, Cin 15.0, Cout 1.085 pF), with CL then raised to 0.84 pF so that it keeps its job. A coordinate search of Lg, Ls, the choke, Rf, Cf, Cin and Cout on the extracted core (CL held) then traded some K for S11 and S21 margin. The aims of the search were S11 of -9 dB, S21 of 11.5 dB, NF of 3.0 dB at tt and K of 1.3 at every corner. No point reached all four, because every step that raised S21 at 1.4 GHz lowered K below the band, where Rf's loop through the choke is strongest.
+The point started from the scratch point of review row 32, found on the schematic with the pads and wire loads (Rf 3.23 kohm, Cf 5.32 pF, Lg 10.7, Ls 1.14, choke 33.8 nH, CL 0.22 pF, Cin 15.0, Cout 1.085 pF), with CL then raised to 0.84 pF so that it keeps its job. A coordinate search of Lg, Ls, the choke, Rf, Cf, Cin and Cout on scratch copies of the sign-off decks with the extracted core (CL held, about 100 points at four corners) then traded some K for S11 and S21 margin. The aims of the search were S11 of -9 dB, S21 of 11.5 dB, NF of 3.0 dB at tt and K of 1.3 at every corner. No point reached all four, because every step that raised S21 at 1.4 GHz lowered K below the band, where Rf's loop through the choke is strongest.
 
 ### Results on the extracted core
 
@@ -160,7 +160,9 @@ The codes equal those of the small-signal benches' search. The mismatch samples 
 
 `bash .ci/run` in a fresh clone of commit 3642a26 with an empty HOME took 52 min 1 s on 8 cores. signoff/lna_core.toml ended SIGNOFF PASS (core_s21 12.34, 11.55, 13.24 and 12.88 dB), and signoff/lna.toml SIGNOFF OPEN with all 20 rows met and rb_short_length the one open item. The spec check took 2918 s and the faults 28 s. All 36 whole runs counted 33 cycles. The trim error's worst samples were 4.15, 3.60, 4.28 and 4.92 % at tt, ss_hot, ss_cold and ff_cold, and in every corner sample 2 is the worst, 3.6 to 4.9 % high. The eight samples average 0.6 to 1.1 % high, where the nominal runs end 0.3 to 0.6 % low, so the mean term of review row 36 has changed sign with the new draws and is still to be found.
 
-Wall time of each run in that sign-off, read from the run folders, with up to 8 runs side by side:
+A second clean-clone run, of commit c154b46 (documents changed since 3642a26), took 50 min 32 s with the same verdicts (spec check 2813 s), and its values.csv is identical.
+
+Wall time of each run in the first of those sign-offs, read from the run folders, with up to 8 runs side by side:
 
 | Bench | Runs | Time a run |
 |---|---|---|
