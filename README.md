@@ -68,7 +68,7 @@ Lg, Ls and the load choke are not part of the IP. The benches model each as an i
 | Ls | 0.99 nH | 15 | 0.41 ohm |
 | Load choke | 30.8 nH | 10 | 19.4 ohm |
 
-Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot (`make tolerance`, table in doc/design_notes.md).
+Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot (`make tolerance` on the extracted core, the design of commit 3642a26; table in doc/design_notes.md).
 
 Every fixture also puts 150 fF of bond pad from each of RFIN, LS and LD to ground (bench/board.inc).
 

@@ -130,7 +130,7 @@ Lg, Ls and the load choke sit on the board. The figures above were simulated wit
 | Ls | 0.99 nH | 15 | sets part of the real part of the input impedance, gm·Ls/Cgs |
 | Load choke | 30.8 nH | 10 | DC path to VDD; its tank, seen at the gate through Rf, is the input's second resonator, and with Cout it matches the output |
 
-Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot. The tightest cases are S11 with Ls 20 % low (-8.05 dB at ss_hot) and S21 with Ls 20 % high (10.77 dB at ss_hot). The series resistance of Ls carries the core's 4 mA at DC, but MB and MR sense their sources at the LS pin beside M1's, so its drop does not move the trim.
+Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot (`make tolerance` on the extracted core, the design of commit 3642a26). The tightest cases are S11 with Ls 20 % low (-8.05 dB at ss_hot) and S21 with Ls 20 % high (10.77 dB at ss_hot). The series resistance of Ls carries the core's 4 mA at DC, but MB and MR sense their sources at the LS pin beside M1's, so its drop does not move the trim.
 
 ## Known limits
 

@@ -62,7 +62,7 @@ The point started from the scratch point of review row 32, found on the schemati
 
 ### Results on the extracted core
 
-Sign-off decks through `signoff sim` (sparam and noise benches, lna_core extracted from its drawn layout with capacitance) at the chosen point. Each figure is the worst over 0.7 to 1.4 GHz, K and |Δ| over 0.1 to 10 GHz.
+Sign-off decks through `signoff sim` (sparam and noise benches, lna_core extracted from its drawn layout with capacitance) at the chosen point, the design of commit 3642a26. The clean-clone sign-off of that commit gave the same figures. Each figure is the worst over 0.7 to 1.4 GHz, K and |Δ| over 0.1 to 10 GHz.
 
 | Corner | S11 (dB) | S21 (dB) | S21 at 1.05 GHz (dB) | NF (dB) | K min | \|Δ\| max | Trim code |
 |---|---|---|---|---|---|---|---|
