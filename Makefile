@@ -13,7 +13,7 @@ PYTHON ?= python3
 # a Python with the klayout module
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists rtl cal test pytest signoff main sweep mismatch trim flow model records plots clean tolerance
+.PHONY: all setup netlists rtl cal test pytest signoff main sweep mismatch trim flow model records plots clean tolerance trim_mismatch
 all: netlists rtl layout cal
 
 setup:
@@ -51,6 +51,10 @@ sweep: build/xschem/lna_core.spice build/xschem/rf_io.spice
 
 mismatch: build/xschem/lna_core.spice build/xschem/rf_io.spice
 	$(PYTHON) scripts/replica_mc.py
+
+# static trims with mismatch on the extracted core, 200 seeds a corner, tables in build/trim_mismatch
+trim_mismatch: netlists layout
+	$(PYTHON) scripts/trim_mismatch.py
 
 # board parts off their values one at a time, table in build/tolerance/table.md;
 # TOLERANCE_OPTIONS=--schematic takes lna_core's schematic in place of its extraction

@@ -10,7 +10,7 @@ tenor-lband whole circuit: power-up, calibration, core current and a 1.05 GHz to
 * unless reltol was cut to 1e-4, which doubled the run.
 .option method=gear chgtol=1e-16 klu
 
-.param t_release=0.8u t_tone=4.55u
+.param t_release=0.8u t_tone=5.25u
 
 * supply ramp and board decoupling
 vsupply vdd_source 0 pwl(0 0 0.5u {vdd})
@@ -24,7 +24,7 @@ cref iref 0 5p
 
 * clock through 50 ohm, stopped after the edge that opens the bypass
 * RST_N rises with the CLK edge at t_release, the case that the synchroniser is for.
-vclk clk_source 0 pulse(0 {vdd} 0.7u 2n 2n 48n 100n 36)
+vclk clk_source 0 pulse(0 {vdd} 0.7u 2n 2n 48n 100n 43)
 rclk clk_source clk 50
 vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd})
 rreset reset_source rst_n 50
@@ -49,11 +49,11 @@ xls ls 0 board_ls
 xdut rfin rfout ls ld iref clk rst_n done code5 code4 code3 code2 code1 code0 vdd 0 lna_top
 
 .control
-save v(done) v(rfout) v(tone_source) i(vcore_sense) i(vsupply) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 4.57u 0 10n
+save v(xdut.cmp_clk) v(xdut.xamp.g) v(xdut.xamp.nb) v(done) v(rfout) v(tone_source) i(vcore_sense) i(vsupply) v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 2n 5.27u 0 10n
 let t_release = 0.8u
-let t_read = 4.5u
-let t_average = 4.4u
+let t_read = 5.2u
+let t_average = 5.1u
 let vhalf = v(vdd)[length(v(vdd)) - 1] / 2
 
 * calibration time, from the first rise of DONE after the release: while VDD ramps, before the
@@ -65,6 +65,31 @@ if t_done > 0
   echo "cal_cycles = $&cycles"
 else
   echo "DONE never rose"
+end
+
+* M1's gate and the core current at the first decision, against a cycle before it
+let t_first = -1
+meas tran t_first when v(xdut.cmp_clk) = $&vhalf rise = 1 td = $&t_release
+if t_first > 0
+  let gate_offset = v(xdut.xamp.g) - v(xdut.xamp.nb)
+  let t_before = t_first - 100n
+  let t_earlier = t_first - 200n
+  let gate_first = 0
+  let gate_before = 0
+  let core_first = 0
+  let core_before = 0
+  meas tran gate_first find gate_offset at = $&t_first
+  meas tran gate_before find gate_offset at = $&t_before
+  meas tran core_first avg i(vcore_sense) from = $&t_before to = $&t_first
+  meas tran core_before avg i(vcore_sense) from = $&t_earlier to = $&t_before
+  let gate_first_mv = gate_first * 1e3
+  let gate_drift_uv = abs(gate_first - gate_before) * 1e6
+  let core_drift_pct = abs(core_first - core_before) / core_first * 100
+  echo "gate_first_mv = $&gate_first_mv"
+  echo "gate_drift_uv = $&gate_drift_uv"
+  echo "core_drift_pct = $&core_drift_pct"
+else
+  echo "no comparator strobe after the release"
 end
 
 * code, and core current at DONE and once settled

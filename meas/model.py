@@ -269,6 +269,22 @@ def probed_amplifier():
     return lines
 
 
+def injected_core(cells):
+    """lna_core with a unit AC current from M1's drain to its source, for the channel's transfer to LD."""
+    lines = cells["lna_core"]
+    pins = set()
+    for line in lines:
+        words = line.split()
+        if words and re.fullmatch(r"xm1(\[\d+\])?", words[0], re.IGNORECASE):
+            if len(words) < 4:
+                raise MeasurementError(f"M1 has too few pins: {line}")
+            pins.add((words[1], words[3]))
+    if len(pins) != 1:
+        raise MeasurementError(f"M1's drain and source in lna_core are {sorted(pins) or 'not found'}")
+    drain, source = pins.pop()
+    return lines[:-1] + [f"ichannel {drain} {source} dc 0 ac 1", lines[-1]]
+
+
 def core_head(title, header, cells_file, amplifier_file):
     return [
         title,
@@ -331,7 +347,13 @@ def tone_deck(head):
             "linearize v(port1) v(xdut.gc) v(ls) v.xdut.vcore_probe#branch",
             f"wrdata model_tone_{dbm:g}.txt v(port1) v(xdut.gc) v(ls) v.xdut.vcore_probe#branch",
         ]
-    return lines + [".endc", ".end"]
+    # ngspice's ac lin 2 gives one point, so the sweep takes f, 2f and 3f
+    return lines + [
+        f"ac lin 3 {CENTRE_HZ:g} {3 * CENTRE_HZ:g}",
+        "wrdata model_channel_transfer.txt v.xdut.vcore_probe#branch",
+        ".endc",
+        ".end",
+    ]
 
 
 def model_decks(osdi, parameters):
@@ -429,8 +451,28 @@ def centre_noise_factor(path, resistance):
     return float(10**(centre_value(frequency, nf).real / 10))
 
 
+def channel_transfer(path):
+    """LD current per unit current in M1's channel, at the centre and at its third harmonic."""
+    frequency, vectors = read(path, ["drain"], complex_values=True)
+    harmonics = CENTRE_HZ * np.arange(1, 4)
+    if frequency.shape != harmonics.shape or not np.allclose(frequency, harmonics, rtol=1e-6, atol=0):
+        raise MeasurementError(f"{Path(path).name} is not at 1, 2 and 3 times {CENTRE_HZ:g} Hz")
+    transfer = vectors["drain"][[0, 2]]
+    if np.any(transfer == 0):
+        raise MeasurementError(f"{Path(path).name}: no current reaches LD")
+    return complex(transfer[0]), complex(transfer[1])
+
+
 def core_cubic_ratios(folder):
-    """a3/a1 at each tone level, from the last whole periods of the core's LD current."""
+    """a3/a1 at each tone level, from the last whole periods of the core's LD current.
+
+    The third harmonic leaves M1's channel into the degeneration, the feedback and the output
+    network as they are at 3f, so its LD current is referred back to the channel with the transfer
+    at 3f and forward with the transfer at f, as an in-band product would reach LD. Holding LD at
+    its operating voltage would also remove the 3f network, but with it the loop that sets the
+    gate's swing and suppresses IM3 in the band.
+    """
+    at_centre, at_third = channel_transfer(folder / "model_channel_transfer.txt")
     kept = PERIODS_KEPT * STEPS_A_PERIOD + 1
     ratios = []
     for dbm in TONE_DBM:
@@ -442,7 +484,7 @@ def core_cubic_ratios(folder):
         gate_source = phasor(time, vectors["gate"][-kept:] - vectors["source"][-kept:], CENTRE_HZ)
         drain = vectors["drain"][-kept:]
         fundamental, third = phasor(time, drain, CENTRE_HZ), phasor(time, drain, 3 * CENTRE_HZ)
-        ratios.append(cubic_ratio(port, fundamental, third, gate_source))
+        ratios.append(cubic_ratio(port, fundamental, third * at_centre / at_third, gate_source))
     return ratios
 
 
@@ -517,7 +559,9 @@ def main():
     extracted = folder / "model_cells_extracted.spice"
     schematic = folder / "model_cells_schematic.spice"
     probed = folder / "model_amp_probed.spice"
-    for path, cells in ((extracted, read_cells(netlist)), (schematic, read_cells(netlist, schematic_core=True))):
+    drawn = read_cells(netlist, schematic_core=True)
+    drawn["lna_core"] = injected_core(drawn)
+    for path, cells in ((extracted, read_cells(netlist)), (schematic, drawn)):
         path.write_text("\n".join(line for cell in cells.values() for line in cell) + "\n")
     probed.write_text("\n".join(probed_amplifier()) + "\n")
     head = core_head("tenor-lband core for the model fit", header, extracted, ROOT / "spice" / "lna_amp.spice")

@@ -16,7 +16,9 @@ module lna_cal (
   output logic [5:0] code
 );
 
-  localparam int WAIT_CYCLES = 8;
+  // The start-up bench settles M1's gate at most 0.77 us after a 1 us VDD ramp (ss, 1.71 V, -20 C,
+  // low resistors). The wait ends WAIT_CYCLES + 1 cycles after the release, twice that from the ramp's end.
+  localparam int WAIT_CYCLES = 15;
   localparam int SLOT_CYCLES = 4;
 
   localparam int COUNT_BITS = $clog2(WAIT_CYCLES > SLOT_CYCLES ? WAIT_CYCLES : SLOT_CYCLES);

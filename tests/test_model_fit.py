@@ -226,8 +226,99 @@ def test_garbled_sparameters_fail():
 
 
 def test_missing_tone_record_fails(tmp_path):
+    write_transfer(tmp_path / "model_channel_transfer.txt", model.CENTRE_HZ * np.arange(1, 4), [0.4, 0.3, 0.2])
     with pytest.raises(MeasurementError):
         model.core_cubic_ratios(tmp_path)
+
+
+# third harmonic referred into the band
+
+CHANNEL_PINS = ["XM1[1] X G S1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=50 nf=10 mult=1 m=1",
+                "XM1[0] X G S1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=50 nf=10 mult=1 m=1"]
+# the transfer at 3f is half that at f and lags it by 120 degrees, so that a third harmonic left
+# unreferred comes out with half its size and the wrong sign
+AT_CENTRE = 0.38 * np.exp(1j * np.radians(166))
+AT_THIRD = 0.19 * np.exp(1j * np.radians(46))
+
+
+def write_transfer(path, frequency, transfer):
+    transfer = np.asarray(transfer, dtype=complex)
+    path.write_text("".join(f" {f:.10e} {t.real:.10e} {t.imag:.10e}\n" for f, t in zip(frequency, transfer)))
+
+
+def write_tone(path, port_amplitude, linear, cubic):
+    """A port tone, the control 1.2 times larger and ahead by 0.5 rad, and its channel cubic seen at LD."""
+    steps = (model.PERIODS_SETTLE + model.PERIODS_KEPT) * model.STEPS_A_PERIOD
+    time = np.linspace(0, steps / model.STEPS_A_PERIOD / model.CENTRE_HZ, steps + 1)
+    omega = 2 * np.pi * model.CENTRE_HZ
+    port = port_amplitude * np.cos(omega * time)
+    control = 1.2 * port_amplitude
+    first = (linear * control + 0.75 * cubic * control**3) * np.exp(0.5j) * AT_CENTRE
+    third = cubic * control**3 / 4 * np.exp(1.5j) * AT_THIRD
+    drain = np.real(first * np.exp(1j * omega * time) + third * np.exp(3j * omega * time))
+    gate = 0.78 + control * np.cos(omega * time + 0.5)
+    source = np.full(time.size, 0.03)
+    columns = [time, port, time, gate, time, source, time, drain]
+    path.write_text("".join(" ".join(f"{value:.15e}" for value in row) + "\n" for row in zip(*columns)))
+
+
+@pytest.mark.parametrize("cubic", [-4.0, 4.0])
+def test_cubic_ratio_of_the_channel_referred_into_the_band(tmp_path, cubic):
+    linear = 0.09
+    write_transfer(tmp_path / "model_channel_transfer.txt", model.CENTRE_HZ * np.arange(1, 4),
+                   [AT_CENTRE, 0.3, AT_THIRD])
+    expected = []
+    for dbm in model.TONE_DBM:
+        amplitude = model.source_amplitude(dbm) / 2
+        write_tone(tmp_path / f"model_tone_{dbm:g}.txt", amplitude, linear, cubic)
+        control = 1.2 * amplitude
+        expected.append(cubic * control**2 / ((linear + 0.75 * cubic * control**2) * amplitude**2))
+    assert model.core_cubic_ratios(tmp_path) == pytest.approx(expected, rel=1e-6)
+
+
+def test_channel_transfer_takes_f_and_3f(tmp_path):
+    path = tmp_path / "model_channel_transfer.txt"
+    write_transfer(path, model.CENTRE_HZ * np.arange(1, 4), [AT_CENTRE, 0.3, AT_THIRD])
+    assert model.channel_transfer(path) == pytest.approx((AT_CENTRE, AT_THIRD), rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, transfer", [
+    (model.CENTRE_HZ * np.arange(1, 3), [0.4, 0.3]),
+    (1e9 * np.arange(1, 4), [0.4, 0.3, 0.2]),
+    (model.CENTRE_HZ * np.arange(1, 4), [0.4, 0.3, 0.0]),
+])
+def test_channel_transfer_refuses_a_wrong_sweep(tmp_path, frequency, transfer):
+    # two points, the wrong centre and no current at 3f
+    path = tmp_path / "model_channel_transfer.txt"
+    write_transfer(path, frequency, transfer)
+    with pytest.raises(MeasurementError):
+        model.channel_transfer(path)
+
+
+def test_channel_transfer_refuses_a_missing_or_garbled_record(tmp_path):
+    path = tmp_path / "model_channel_transfer.txt"
+    with pytest.raises(MeasurementError):
+        model.channel_transfer(path)
+    path.write_text(" 1.05e9 0.4 0.1\n 2.1e9 0.3 nan\n 3.15e9 0.2 0.1\n")
+    with pytest.raises(MeasurementError):
+        model.channel_transfer(path)
+
+
+def test_channel_source_sits_across_m1():
+    cells = {"lna_core": [".subckt lna_core G NB LS LD X VSS"] + CHANNEL_PINS + [".ends"]}
+    lines = model.injected_core(cells)
+    assert lines[-2:] == ["ichannel X S1 dc 0 ac 1", ".ends"]
+    assert lines[:-2] == cells["lna_core"][:-1]
+
+
+@pytest.mark.parametrize("devices", [
+    [],
+    [CHANNEL_PINS[0], CHANNEL_PINS[1].replace(" S1 ", " S2 ")],
+])
+def test_channel_source_needs_one_m1(devices):
+    cells = {"lna_core": [".subckt lna_core G NB LS LD X VSS"] + devices + [".ends"]}
+    with pytest.raises(MeasurementError):
+        model.injected_core(cells)
 
 
 def test_bench_without_environment_fails(tmp_path):
