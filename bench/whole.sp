@@ -67,27 +67,35 @@ else
   echo "DONE never rose"
 end
 
-* M1's gate and the core current at the first decision, against a cycle before it
+* M1's gate and the core current at the end of the bias wait, three cycles before the first strobe
+* and before the first precharge, each against the cycle before; then the core current's move
+* during the first slot, where REP's swing after its precharge reaches NB through MR
 let t_first = -1
 meas tran t_first when v(xdut.cmp_clk) = $&vhalf rise = 1 td = $&t_release
 if t_first > 0
   let gate_offset = v(xdut.xamp.g) - v(xdut.xamp.nb)
-  let t_before = t_first - 100n
-  let t_earlier = t_first - 200n
-  let gate_first = 0
+  let t_wait_end = t_first - 305n
+  let t_before = t_wait_end - 100n
+  let t_earlier = t_wait_end - 200n
+  let t_slot = t_first - 100n
+  let gate_end = 0
   let gate_before = 0
-  let core_first = 0
+  let core_end = 0
   let core_before = 0
-  meas tran gate_first find gate_offset at = $&t_first
+  let core_slot = 0
+  meas tran gate_end find gate_offset at = $&t_wait_end
   meas tran gate_before find gate_offset at = $&t_before
-  meas tran core_first avg i(vcore_sense) from = $&t_before to = $&t_first
+  meas tran core_end avg i(vcore_sense) from = $&t_before to = $&t_wait_end
   meas tran core_before avg i(vcore_sense) from = $&t_earlier to = $&t_before
-  let gate_first_mv = gate_first * 1e3
-  let gate_drift_uv = abs(gate_first - gate_before) * 1e6
-  let core_drift_pct = abs(core_first - core_before) / core_first * 100
-  echo "gate_first_mv = $&gate_first_mv"
+  meas tran core_slot avg i(vcore_sense) from = $&t_slot to = $&t_first
+  let gate_wait_mv = gate_end * 1e3
+  let gate_drift_uv = abs(gate_end - gate_before) * 1e6
+  let core_drift_pct = abs(core_end - core_before) / core_end * 100
+  let core_slot_pct = (core_slot - core_end) / core_end * 100
+  echo "gate_wait_mv = $&gate_wait_mv"
   echo "gate_drift_uv = $&gate_drift_uv"
   echo "core_drift_pct = $&core_drift_pct"
+  echo "core_slot_pct = $&core_slot_pct"
 else
   echo "no comparator strobe after the release"
 end
