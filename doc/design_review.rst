@@ -70,8 +70,8 @@ limit, and rows 37 to 41 from one fresh reading of the plan as that review chang
      - Reset and bias wait. The MSB was strobed before the bias had settled, and a reset
        released near a CLK edge let flip-flops leave reset on different edges.
      - major
-     - Two-stage reset synchroniser with asynchronous assertion; the wait is now 8 cycles
-       and DONE comes after 33 (row 24).
+     - Two-stage reset synchroniser with asynchronous assertion; the wait is now 15 cycles,
+       set from the start-up bench with the RF blocks (row 39), and DONE comes after 41.
      - Whole bench with RST_N released on a CLK edge at the four corners; startup bench
        with 1 us and 1 ms ramps at the four corners; logic testbench with the new counts.
        The release at the end of the ramp is not run yet. With mismatch the logic
@@ -315,14 +315,30 @@ limit, and rows 37 to 41 from one fresh reading of the plan as that review chang
      - At the fast hot low-supply crossing the mid-band gain is 2.3 dB below the other
        corners, cause not found.
      - major
-     - To be found or explained once the feedback is in.
-     - Not run yet.
+     - Explained, not mended. Fast devices when hot give M1's fingers 2.2 times and M2
+       2.6 times the output conductance of ss_hot, so M1's current divides at X between
+       M2's source (17.7 mS), M1's own 6.3 mS and CL. The effective transconductance from
+       the operating points is 2.57 dB below tt, the bench's gain 2.51 dB. A 1.5 times
+       wider M2 gained 0.8 dB there but took K to 1.015 at the slow cold low-R crossing,
+       so M2 stays.
+     - The crossing table rerun with the feedback (sparam, noise, stability, startup and
+       lna_cal benches at three crossings): S21 9.92 dB worst in band, 13.89 dB at
+       1.05 GHz, with each condition set back one at a time in scratch copies of the
+       sparam deck. Design notes, Gain at the fast hot low-supply crossing.
    * - 36
      - The trimmed current sits low on average with mismatch (the same eight seeds 1.1 to
        1.6 % low at every corner, a second draw 2.7 to 4.4 % low).
      - major
-     - A static-trim study of 120 or more samples to find the term.
-     - Not run yet.
+     - No systematic term: over 200 static trims a corner the mean error is +0.07 to
+       +0.33 %, within 0.4 to 1.8 standard errors of zero, and the replica ratio, which
+       carries the spread, has no mean. Both draws were draws: over 25 blocks of eight
+       seeds the means at tt run from -1.37 to +1.20 %. The study found instead that 2 to
+       10 of 200 dies a corner end outside 5 % on the extracted core and that the code's
+       spread does not fit the DAC; both are listed in signoff/pending (trim_yield,
+       dac_range).
+     - make trim_mismatch (scripts/trim_mismatch.py, 200 seeds at each corner on the
+       extracted core), compared sample by sample with the whole bench's eight samples
+       of the last sign-off run. Design notes, Trim accuracy.
    * - 37
      - At the first feedback point CL (0.22 pF) no longer gives the second input resonance.
      - major
@@ -344,10 +360,15 @@ limit, and rows 37 to 41 from one fresh reading of the plan as that review chang
        bypass switch conducts weakly at ss_cold.
      - major
      - The bypass switch is 10 um wide (2.65 kohm at ss_cold instead of 72 kohm), so G
-       follows NB while the bypass is closed. The start-up bench with LD through the choke
-       and G's settling is still to come.
-     - The whole bench at the four corners without mismatch ends 0.30 to 0.58 % from
-       4.0 mA (2.8 % at ss_cold with the 1 um switch). The start-up bench is not run yet.
+       follows NB while the bypass is closed. The start-up bench drives LD through the
+       choke and measures G's settling to NB, and lna_cal's bias wait is twice the slowest
+       (0.772 us at the slow cold low-R crossing): 15 cycles, DONE after 41. Cf moves G by
+       only about 24 mV before MBYP conducts; G's large excursion is its lag behind NB
+       when the reference starts.
+     - The start-up bench at the four corners, three crossings and eight samples at
+       ss_cold; the 36 whole runs of the clean-clone sign-off of commit 6bd11c4, where at
+       the end of the wait G is within 0.1 uV of NB and the core current steady to
+       0.0003 %. The rows gate_settle and bias_settled of signoff/lna.toml hold both.
    * - 40
      - Rf's noise is under-booked at Rs/Rf.
      - minor
@@ -358,6 +379,11 @@ limit, and rows 37 to 41 from one fresh reading of the plan as that review chang
      - The third harmonic at 3.15 GHz sees another output network and loop than the in-band
        product, so IIP3 from HD3 at RFOUT reads about 2.4 dB high.
      - minor
-     - a3 from M2's drain current with the output network removed, and a two-tone run on the
-       transistors.
-     - Not run yet.
+     - a3 from M2's drain current with its third harmonic referred back to M1's channel at
+       3f and forward at f by an AC transfer of a current across M1. Removing the output
+       network by holding LD at DC also removed the Rf loop and put IIP3 3.2 to 4.7 dB
+       below the transistors, so it was not used.
+     - The model bench at the four corners, and once outside CI a two-tone run on the
+       transistors at 1.05 and 1.06 GHz: the model moved from +0.77, +2.87, +1.83 and
+       -0.48 dB against the transistors (tt, ss_hot, ss_cold, ff_cold) to +0.27, +1.39,
+       +0.51 and +0.61 dB. Design notes, Linearity and the behavioural model.

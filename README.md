@@ -19,7 +19,7 @@ tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for
 
 ## Results
 
-The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit 3642a26 on 2026-12-24 (52 min 1 s on 8 cores, with an empty HOME). signoff/lna_core.toml ended SIGNOFF PASS and signoff/lna.toml SIGNOFF OPEN, with every row met and one planted fault listed as not caught. lna_core is extracted from its drawn layout (capacitance only) in every bench that holds it, and lna_cal from its routed layout in the whole and lna_cal benches. The other blocks are schematics. signoff's own table labels a row "on the schematic" whenever its bench holds any schematic cell, even where lna_core in it is extracted. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
+The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit 6bd11c4 on 2026-12-24 (66 min 19 s on 8 cores, with an empty HOME). signoff/lna_core.toml ended SIGNOFF PASS and signoff/lna.toml SIGNOFF OPEN, with every row met and one planted fault listed as not caught. lna_core is extracted from its drawn layout (capacitance only) in every bench that holds it, and lna_cal from its routed layout in the whole and lna_cal benches. The other blocks are schematics. signoff's own table labels a row "on the schematic" whenever its bench holds any schematic cell, even where lna_core in it is extracted. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -30,22 +30,22 @@ The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of 
 | rollett_k | at least 1 | 1.250 | 1.273 | 1.182 | 1.211 | extracted core | met |
 | delta | at most 1 | 0.927 | 0.947 | 0.942 | 0.892 | extracted core | met |
 | trim_current | at most 5 % | 4.15 (worst of 8) | 3.60 (worst of 8) | 4.28 (worst of 8) | 4.92 (worst of 8) | extracted core and logic, transistors | met |
-| cal_cycles | at most 100 cycles | 33 | 33 | 33 | 33 | same runs | met |
+| cal_cycles | at most 100 cycles | 40 | 40 | 40 | 40 | same runs | met |
 | power | at most 18 mW | 8.76 |  |  |  | same runs | met |
 | nf_typical_stretch (stretch) | at most 3 dB | 2.23 |  |  |  | extracted core | met |
-| iip3 (stretch) | at least -12 dBm | -3.46 | -3.32 | -4.91 | -5.35 | model | met |
+| iip3 (stretch) | at least -12 dBm | -3.96 | -4.80 | -6.23 | -4.26 | model | met |
 | function_typical | at least 10 dB | 16.34 |  |  |  | extracted core and logic, transistors | met |
 | function | at least 10 dB | 16.34 | 15.91 | 17.38 | 16.35 | extracted core and logic, transistors | met |
-| startup | at most 2 us | 0.104 | 0.135 | 0.223 | 0.063 | extracted core, schematic bias | met |
+| startup | at most 2 us | 0.098 | 0.014 | 0.216 | 0.063 | extracted core, schematic bias | met |
 | stability | at least 45 deg | 67.5 | 64.9 | 70.5 | 58.9 | extracted core, schematic bias | met |
 | model_nf | at most 0.3 dB | 9.9e-07 | 9.0e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
 | logic_bench | 0 | 0 |  |  |  | Icarus | met |
 | logic_reset | 0 | 0 |  |  |  | Icarus | met |
 | flow_violations | 0 | 0 |  |  |  | routed lna_cal | met |
-| flow_setup | at least 0 ns | 19.907 |  |  |  | routed lna_cal | met |
-| flow_hold | at least 0 ns | 0.095 |  |  |  | routed lna_cal | met |
+| flow_setup | at least 0 ns | 19.912 |  |  |  | routed lna_cal | met |
+| flow_hold | at least 0 ns | 0.094 |  |  |  | routed lna_cal | met |
 
-The drawn core alone (signoff/lna_core.toml) gives core_s21 of 12.34, 11.55, 13.24 and 12.88 dB at tt, ss_hot, ss_cold and ff_cold, and passes DRC and LVS for lna_core and the routed lna_cal. All 36 whole-circuit runs counted 33 cycles. The trim row passes on these fixed draws, but its worst sample (ff_cold sample 2, 4.92 %) is close to the limit, and the samples sit 0.6 to 1.1 % high on average at every corner. signoff/pending lists the rows of the project's own that still miss and the planted Rb fault, which the shunt feedback has made harmless to its row. `signoff run --release` fails while anything is open (Design notes, section Release status).
+The drawn core alone (signoff/lna_core.toml) gives core_s21 of 12.34, 11.55, 13.24 and 12.88 dB at tt, ss_hot, ss_cold and ff_cold, and passes DRC and LVS for lna_core and the routed lna_cal. All 36 whole-circuit runs counted 40 cycles from the release on a CLK edge, and at the end of the bias wait the core current was steady to 0.0003 % in every run. The trim row passes on these fixed draws, but its worst sample (ff_cold sample 2, 4.92 %) is close to the limit, and 200 static trims a corner on the extracted core put 2 to 10 dies outside 5 % (Design notes, Trim accuracy). signoff/pending lists the rows of the project's own that still miss and the planted Rb fault, which the shunt feedback has made harmless to its row. `signoff run --release` fails while anything is open (Design notes, Release status).
 
 ## Set-up and use
 
@@ -104,8 +104,8 @@ The calibration logic is rtl/lna_cal.sv. The stock OpenROAD flow places and rout
 | flow/ | the stock OpenROAD flow of lna_cal, and a Yosys synthesis that gives the lna_cal bench its timing parameters |
 | layout/ | the Magic script that draws lna_core and its picture, and the script that labels the routed lna_cal |
 | model/ | the Verilog-A behavioural model |
-| scripts/ | netlist writer, RF sweep, replica mismatch run, model records and datasheet figures |
+| scripts/ | netlist writer, RF sweep, board tolerance, replica mismatch and static-trim runs, trim runs, model records and datasheet figures |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | datasheet, design notes and the design review table |
 
-Design runs outside CI are make targets: `make sweep` (the RF sweep with the shunt feedback and the Bode-Fano bound of the input), `make tolerance` (the sparam, noise and stability benches at tt and ss_hot with each board part off its value), `make mismatch` (200 samples of the replica ratio at each of the four corners), `make records` (the behavioural model's compression, IIP3, gain and noise figure over 0.5 to 2 GHz, from a sign-off run's fitted parameters) and `make plots` (the datasheet's figures from a sign-off run's outputs). Their results are in the design notes and the datasheet, both in doc/
+Design runs outside CI are make targets: `make sweep` (the RF sweep with the shunt feedback and the Bode-Fano bound of the input), `make tolerance` (the sparam, noise and stability benches at tt and ss_hot with each board part off its value), `make mismatch` (200 samples of the replica ratio at each of the four corners), `make trim_mismatch` (200 static trims with mismatch at each corner on the extracted core, with the split of the trimmed current's error into its terms), `make trim` (the 64 codes, Ls's DC drop and the strongarm on REP), `make records` (the behavioural model's compression, IIP3, gain and noise figure over 0.5 to 2 GHz, from a sign-off run's fitted parameters) and `make plots` (the datasheet's figures from a sign-off run's outputs). Their results are in the design notes and the datasheet, both in doc/

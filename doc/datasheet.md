@@ -27,7 +27,7 @@ tenor-lband is a low-noise amplifier macro for 0.7 to 1.4 GHz on SKY130. It take
 | trim_sense | IREF mirror into REP, REP's precharge, VMID |
 | rep_reg | two-stage amplifier that holds the replica's drain at X |
 | strongarm | preamp, StrongARM latch and SR latch |
-| lna_cal | SAR logic on sky130_fd_sc_hd, 99 cells and 1162 um2 after the stock OpenROAD flow, 60.6 x 60.6 um; its routed layout passes DRC and LVS, and the whole-circuit runs simulate its extraction |
+| lna_cal | SAR logic on sky130_fd_sc_hd, 105 cells and 1230 um2 after the stock OpenROAD flow, 62.1 x 62.1 um; its routed layout passes DRC and LVS, and the whole-circuit runs simulate its extraction |
 
 ## Pins
 
@@ -59,12 +59,12 @@ The trimmed current is a ratio of IREF, so its accuracy is IREF's accuracy plus 
 
 ## Calibration
 
-RST_N is synchronised to CLK by two flip-flops, so it can be released at any moment, on a CLK edge too. The logic then waits 8 cycles for the bias, and gives each code bit from the MSB down a slot of 4 cycles. In the first cycle of a slot the trial bit is applied and PRECHARGE sets REP to the comparator's threshold, the next two cycles let REP integrate the difference between the replica's current and IREF's mirror, and in the last cycle the comparator is strobed. The edge after the strobe keeps the bit when the replica is weaker. During the search Rb is bypassed, so M1's gate follows NB at once. After the sixth slot DONE rises, the DAC's half-LSB unit comes on, so the final current rounds to the nearer code, and one cycle later the Rb bypass opens.
+RST_N is synchronised to CLK by two flip-flops, so it can be released at any moment, on a CLK edge too, but no earlier than the end of the VDD ramp, with IREF flowing. The logic then waits 15 cycles for the bias and gives each code bit from the MSB down a slot of 4 cycles. In the first cycle of a slot the trial bit is applied and PRECHARGE sets REP to the comparator's threshold, the next two cycles let REP integrate the difference between the replica's current and IREF's mirror, and in the last cycle the comparator is strobed. The edge after the strobe keeps the bit when the replica is weaker. During the search Rb is bypassed, so M1's gate follows NB at once. After the sixth slot DONE rises, the DAC's half-LSB unit comes on, so the final current rounds to the nearer code, and one cycle later the Rb bypass opens.
 
 ```
 CLK      _|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_|‾|_
 RST_N    ___|‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-            |<- 2 ->|<-- 8 cycles -->|<- slot, 4 cycles ->| x 6
+            |<- 2 ->|<-- 15 cycles -->|<- slot, 4 cycles ->| x 6
 PRECHARGE ______________________ ... |‾‾‾|___________|‾‾‾| ... _________
 CMP_CLK   ______________________ ... ___________|‾‾‾|____ ... _________
 CODE      32                       trial bit on, kept or cleared at each slot's end
@@ -72,47 +72,47 @@ DONE      ______________________ ... _____________________ ... ___|‾‾‾‾�
 BYPASS    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾|____
 ```
 
-DONE rises 33 CLK cycles after RST_N is released (measured from the release edge), and the core current has settled to 0.01 % two cycles after DONE. RST_N must be released after VDD and IREF have settled; the bias reference is within 2 % of its final current 0.25 us after a 1 us ramp at the slowest corner.
+DONE rises 41 CLK cycles after a release between two edges (40 from a release on an edge, as in the whole-circuit runs). The wait is twice the slowest settling of M1's gate to the bias node after a 1 us VDD ramp, 0.77 us at ss, 1.71 V, -20 C with low resistors (the start-up bench, which holds the board's choke), so when the wait ends the gate is within 0.1 uV of the bias node and the core current is steady to 0.0003 % (the whole-circuit runs of the sign-off run below). The bias reference itself is within 2 % of its final current 0.26 us after the ramp at the slowest corner or crossing.
 
 ![Calibration at tt](lna_calibration.png)
 
 ## Performance
 
-The figures in this section predate the shunt feedback, and the README's results table gives those of the present design. The table gives every row of the specification with its limit. The figures come from one whole sign-off run (`bash .ci/run` on commit 36068c9, 2026-12-24): lna_core is extracted from its layout (capacitance only) in the RF, whole-circuit and model benches, lna_cal from its routed layout in the whole-circuit runs, the other blocks are schematics, and the trim rows run the whole circuit on transistors, logic included, with 8 fixed-seed mismatch samples a corner (worst shown). Rows marked pending are not met.
+The table gives every row of the specification with its limit, from one whole sign-off run (`bash .ci/run` in a fresh clone of commit 6bd11c4 on 2026-12-24, 66 min 19 s). lna_core is extracted from its layout (capacitance only) in the RF, whole-circuit and model benches, lna_cal from its routed layout in the whole-circuit runs, and the other blocks are schematics. The trim rows run the whole circuit on transistors, logic included, with 8 fixed-seed mismatch samples a corner (worst shown). Every row is met.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| nf_corners | at most 4 dB | 3.34 | 4.19 | 2.92 | 2.51 | extracted core | pending |
-| nf_typical | at most 3.5 dB | 3.34 |  |  |  | extracted core | met |
-| s11 | at most -7 dB | -5.62 | -5.82 | -5.85 | -5.73 | extracted core | pending |
-| s21 | at least 10 dB | 8.87 | 8.28 | 9.26 | 8.56 | extracted core | pending |
-| rollett_k | at least 1 | 3.19 | 3.50 | 3.69 | 2.21 | extracted core | met |
-| delta | at most 1 | 0.995 | 0.998 | 0.997 | 0.993 | extracted core | met |
-| trim_current | at most 5 % | 3.26 (worst of 8) | 3.23 (worst of 8) | 3.59 (worst of 8) | 3.36 (worst of 8) | extracted core and logic, transistors | met |
-| cal_cycles | at most 100 cycles | 33 to 33 | 33 to 33 | 33 to 33 | 33 to 33 | same runs | met |
+| nf_corners | at most 4 dB | 2.23 | 2.79 | 1.84 | 1.74 | extracted core | met |
+| nf_typical | at most 3.5 dB | 2.23 |  |  |  | extracted core | met |
+| s11 | at most -7 dB | -9.96 | -9.26 | -10.58 | -8.66 | extracted core | met |
+| s21 | at least 10 dB | 12.10 | 11.08 | 12.70 | 11.85 | extracted core | met |
+| rollett_k | at least 1 | 1.250 | 1.273 | 1.182 | 1.211 | extracted core | met |
+| delta | at most 1 | 0.927 | 0.947 | 0.942 | 0.892 | extracted core | met |
+| trim_current | at most 5 % | 4.15 (worst of 8) | 3.60 (worst of 8) | 4.28 (worst of 8) | 4.92 (worst of 8) | extracted core and logic, transistors | met |
+| cal_cycles | at most 100 cycles | 40 | 40 | 40 | 40 | same runs | met |
 | power | at most 18 mW | 8.76 |  |  |  | same runs | met |
-| nf_typical_stretch (stretch) | at most 3 dB | 3.34 |  |  |  | extracted core | not met |
-| iip3 (stretch) | at least -12 dBm | 2.03 | -1.73 | -1.74 | 0.73 | model | met |
-| function_typical | at least 10 dB | 15.40 |  |  |  | extracted core and logic, transistors | met |
-| function | at least 10 dB | 15.40 | 15.28 | 16.24 | 15.49 | extracted core and logic, transistors | met |
-| startup | at most 2 us | 0.005 | 0.026 | 0.239 | 0.000 | schematic | met |
-| stability | at least 45 deg | 67.0 | 64.8 | 70.3 | 69.8 | schematic | met |
-| model_nf | at most 0.3 dB | 1.0e-06 | 9.1e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
+| nf_typical_stretch (stretch) | at most 3 dB | 2.23 |  |  |  | extracted core | met |
+| iip3 (stretch) | at least -12 dBm | -3.96 | -4.80 | -6.23 | -4.26 | model | met |
+| function_typical | at least 10 dB | 16.34 |  |  |  | extracted core and logic, transistors | met |
+| function | at least 10 dB | 16.34 | 15.91 | 17.38 | 16.35 | extracted core and logic, transistors | met |
+| startup | at most 2 us | 0.098 | 0.014 | 0.216 | 0.063 | extracted core, schematic bias | met |
+| stability | at least 45 deg | 67.5 | 64.9 | 70.5 | 58.9 | extracted core, schematic bias | met |
+| model_nf | at most 0.3 dB | 9.9e-07 | 9.0e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
 | logic_bench | 0 | 0 |  |  |  | Icarus | met |
 | logic_reset | 0 | 0 |  |  |  | Icarus | met |
 | flow_violations | 0 | 0 |  |  |  | routed lna_cal | met |
-| flow_setup | at least 0 ns | 19.907 |  |  |  | routed lna_cal | met |
-| flow_hold | at least 0 ns | 0.095 |  |  |  | routed lna_cal | met |
+| flow_setup | at least 0 ns | 19.912 |  |  |  | routed lna_cal | met |
+| flow_hold | at least 0 ns | 0.094 |  |  |  | routed lna_cal | met |
 
 ![S11 and S21 at the four corners](lna_sparam.png)
 
 ![Noise figure over the band](lna_noise.png)
 
-The noise figure is the extracted core's from a 100 ohm source at 290 K. The two-tone run of the behavioural model at tt gives 15.46 dB of gain, an input P1dB of -12.4 dBm per tone and an IIP3 of 1.96 dBm (`make records` on that run's fitted parameters).
+The noise figure is the extracted core's from a 100 ohm source at 290 K. The two-tone run of the behavioural model at tt gives 16.39 dB of gain, an input P1dB of -18.3 dBm with both tones on and an IIP3 of -4.1 dBm (`make records` on that run's fitted parameters). Its cubic term is referred to M1's channel, and a two-tone run on the transistors at 1.05 and 1.06 GHz gives 0.3 dB less IIP3 at tt and 0.5 to 1.4 dB less at the other corners (design notes).
 
 ![Two-tone compression of the model at tt](lna_compression.png)
 
-The trim error comes from the replica's mismatch. The histogram shows the replica ratio of `make mismatch` (200 samples a corner). Note that inside the whole circuit the same ratio has a sigma of about 3 % rather than 2 %, as the design notes explain.
+The trim error comes from the replica's mismatch. The histogram shows the replica ratio of `make mismatch` (200 samples a corner on the schematic core, sigma 1.65 to 1.95 %). The static trims of `make trim_mismatch` on the extracted core spread wider, with a sigma of the trimmed current of 2.0 to 2.6 % and 2 to 10 of 200 dies a corner outside 5 %, as the design notes give.
 
 ![Replica ratio error, four corners](lna_trim_error.png)
 
@@ -134,13 +134,13 @@ Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, 
 
 ## Known limits
 
-- S11 and S21 miss their limits over the band with the 150 fF bond pads included: S11 is -5.6 to -5.8 dB at the band edges, and S21 falls to 8.3 to 9.3 dB at 0.7 or 1.4 GHz. The mid-band gain is 15.3 to 16.3 dB. Three recorded searches of the input and output networks found no point that holds both band edges with the pads.
-- The noise figure at the upper band edge exceeds 4 dB at ss_hot (4.19 dB) and at the fast hot low-supply crossing (4.02 dB).
+- Every row of the specification is met at the four corners, some with little margin: S11 reaches -8.66 dB at ff_cold and S21 falls to 11.08 dB at 1.4 GHz at ss_hot. K is 1.18 to 1.27, least below the band.
+- At the crossings of the ranges two figures sit at the edge (the crossing runs of the design notes). At ff, 1.71 V, 85 C with low resistors and capacitors S21 falls to 9.92 dB at 1.4 GHz and the mid-band gain to 13.9 dB, because the short M1 and the small M2 lose output resistance when fast and hot. At ss, 1.71 V, -20 C with low resistors K falls to 1.044 below the band, where the feedback loop through the choke is strongest.
+- The trim is limited by the replica's mismatch. In static trims on the extracted core, 1 to 5 % of dies end outside 5 % of 4.0 mA (2 to 10 of 200 a corner, sigma 2.0 to 2.6 %), although the whole-circuit samples of the sign-off all end within it. The mean error is zero within its uncertainty.
+- The trim code spreads by 3.5 to 5.8 codes with mismatch, through the bias chain (bias_ref, the DAC, MB and MR) against IREF, and the 6-bit range does not hold 3 sigma at the process extremes: in 200 dies 3 stop at code 0 at ff_cold and 2 at code 63 at ss_cold.
+- After a large code step the comparator can decide a tenth of an LSB wrongly at ss_cold, where REP is still far from VMID after its precharge. This costs at most about one LSB (0.8 to 1.2 %).
 - The trim is made once, at start-up. The core current then follows the bias reference over temperature and supply, and this drift after the trim has not been simulated.
-- The trim is limited by the replica's mismatch. All 32 mismatch samples of the sign-off run end within 5 % of 4.0 mA (worst 3.59 %), but 200-sample runs of the replica ratio put its sigma at 1.65 to 1.95 % and up to 1.5 % of dies outside 5 % (at ff_cold).
-- The DAC has little range left at the process extremes. In the run above the codes stay within 5 to 55, but in an earlier run with other mismatch draws (`signoff run signoff/lna.toml --release` of commit 46ce178) the search ended at code 0 in two ff_cold samples and at code 63 in one ss_cold sample, each still within 5 %.
-- The whole-circuit simulation runs the calibration logic as extracted from its routed layout. On the kit's SPICE view of the cells, which has no junction or wire capacitance, a flip-flop could flip on one time step with no edge at its clock unless the simulator's tolerance was cut to reltol = 1e-4. With the extraction it counts right at the default reltol with a charge tolerance of 1e-16 C.
-- While VDD ramps and RST_N is held low, DONE follows VDD up until the reset takes hold near 1 V: in the 36 whole runs of the sign-off it peaked at 0.50 to 1.04 V, 0.23 to 0.32 us into the 0.5 us ramp, before falling to 0 V. DONE is valid once VDD is up.
-- After a large code step the comparator can decide a tenth of an LSB wrongly, because M1's gate follows the bias node through a weak bypass switch. This costs at most about one LSB (0.8 to 1.2 %).
-- The behavioural model's noise is white and fitted at 1.05 GHz, and its noise correlation is real, so it holds for resistive sources near mid-band.
+- RST_N must be released at the end of the VDD ramp or later, with IREF flowing; the bias wait counts from the release. While VDD ramps and RST_N is held low, DONE can follow VDD up until the reset takes hold near 1 V, so DONE is valid once VDD is up.
+- The cascode node X sits at 0.438 V at ss_hot, below the 0.45 V planned for it, because VCAS cannot come within 0.12 V of a 1.71 V supply.
+- The behavioural model's IIP3 is 0.3 to 1.4 dB above a two-tone run on the transistors (the design notes), and its noise is white and fitted at 1.05 GHz with a real correlation, so it holds for resistive sources near mid-band. Its S11 is right only at 1.05 GHz.
 - Extraction is capacitance only. M1's gate resistance is an explicit resistor computed from the finger geometry.
