@@ -43,6 +43,7 @@ build/rtl/lna_cal.spice: build/rtl/lna_cal.v scripts/netlist_to_spice.py
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lna_core.toml
+	signoff run signoff/lna_crossings.toml
 	signoff run signoff/lna.toml
 
 # design runs outside CI, recorded in doc/design_notes.md

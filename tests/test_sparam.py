@@ -108,3 +108,71 @@ def test_trim_search_checked():
         check_trim("op done\n", "log")
     with pytest.raises(MeasurementError, match="end of the code range"):
         check_trim("trim_code = 0\ntrim code at the bottom of the range\n", "log")
+
+
+BAND = np.linspace(0.7e9, 1.4e9, 36)
+
+
+def held_sweep(s21, frequency=BAND):
+    ones = np.ones_like(frequency)
+    return frequency, {"s11": 0.1 * ones, "s21": s21 * ones, "s12": 0.01 * ones, "s22": 0.2 * ones}
+
+
+@pytest.mark.parametrize("order", [[4.0, 3.0, 2.0, 5.0], [5.0, 2.0, 3.0, 4.0]])
+def test_held_worst_of_the_sweeps(order):
+    assert sparam.held_s21_min_db([held_sweep(v) for v in order]) == pytest.approx(20 * np.log10(2.0))
+
+
+def test_held_worst_inside_the_band_only():
+    frequency = np.linspace(0.5e9, 1.6e9, 56)
+    s21 = np.where((frequency >= 0.7e9) & (frequency <= 1.4e9), 3.0, 0.5)
+    sweeps = [held_sweep(s21, frequency)] + [held_sweep(4.0)] * 3
+    assert sparam.held_s21_min_db(sweeps) == pytest.approx(20 * np.log10(3.0))
+
+
+def test_held_wrong_count_fails():
+    with pytest.raises(MeasurementError, match="expected 4"):
+        sparam.held_s21_min_db([held_sweep(3.0)] * 3)
+
+
+def test_held_band_not_covered_fails():
+    sweeps = [held_sweep(3.0, np.linspace(0.8e9, 1.4e9, 30))] + [held_sweep(3.0)] * 3
+    with pytest.raises(MeasurementError):
+        sparam.held_s21_min_db(sweeps)
+
+
+def conditions(temps, supplies):
+    return "".join(f"sweep_temp_{n} = {t}\nsweep_supply_{n} = {v}\n"
+                   for n, (t, v) in enumerate(zip(temps, supplies)))
+
+
+def test_held_sweeps_at_the_corner_pass():
+    sparam.check_sweep_conditions(conditions([85] * 4, [1.71] * 4), 85.0, 1.71)
+
+
+@pytest.mark.parametrize("temps, supplies", [
+    ([85, 85, -20, 85], [1.71] * 4),   # a sweep left at a trim's temperature
+    ([85] * 4, [1.71, 1.89, 1.71, 1.71]),   # a sweep left at a trim's supply
+])
+def test_held_sweep_off_the_corner_fails(temps, supplies):
+    with pytest.raises(MeasurementError, match="not the corner's"):
+        sparam.check_sweep_conditions(conditions(temps, supplies), 85.0, 1.71)
+
+
+def test_held_sweep_condition_missing_or_garbled_fails():
+    log = conditions([85] * 4, [1.71] * 4)
+    with pytest.raises(MeasurementError, match="expected 1"):
+        sparam.check_sweep_conditions(log.replace("sweep_temp_2 = 85\n", ""), 85.0, 1.71)
+    with pytest.raises(MeasurementError, match="not a number"):
+        sparam.check_sweep_conditions(log.replace("sweep_supply_1 = 1.71", "sweep_supply_1 = 1.7x1"), 85.0, 1.71)
+
+
+def test_held_missing_sweep_file_fails(tmp_path, monkeypatch):
+    for hold in (0, 1, 3):
+        (tmp_path / f"sparam_held_{hold}.txt").write_text("")
+    (tmp_path / "run.log").write_text(conditions([85] * 4, [1.71] * 4))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    with pytest.raises(MeasurementError, match="expected 4"):
+        sparam.main_held()
