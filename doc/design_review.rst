@@ -309,22 +309,17 @@ limit, and rows 37 to 41 from one fresh reading of the plan as that review chang
      - K of 1.3 was the aim and was not reached (1.18 to 1.27, least below the band and at
        1.78 GHz at ss_cold). Every row is held with the board parts off their values.
      - ``make tolerance`` at tt and ss_hot with the choke and Lg at +-10 % and Ls at +-20 %:
-       every RF row, K above 1 and the stability row hold (worst S11 -8.05 dB, S21 10.77 dB,
-       K 1.224).
+       every RF row, K above 1 and the stability row hold (worst S11 -7.93 dB, S21 11.81 dB,
+       K 1.180).
    * - 35
      - At the fast hot low-supply crossing the mid-band gain is 2.3 dB below the other
        corners, cause not found.
      - major
-     - Explained, not mended. Fast devices when hot give M1's fingers 2.2 times and M2
-       2.6 times the output conductance of ss_hot, so M1's current divides at X between
-       M2's source (17.7 mS), M1's own 6.3 mS and CL. The effective transconductance from
-       the operating points is 2.57 dB below tt, the bench's gain 2.51 dB. A 1.5 times
-       wider M2 gained 0.8 dB there but took K to 1.015 at the slow cold low-R crossing,
-       so M2 stays.
-     - The crossing table rerun with the feedback (sparam, noise, stability, startup and
-       lna_cal benches at three crossings): S21 9.92 dB worst in band, 13.89 dB at
-       1.05 GHz, with each condition set back one at a time in scratch copies of the
-       sparam deck. Design notes, Gain at the fast hot low-supply crossing.
+     - Fast devices when hot give M1's short fingers a high output conductance, which
+       takes M1's current from M2's source. M2 is 8 x 9.3 um, so gm2 stays well above it,
+       and VCAS's decoupling is 1 pF, which keeps K above 1 at the slow cold low-R crossing.
+     - signoff/lna_crossings.toml in CI: the RF rows at five crossings and S21 with a held
+       code (10.86 and 10.76 dB worst). Design notes, Gain at the fast hot crossings.
    * - 36
      - The trimmed current sits low on average with mismatch (the same eight seeds 1.1 to
        1.6 % low at every corner, a second draw 2.7 to 4.4 % low).

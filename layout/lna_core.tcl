@@ -5,9 +5,9 @@ set unit_w 5.0
 set unit_l 0.15
 set unit_nf 10
 set mb_nf 5
-set m2_w 5.3
+set m2_w 9.3
 set m2_nf 8
-set mbc_w 2.65
+set mbc_w 3.9
 set mrc_w 5.0
 set mrc_nf 4
 set res_w 2.0
@@ -286,8 +286,7 @@ tap [expr {-$ring_x - 0.6}] [expr {$ring_bottom - 0.3}] -$ring_x [expr {$ring_to
 tap $ring_x [expr {$ring_bottom - 0.3}] [expr {$ring_x + 0.6}] [expr {$ring_top + 0.3}]
 
 # cascode row
-# M2 sits west of the centre column, MRC and MBC east of it, within the
-# 15 um that the latch-up rule allows from the ring.
+# M2 sits west of the centre column, MRC and MBC east of it.
 set x_bar_y [expr {$ring_bottom - 2.2}]
 set cascode_y [expr {$x_bar_y - 4.5 - $m2_w / 2.0}]
 set bottom [expr {$cascode_y - $m2_w / 2.0 - 5.5}]
@@ -312,6 +311,13 @@ place mbc_cell $mbc_x $cascode_y
 tie mbc_cell $mbc_x $cascode_y gate VCAS -1.5 -0.9
 tie mbc_cell $mbc_x $cascode_y even ND -0.3 0.3
 tie mbc_cell $mbc_x $cascode_y odd XB 0.9 1.5
+
+# tap stripe under the gate straps, since M2's fingers end more than the
+# latch-up rule's 15 um from the ring
+set row_tap_y [expr {$cascode_y - $m2_w / 2.0 - 1.6}]
+set row_tap_x0 [expr {$m2_x - [lindex $fet(m2_cell) 2] / 2.0 - 0.5}]
+set row_tap_x1 [expr {$mbc_x + [lindex $fet(mbc_cell) 2] / 2.0 + 0.5}]
+tap $row_tap_x0 [expr {$row_tap_y - 0.3}] $row_tap_x1 [expr {$row_tap_y + 0.3}] 0
 
 # resistor rows
 set res_y [expr {$ring_top + 5.7 + $res_l / 2.0}]

@@ -69,11 +69,11 @@ def high_po_length(ohms, width=RF_WIDTH):
 
 
 # Design point: sizes in um, capacitors in pF, board values in nH, drop in mV at 250 uA, core
-# current in mA, wire as the share of WIRE. X is held at 0.5 V, near where bias_ref puts it at tt in
-# the sign-off benches; the lower 0.45 V read S11 too high at ff_cold.
+# current in mA, wire as the share of WIRE. X is held at 0.58 V, near where bias_ref puts it at tt in
+# the sign-off benches.
 BASE = dict(
-    w1=50.0, l1=0.15, w2=42.4, n2=8, l2=0.15, wrc=20.0, lrc=0.15,
-    cl=0.84, cin=21.9, csh=0.0, cout=0.95, rb_l=50.0, wbyp=10.0, drop=30.0, cbyp=72.0, vx=0.5, icore=4.0,
+    w1=50.0, l1=0.15, w2=74.4, n2=8, l2=0.15, wbc=3.9, wrc=20.0, lrc=0.15,
+    cl=0.84, cin=21.9, csh=0.0, cout=0.95, rb_l=50.0, wbyp=10.0, drop=30.0, cbyp=72.0, vx=0.58, icore=4.0,
     rf_l=9.8, cf=5.32, lg=10.7, ls=0.99, ld=30.8, wire=1.0,
 )
 
@@ -187,7 +187,7 @@ def core_cell(p, name="lna_core", feedback=True):
     w2 = p["w2"] / p["n2"]
     lines += [nfet("XM2[{}]".format(i), "LD", "VCAS", "X", w2, p["l2"]) for i in range(int(p["n2"]))]
     lines += [nfet("XMB[{}]".format(i), "XB", "NB", "SB", w1 / 2, l1, max(1, nf // 2)) for i in range(2)]
-    lines.append(nfet("XMBC", "ND", "VCAS", "XB", w2 / 2, p["l2"]))
+    lines.append(nfet("XMBC", "ND", "VCAS", "XB", p["wbc"], p["l2"]))
     lines.append(nfet("XMR", "XR", "NB", "SR", w1, l1, nf))
     lines.append(nfet("XMRC", "REP", "VCR", "XR", p["wrc"], p["lrc"], fingers(p["wrc"])))
     lines += [nfet("XMD[{}]".format(i), "VSS", "VSS", "VSS", w1, l1, nf) for i in range(4)]
@@ -223,7 +223,7 @@ def io_cell(p):
     lines.append("XRB NB G VSS sky130_fd_pr__res_high_po W=0.35 L={:g} mult=1 m=1".format(p["rb_l"]))
     lines.append(mim("XCOUT", "LD", "RFOUT", p["cout"]))
     lines.append(mim("XCNB", "NB", "VSS", 2.0))
-    lines.append(mim("XCVCAS", "VCAS", "VSS", 4.0))
+    lines.append(mim("XCVCAS", "VCAS", "VSS", 1.0))
     lines.append(mim("XCVMID", "VMID", "VSS", 3.0))
     lines.append(nfet("XMBYP", "G", "BYPASS", "NB", p["wbyp"], 0.15, fingers(p["wbyp"])))
     if p.get("rsn", 0) > 0:
@@ -262,7 +262,7 @@ def xschem_cells():
 
 
 # devices whose sizes the design point sets, and the largest difference in their W, L, nf and m
-CHECKED_DEVICES = ("XRF", "XCF", "XCL", "XM2[0]", "XCIN", "XCOUT", "XMBYP")
+CHECKED_DEVICES = ("XRF", "XCF", "XCL", "XM2[0]", "XMBC", "XCIN", "XCOUT", "XCVCAS", "XMBYP")
 SIZE_TOLERANCE = 0.02
 
 

@@ -130,5 +130,5 @@ C {devices/lab_pin.sym} 1820 120 0 1 {name=l62 lab=x_copy}
 C {devices/lab_pin.sym} 1820 180 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1800 150 0 0 {name=l64 lab=VSS}
 T {x_copy near 0.45 V, ratio to R1} 1860 140 0 0 0.2 0.2 {}
-T {At ss, VCAS comes within 0.15 V of VDD and M11 leaves saturation, so X falls to 0.43 V there.
+T {At ss, VCAS comes within 0.16 V of VDD and M11 leaves saturation, which holds X at 0.54 V there.
 M12 tracks M2 at a fixed density, but its current follows R1 over the corners.} 1760 420 0 0 0.25 0.25 {}

@@ -35,18 +35,18 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=G}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {M2: low gm2 for the CL resonance} 340 -200 0 0 0.3 0.3 {}
-T {8 x 5.3 um} 340 90 0 0 0.2 0.2 {}
+T {M2: gm2 well above M1's gds when fast and hot} 340 -200 0 0 0.3 0.3 {}
+T {8 x 9.3 um, still small enough for the CL resonance} 340 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2[7:0]
 L=0.15
-W=5.3
+W=9.3
 nf=1
-ad=1.537
-as=1.537
-pd=11.18
-ps=11.18
-nrd=0.05472
-nrs=0.05472
+ad=2.697
+as=2.697
+pd=19.18
+ps=19.18
+nrd=0.03118
+nrs=0.03118
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -74,17 +74,17 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {MBC: half an M2 part, MB's drain at X} 740 -400 0 0 0.3 0.3 {}
+T {MBC: MB's drain near X, sized to keep the nominal codes in place} 740 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=MBC
 L=0.15
-W=2.65
+W=3.9
 nf=1
-ad=0.7685
-as=0.7685
-pd=5.88
-ps=5.88
-nrd=0.1094
-nrs=0.1094
+ad=1.131
+as=1.131
+pd=8.38
+ps=8.38
+nrd=0.07436
+nrs=0.07436
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

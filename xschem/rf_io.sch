@@ -7,7 +7,7 @@ E {}
 T {Cin: 21.9 pF, part of the input match} -60 -140 0 0 0.3 0.3 {}
 T {Rb: 50 kohm, noise well below M1} 340 -140 0 0 0.3 0.3 {}
 T {Cout: 0.95 pF, L-section with the choke} 740 -140 0 0 0.3 0.3 {}
-T {decoupling: NB 2 pF, VCAS 4 pF, VMID 3 pF} 1140 -140 0 0 0.3 0.3 {}
+T {decoupling: NB 2 pF, VMID 3 pF, VCAS only 1 pF since more lowers K near 2.3 GHz} 1140 -140 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=RFIN}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=G}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=NB}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l7 sig_type=std_logic lab=RFOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CNB model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l8 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1200 30 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 0 0 0 {name=CVCAS model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 0 0 0 {name=CVCAS model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1350 -30 0 0 {name=l10 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1350 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CVMID model=cap_mim_m3_1 W=38.58 L=38.58 MF=1 spiceprefix=X}

@@ -54,7 +54,7 @@ Two commands set up a fresh machine and do the work:
 | Command | What it does |
 |---|---|
 | `make main` | installs the Python packages, builds the netlists and runs the whole circuit at typical: power-up, calibration, then a 1.05 GHz tone. It prints the trim code, the core current and the gain. |
-| `bash .ci/run` | installs what is missing, builds everything from source and runs the tests (`make test`: pytest, then `signoff run signoff/lna_core.toml` and `signoff run signoff/lna.toml`). |
+| `bash .ci/run` | installs what is missing, builds everything from source and runs the tests (`make test`: pytest, then `signoff run` on signoff/lna_core.toml, signoff/lna_crossings.toml and signoff/lna.toml). |
 
 The project needs the `signoff` command, which is installed on the project's machines, and the tools that it and the Makefile drive: ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenVAF, and OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME. Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason. Those rows are open work, not a sign-off.
 
@@ -68,7 +68,7 @@ Lg, Ls and the load choke are not part of the IP. The benches model each as an i
 | Ls | 0.99 nH | 15 | 0.41 ohm |
 | Load choke | 30.8 nH | 10 | 19.4 ohm |
 
-Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot (`make tolerance` on the extracted core, the design of commit 3642a26; table in doc/design_notes.md).
+Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot (`make tolerance` on the extracted core; the table is in the design notes, Board tolerance).
 
 Every fixture also puts 150 fF of bond pad from each of RFIN, LS and LD to ground (bench/board.inc).
 

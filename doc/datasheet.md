@@ -20,8 +20,8 @@ tenor-lband is a low-noise amplifier macro for 0.7 to 1.4 GHz on SKY130. It take
 
 | Block | Contents |
 |---|---|
-| lna_core | M1 as 16 units of 50/0.15 um (ten 5 um fingers each) in a 4 x 4 matrix within two-finger dummies, cascode M2 (42.4/0.15 um), CL (0.84 pF), bias device MB and replica MR in common centroid with M1, their cascodes, 33 unit source resistors of 120 ohm (MR's as 4 x 4) a 72 pF MIM that bypasses M1's sources to LS, and the shunt feedback from LD to G (Rf, 2.5 kohm res_high_po, and Cf, 5.3 pF MIM). Drawn by a Magic script, 149.1 x 269.0 um |
-| rf_io | Cin (21.9 pF), Cout (0.95 pF), Rb (50 kohm) and the 10 um switch that bypasses it during calibration, decoupling |
+| lna_core | M1 as 16 units of 50/0.15 um (ten 5 um fingers each) in a 4 x 4 matrix within two-finger dummies, cascode M2 (74.4/0.15 um in eight fingers), CL (0.84 pF), bias device MB and replica MR in common centroid with M1, their cascodes, 33 unit source resistors of 120 ohm (MR's as 4 x 4) a 72 pF MIM that bypasses M1's sources to LS, and the shunt feedback from LD to G (Rf, 2.5 kohm res_high_po, and Cf, 5.3 pF MIM). Drawn by a Magic script, 149.1 x 269.0 um |
+| rf_io | Cin (21.9 pF), Cout (0.95 pF), Rb (50 kohm) and the 10 um switch that bypasses it during calibration, decoupling of NB (2 pF), VCAS (1 pF) and VMID (3 pF) |
 | bias_ref | self-biased VGS/R reference with start-up, mirror gates for the DAC, VCAS |
 | trim_dac | cascoded PMOS DAC, 68.5 LSB fixed, a half-LSB unit and six binary units, driving NB through a native follower |
 | trim_sense | IREF mirror into REP, REP's precharge, VMID |
@@ -72,7 +72,7 @@ DONE      ______________________ ... _____________________ ... ___|‾‾‾‾�
 BYPASS    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾|____
 ```
 
-DONE rises 41 CLK cycles after a release between two edges (40 from a release on an edge, as in the whole-circuit runs). The wait is twice the slowest settling of M1's gate to the bias node after a 1 us VDD ramp, 0.77 us at ss, 1.71 V, -20 C with low resistors (the start-up bench, which holds the board's choke), so when the wait ends the gate is within 0.1 uV of the bias node and the core current is steady to 0.0003 % (the whole-circuit runs of the sign-off run below). The bias reference itself is within 2 % of its final current 0.26 us after the ramp at the slowest corner or crossing.
+DONE rises 41 CLK cycles after a release between two edges (40 from a release on an edge, as in the whole-circuit runs). The wait is more than twice the slowest settling of M1's gate to the bias node after a 1 us VDD ramp, 0.73 us at ss, 1.71 V, -20 C with low resistors (the start-up bench, which holds the board's choke), so when the wait ends the gate is within 0.1 uV of the bias node and the core current is steady to 0.0003 % (the whole-circuit runs of the sign-off run below). The bias reference itself is within 2 % of its final current 0.23 us after the ramp at the slowest corner or crossing.
 
 ![Calibration at tt](lna_calibration.png)
 
@@ -108,7 +108,7 @@ The table gives every row of the specification with its limit, from one whole si
 
 ![Noise figure over the band](lna_noise.png)
 
-The noise figure is the extracted core's from a 100 ohm source at 290 K. The two-tone run of the behavioural model at tt gives 16.39 dB of gain, an input P1dB of -18.3 dBm with both tones on and an IIP3 of -4.1 dBm (`make records` on that run's fitted parameters). Its cubic term is referred to M1's channel, and a two-tone run on the transistors at 1.05 and 1.06 GHz gives 0.3 dB less IIP3 at tt and 0.5 to 1.4 dB less at the other corners (design notes).
+The noise figure is the extracted core's from a 100 ohm source at 290 K. The two-tone run of the behavioural model at tt gives 16.39 dB of gain, an input P1dB of -18.3 dBm with both tones on and an IIP3 of -4.1 dBm (`make records` on that run's fitted parameters). Its cubic term is referred to M1's channel, and a two-tone run on the transistors with the schematic core at 1.05 and 1.06 GHz gives an IIP3 0.2 dB above the model's at tt, 0.7 dB above at ff_cold and 0.1 dB below at ss_hot and ss_cold (design notes).
 
 ![Two-tone compression of the model at tt](lna_compression.png)
 
@@ -130,17 +130,16 @@ Lg, Ls and the load choke sit on the board. The figures above were simulated wit
 | Ls | 0.99 nH | 15 | sets part of the real part of the input impedance, gm·Ls/Cgs |
 | Load choke | 30.8 nH | 10 | DC path to VDD; its tank, seen at the gate through Rf, is the input's second resonator, and with Cout it matches the output |
 
-Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot (`make tolerance` on the extracted core, the design of commit 3642a26). The tightest cases are S11 with Ls 20 % low (-8.05 dB at ss_hot) and S21 with Ls 20 % high (10.77 dB at ss_hot). The series resistance of Ls carries the core's 4 mA at DC, but MB and MR sense their sources at the LS pin beside M1's, so its drop does not move the trim.
+Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot (`make tolerance` on the extracted core). The tightest cases are S11 with Ls 20 % low (-7.93 dB at ss_hot) and S21 with Ls 20 % high (11.81 dB at ss_hot). The series resistance of Ls carries the core's 4 mA at DC, but MB and MR sense their sources at the LS pin beside M1's, so its drop does not move the trim.
 
 ## Known limits
 
 - Every row of the specification is met at the four corners, some with little margin: S11 reaches -8.66 dB at ff_cold and S21 falls to 11.08 dB at 1.4 GHz at ss_hot. K is 1.18 to 1.27, least below the band.
-- At the crossings of the ranges two figures sit at the edge (the crossing runs of the design notes). At ff, 1.71 V, 85 C with low resistors and capacitors S21 falls to 9.92 dB at 1.4 GHz and the mid-band gain to 13.9 dB, because the short M1 and the small M2 lose output resistance when fast and hot. At ss, 1.71 V, -20 C with low resistors K falls to 1.044 below the band, where the feedback loop through the choke is strongest.
+- The RF rows are also held at five crossings of the ranges (signoff/lna_crossings.toml). There the figures nearest their limits are at ff, 1.71 V, 85 C, where fast hot devices lower the gain: S21 falls to 10.86 dB at 0.7 GHz with low resistors and capacitors, and to 10.70 dB with high ones and the code held from a trim at -20 C and 1.89 V, and S11 reaches -8.17 dB. At ss, 1.71 V, -20 C with low resistors K falls to 1.127 near 2.3 GHz.
 - The trim is limited by the replica's mismatch. In static trims on the extracted core, 1 to 5 % of dies end outside 5 % of 4.0 mA (2 to 10 of 200 a corner, sigma 2.0 to 2.6 %), although the whole-circuit samples of the sign-off all end within it. The mean error is zero within its uncertainty.
 - The trim code spreads by 3.5 to 5.8 codes with mismatch, through the bias chain (bias_ref, the DAC, MB and MR) against IREF, and the 6-bit range does not hold 3 sigma at the process extremes: in 200 dies 3 stop at code 0 at ff_cold and 2 at code 63 at ss_cold.
 - After a large code step the comparator can decide a tenth of an LSB wrongly at ss_cold, where REP is still far from VMID after its precharge. This costs at most about one LSB (0.8 to 1.2 %).
-- The trim is made once, at start-up. The core current then follows the bias reference over temperature and supply, and this drift after the trim has not been simulated.
+- The trim is made once, at start-up, and the code is held while temperature and supply move. With the code of a trim at either end of the temperature and supply ranges, S21 stays at 10.70 dB or more at every crossing and 11.96 dB or more at the four corners. The core current's own drift after the trim is not given as a figure.
 - RST_N must be released at the end of the VDD ramp or later, with IREF flowing; the bias wait counts from the release. While VDD ramps and RST_N is held low, DONE can follow VDD up until the reset takes hold near 1 V, so DONE is valid once VDD is up.
-- The cascode node X sits at 0.438 V at ss_hot, below the 0.45 V planned for it, because VCAS cannot come within 0.12 V of a 1.71 V supply.
-- The behavioural model's IIP3 is 0.3 to 1.4 dB above a two-tone run on the transistors (the design notes), and its noise is white and fitted at 1.05 GHz with a real correlation, so it holds for resistive sources near mid-band. Its S11 is right only at 1.05 GHz.
+- The behavioural model's IIP3 is within 0.13 dB above and 0.66 dB below a two-tone run on the transistors with the schematic core (the design notes), and its noise is white and fitted at 1.05 GHz with a real correlation, so it holds for resistive sources near mid-band. Its S11 is right only at 1.05 GHz.
 - Extraction is capacitance only. M1's gate resistance is an explicit resistor computed from the finger geometry.

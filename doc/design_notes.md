@@ -24,12 +24,12 @@ so an S11 of -7 dB (|Γ| = 0.447) over 0.7 to 1.4 GHz needs R·C of at least abo
 
 | Port | Netlist | R (ohm) | C (pF) | Bode-Fano bound (dB) | One series L from 100 ohm (dB) |
 |---|---|---|---|---|---|
-| gate | with wire loads | 48.6 | 1.311 | -15.3 | -4.6 |
-| RFIN (with the pad) | with wire loads | 38.5 | 1.350 | -12.5 | -3.8 |
-| gate | without wire loads | 50.6 | 1.295 | -15.7 | -4.8 |
-| RFIN (with the pad) | without wire loads | 40.0 | 1.334 | -12.8 | -3.9 |
+| gate | with wire loads | 47.7 | 1.214 | -13.9 | -4.3 |
+| RFIN (with the pad) | with wire loads | 37.3 | 1.270 | -11.4 | -3.5 |
+| gate | without wire loads | 50.0 | 1.197 | -14.4 | -4.4 |
+| RFIN (with the pad) | without wire loads | 38.9 | 1.253 | -11.7 | -3.6 |
 
-The bound leaves room for the row, and one resonator does not reach it. With the feedback the same netlist reaches -9.60 dB at tt with wire loads.
+The bound leaves room for the row, and one resonator does not reach it. With the feedback the same netlist reaches -9.81 dB at tt with wire loads.
 
 ### Design point
 
@@ -38,6 +38,8 @@ The bound leaves room for the row, and one resonator does not reach it. With the
 | Rf | res_high_po 1.41/9.8 um, 2.5 kohm | with the choke's tank it sets the real part at G. Less Rf raises S21 at 1.4 GHz and lowers K |
 | Cf | four cap_mim_m3_1 units of 25.64 um, 5.3 pF | a short at RF next to Rf, bottom plates on LD so that their substrate capacitance loads LD and not G |
 | CL | 0.84 pF | the second input resonance near 0.7 GHz (below) |
+| M2 | 8 x 9.3/0.15 um | gm2 well above M1's output conductance when fast and hot (Gain at the fast hot crossings) |
+| VCAS decoupling | 1 pF MIM in rf_io | loss at LD above the band, for K at the slow cold low-R crossing (Gain at the fast hot crossings) |
 | Cin | 21.9 pF | DC block and part of the input match |
 | Cout | 0.95 pF | output match with the choke |
 | MBYP (Rb bypass) | 10/0.15 um, two fingers | G follows NB during calibration (Design failures) |
@@ -49,122 +51,135 @@ The point started from the scratch point of review row 32, found on the schemati
 
 ### Results on the extracted core
 
-Sign-off decks through `signoff sim` (sparam and noise benches, lna_core extracted from its drawn layout with capacitance) at the chosen point, the design of commit 3642a26, which this design keeps. The sign-off run below gave the same figures. Each figure is the worst over 0.7 to 1.4 GHz, K and |Δ| over 0.1 to 10 GHz.
+Sign-off decks through `signoff sim` (`signoff sim signoff/lna.toml sparam noise stability --samples 0`, lna_core extracted from its drawn layout with capacitance) on the present design. Each figure is the worst over 0.7 to 1.4 GHz, K and |Δ| over 0.1 to 10 GHz.
 
 | Corner | S11 (dB) | S21 (dB) | S21 at 1.05 GHz (dB) | NF (dB) | K min | \|Δ\| max | Trim code |
 |---|---|---|---|---|---|---|---|
-| tt | -9.96 | 12.10 | 16.40 | 2.23 | 1.250 | 0.927 | 31 |
-| ss_hot | -9.26 | 11.08 | 15.97 | 2.79 | 1.273 | 0.947 | 50 |
-| ss_cold | -10.59 | 12.70 | 17.44 | 1.84 | 1.182 | 0.942 | 50 |
-| ff_cold | -8.66 | 11.85 | 16.41 | 1.74 | 1.211 | 0.892 | 8 |
+| tt | -10.13 | 12.97 | 16.70 | 2.10 | 1.205 | 0.909 | 31 |
+| ss_hot | -9.06 | 12.15 | 16.51 | 2.63 | 1.215 | 0.931 | 50 |
+| ss_cold | -10.59 | 13.78 | 17.93 | 1.73 | 1.170 | 0.923 | 50 |
+| ff_cold | -8.76 | 12.54 | 16.79 | 1.60 | 1.176 | 0.896 | 10 |
 
-Every RF row is met at every corner. Against the aims, S11 at ff_cold (-8.66 dB at 0.7 GHz), S21 at ss_hot (11.08 dB at 1.4 GHz) and K at every corner (1.18 to 1.27, least at 0.32 to 0.49 GHz and at 1.78 GHz at ss_cold) fall short, and the noise figure has a wide margin.
+Every RF row is met at every corner, and S21 meets its aim of 11.5 dB everywhere. Against the other aims, S11 at ff_cold (-8.76 dB at 0.7 GHz) and K at every corner (1.17 to 1.22) fall short, and the noise figure has a wide margin.
 
 ### Sweep with the feedback
 
-`make sweep` (scripts/rf_sweep.py, 1926 runs in 14 min 41 s on 2 workers) holds Rf and Cf in its own netlist of the core, with estimated wire loads and an ideal bias, and checks first that its base point equals the netlisted schematic and bench/board.inc. At the point that the sign-off benches gave before the last tuning (Rf 3.23 kohm, Cin 15 pF, Cout 1.085 pF, Ls 1.14 nH, choke 33.8 nH) its netlist without wire loads agreed with the sign-off decks on the schematic within 0.08 dB at tt, ss_hot and ss_cold and 0.29 dB of S11 at ff_cold, where the real bias puts X higher than the sweep's 0.5 V. At the present point:
+`make sweep` (scripts/rf_sweep.py, 10 min on 3 workers) holds Rf and Cf in its own netlist of the core, with estimated wire loads, an ideal bias and X held at 0.58 V, and checks first that its base point equals the netlisted schematic and bench/board.inc. Without wire loads its netlist agrees with the netlisted xschem cells within 0.03 dB at every corner. At the present point:
 
 | Corner | Netlist | S11 max (dB) | S11 at 0.7 GHz (dB) | S21 min (dB) | S21 at 1.05 GHz (dB) | NF max (dB) | K min |
 |---|---|---|---|---|---|---|---|
-| tt | wire loads | -9.60 | -9.60 | 12.38 | 16.24 | 2.12 | 1.243 |
-| ss_hot | wire loads | -9.42 | -11.05 | 11.45 | 15.94 | 2.62 | 1.267 |
-| ss_cold | wire loads | -10.64 | -12.15 | 12.96 | 17.25 | 1.74 | 1.177 |
-| ff_cold | wire loads | -8.38 | -8.38 | 11.30 | 15.96 | 1.74 | 1.214 |
+| tt | wire loads | -9.81 | -9.81 | 13.17 | 16.50 | 2.01 | 1.203 |
+| ss_hot | wire loads | -8.75 | -11.24 | 12.43 | 16.39 | 2.49 | 1.214 |
+| ss_cold | wire loads | -9.90 | -12.47 | 13.93 | 17.64 | 1.65 | 1.177 |
+| ff_cold | wire loads | -8.62 | -8.62 | 12.07 | 16.39 | 1.58 | 1.179 |
 
-Removing CL from the sweep's netlist costs 2.06, 2.52, 2.84 and 1.42 dB of S11 at 0.7 GHz at tt, ss_hot, ss_cold and ff_cold. The sweep's search, scored on the aims and on that 1 dB step, found a point with better margins on the schematic (Rf 2.85 kohm, Cf 6.24 pF, Lg 11.02 nH, Ls 1.175 nH, choke 28.06 nH, CL 0.47 pF, Cin 21.5 pF, Cout 1.27 pF: S11 -8.57 dB, S21 11.45 dB, K 1.246 without wire loads), but its CL is worth only 0.79 dB at 0.7 GHz, so it fails CL's aim, and with wire loads its S21 falls to 11.05 dB. The present point stays. The full tables are written to build/sweep/.
+Removing CL from the sweep's netlist costs 1.96, 2.34, 2.64 and 1.32 dB of S11 at 0.7 GHz at tt, ss_hot, ss_cold and ff_cold. The sweep's search, scored on the aims and on that 1 dB step at the four corners, found a point with more K (Rf 3.07 kohm, Cf 6.81 pF, Lg 15.7 nH, Ls 1.44 nH, choke 23.6 nH, CL 0.975 pF, Cin 22.5 pF, Cout 1.144 pF: S11 -8.90 dB, S21 11.55 dB, NF 2.28 dB at tt and K 1.277 with wire loads), but its S21 is 0.5 dB below the present point's, where the fast hot crossings, which the search does not see, have 0.7 to 0.9 dB to spare, and it moves every board part. The present point stays. The full tables are written to build/sweep/.
 
 ### CL's share of the match
 
-CL's Miller branch must still give the specification's second resonance near the lower band edge. At 0.84 pF, ωCL is about 3.7 mS at 0.7 GHz, and Rf supplies the rest of the low-edge match. The table is from the scratch decks of the coordinate search (the sign-off decks' text with the extracted core and only CL's size changed, without signoff's start-up file, which moves figures by up to 0.05 dB). S11 at 0.7 GHz is the figure that CL moves.
+CL's Miller branch must still give the specification's second resonance near the lower band edge. At 0.84 pF, ωCL is about 3.7 mS at 0.7 GHz, and Rf supplies the rest of the low-edge match. The table is from scratch copies of the sign-off decks with the extracted core in which only CL's device is changed or removed (a scratch configuration that includes the edited extraction as a netlist; the unedited copy gives the sign-off benches' files byte for byte). S11 at 0.7 GHz is the figure that CL moves.
 
-| CL | tt: S11 worst / at 0.7 GHz | ss_hot: S11 / at 0.7 | ff_cold: S11 / at 0.7 | S21 worst (dB) | NF worst (dB) | K min |
-|---|---|---|---|---|---|---|
-| removed | -7.93 / -7.93 | -8.01 / -9.08 | -7.24 / -7.24 | 11.93 | 2.48 | 1.167 |
-| 0.46 pF | -9.00 / -9.00 | -8.81 / -10.47 | -7.98 / -7.98 | 11.55 | 2.63 | 1.195 |
-| 0.84 pF (chosen) | -9.93 / -9.96 | -9.23 / -11.63 | -8.65 / -8.65 | 11.06 | 2.79 | 1.185 |
-| 1.60 pF | -10.06 / -11.98 | -8.89 / -13.55 | -10.14 / -10.14 | 9.96 | 3.18 | 1.163 |
+| CL | tt: S11 worst / at 0.7 GHz | ss_hot: S11 / at 0.7 | ff_cold: S11 / at 0.7 | ff, 1.71 V, 85 C, low R and C: S11 / at 0.7 | S21 worst (dB) | NF worst (dB) | K min |
+|---|---|---|---|---|---|---|---|
+| removed | -8.20 / -8.20 | -8.45 / -9.38 | -7.48 / -7.48 | -6.76 / -6.76 | 10.96 | 2.48 | 1.164 |
+| 0.46 pF | -9.21 / -9.21 | -8.86 / -10.69 | -8.15 / -8.15 | -7.56 / -7.56 | 10.92 | 2.56 | 1.171 |
+| 0.84 pF (chosen) | -10.14 / -10.14 | -9.03 / -11.83 | -8.76 / -8.76 | -8.27 / -8.27 | 10.86 | 2.66 | 1.176 |
+| 1.60 pF | -9.99 / -12.22 | -8.46 / -13.96 | -10.13 / -10.13 | -9.55 / -9.78 | 10.70 | 2.96 | 1.186 |
 
-Removing CL costs 2.0 dB of S11 at 0.7 GHz at tt, 2.6 dB at ss_hot and 1.4 dB at ff_cold, and without it S11 at ff_cold is only 0.24 dB inside its limit. A larger CL helps the low edge further but costs S21 at 1.4 GHz (9.96 dB at ss_hot with 1.6 pF, below the row) and noise, so 0.84 pF is where the two meet.
+S21, NF and K are the worst over the four points. Removing CL costs 1.95 dB of S11 at 0.7 GHz at tt, 2.45 dB at ss_hot, 1.28 dB at ff_cold and 1.51 dB at the fast hot crossing, where S11 without it (-6.76 dB) misses the row. A larger CL helps the low edge at the fast corners, but at ss_hot it moves the second resonance up to about 0.8 GHz, so S11 peaks at 1.06 GHz, and it costs S21 and noise, so 0.84 pF is where the two meet. Most of CL's noise cost is M2's noise through X: with CL removed, M2's share of F at 1.4 GHz and ss_hot halves (below).
 
 ### Rf's noise
 
-Rf's current enters at G and leaves LD in phase, so it costs more than Rs/Rf. At 1.4 GHz and ss_hot, the device contributions of .noise on the extracted core (scratch copy of the noise deck with a summary at 1.4 GHz) give F = 1.90 (2.79 dB): the source 1.00, Rf 0.131, M1's gate resistance 0.022, Lg 0.015, the choke 0.004, Ls and Rb 0.003 each, and the transistors the rest. Rf therefore costs about 0.31 dB at the band's worst point, more than the 0.06 to 0.10 of the plan's budget, because Rf is 2.5 kohm rather than 3.2 kohm.
+Rf's current enters at G and leaves LD in phase, so it costs more than Rs/Rf. At 1.4 GHz and ss_hot, the device contributions of .noise on the extracted core (scratch copy of the noise deck with one point at 1.4 GHz and a print of every contribution, trim code 51) give F = 1.834 (2.63 dB): the source 1.00, M1 0.423, M2 0.225, Rf 0.087, M1's gate resistance 0.042, Lg 0.028, the transistors outside lna_core 0.006, Ls and the choke 0.005 each, the source resistors, MB, MBC, MR and MRC and Rb 0.004 each. Rf therefore costs about 0.21 dB at the band's worst point, more than the 0.06 to 0.10 of the plan's budget, because Rf is 2.5 kohm rather than 3.2 kohm. Of M2's 0.225, flicker noise is 0.047. With CL removed, M2's share falls to 0.116 and F to 1.729 (2.38 dB), so M2's noise reaches the output mostly through CL.
 
 ### Stability of the feedback
 
 K and |Δ| assume a network with no poles in the right half plane, so the Rf loop is shown directly. The stability bench breaks it with a probe in series with Cf (every MIM with a plate on FB, which finds the four units of the extraction too) and measures the loop gain by double injection. |T| never reaches 1, so its gain margin is the figure. The NB follower's loop is broken with the Rb bypass closed and open, because Cf adds to the 22 pF that NB drives through the bypass.
 
-Stability bench at the chosen point (`signoff sim signoff/lna.toml stability`, lna_core extracted), phase margins in degrees:
+Stability bench on the present design (`signoff sim signoff/lna.toml stability --samples 0`, lna_core extracted), phase margins in degrees:
 
 | Corner | bias_ref | Follower, bypass open | Follower, bypass closed | Replica, precharge | Replica, integrating | Rf loop peak (dB) | Rf loop gain margin (dB) | Worst phase margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 84.8 | 73.3 | 68.8 | 67.5 | 98.6 | -4.78 | 23.0 | 67.5 |
-| ss_hot | 85.9 | 72.0 | 90.1 | 64.9 | 79.3 | -6.53 | 24.9 | 64.9 |
-| ss_cold | 82.9 | 70.5 | 94.7 | 73.0 | 80.7 | -4.71 | 23.5 | 70.5 |
-| ff_cold | 83.8 | 75.0 | 58.9 | 70.3 | 140.7 | -2.59 | 20.4 | 58.9 |
+| tt | 84.7 | 74.0 | 68.8 | 66.9 | 101.9 | -4.05 | 22.7 | 66.9 |
+| ss_hot | 85.8 | 73.6 | 89.2 | 66.0 | 83.8 | -5.70 | 24.6 | 66.0 |
+| ss_cold | 82.9 | 75.7 | 95.1 | 69.7 | 83.6 | -3.87 | 23.1 | 69.7 |
+| ff_cold | 83.8 | 75.5 | 60.9 | 70.4 | 138.7 | -1.68 | 20.0 | 60.9 |
 
-The Rf loop peaks near the choke's tank (0.7 to 0.8 GHz) with |T| of 0.74 at most (ff_cold), and where its phase passes 180 degrees |T| is 20 dB or more below 1. The wider bypass switch brings the follower's loop with the bypass closed down to 58.9 degrees at ff_cold (it was above 90 degrees with the 1 um switch), which is still the worst loop there and above the row's 45 degrees.
+The Rf loop peaks near the choke's tank (0.7 to 0.8 GHz) with |T| of 0.82 at most (ff_cold), and where its phase passes 180 degrees |T| is 20 dB or more below 1. The wider bypass switch brings the follower's loop with the bypass closed down to 60.9 degrees at ff_cold (it was above 90 degrees with the 1 um switch), which is the worst loop there, and above the row's 45 degrees.
 
 ### Board tolerance
 
-`make tolerance` (scripts/board_tolerance.py) runs the sparam, noise and stability benches at tt and ss_hot on the extracted core with one board part off its value at a time, through `signoff sim --at`. The table is from the run at the chosen point (176 s).
+`make tolerance` (scripts/board_tolerance.py) runs the sparam, noise and stability benches at tt and ss_hot on the extracted core with one board part off its value at a time, through `signoff sim --at`. The table is from the run on the present design (134 s).
 
 | Case | Corner | S11 (dB) | S21 (dB) | NF (dB) | K min | \|Δ\| max | Phase margin (deg) | Rf loop peak (dB) | Rf loop gain margin (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| nominal | tt | -9.96 | 12.10 | 2.23 | 1.250 | 0.927 | 67.5 | -4.78 | 23.0 |
-| nominal | ss_hot | -9.26 | 11.08 | 2.79 | 1.273 | 0.947 | 64.9 | -6.53 | 24.9 |
-| choke +10 % | tt | -9.79 | 11.81 | 2.22 | 1.231 | 0.927 | 62.6 | -4.29 | 22.9 |
-| choke +10 % | ss_hot | -9.12 | 10.78 | 2.79 | 1.251 | 0.948 | 65.0 | -6.02 | 24.9 |
-| choke -10 % | tt | -8.29 | 12.14 | 2.23 | 1.272 | 0.927 | 67.4 | -5.32 | 23.0 |
-| choke -10 % | ss_hot | -9.39 | 11.44 | 2.79 | 1.299 | 0.947 | 64.9 | -7.13 | 24.9 |
-| Lg +10 % | tt | -9.76 | 12.05 | 2.27 | 1.252 | 0.928 | 67.5 | -4.50 | 22.5 |
-| Lg +10 % | ss_hot | -9.02 | 11.02 | 2.83 | 1.275 | 0.948 | 64.9 | -6.25 | 24.4 |
-| Lg -10 % | tt | -9.49 | 12.11 | 2.20 | 1.248 | 0.927 | 67.5 | -5.06 | 23.5 |
-| Lg -10 % | ss_hot | -9.25 | 11.10 | 2.76 | 1.271 | 0.947 | 64.9 | -6.80 | 25.4 |
-| Ls +20 % | tt | -10.69 | 11.79 | 2.23 | 1.275 | 0.927 | 67.5 | -4.99 | 22.5 |
-| Ls +20 % | ss_hot | -10.48 | 10.77 | 2.80 | 1.273 | 0.947 | 65.0 | -6.73 | 24.5 |
-| Ls -20 % | tt | -8.68 | 12.37 | 2.23 | 1.224 | 0.927 | 67.5 | -4.58 | 23.6 |
-| Ls -20 % | ss_hot | -8.05 | 11.36 | 2.79 | 1.244 | 0.947 | 64.9 | -6.33 | 25.5 |
+| nominal | tt | -10.13 | 12.97 | 2.10 | 1.205 | 0.909 | 66.9 | -4.05 | 22.7 |
+| nominal | ss_hot | -9.06 | 12.15 | 2.63 | 1.215 | 0.931 | 66.0 | -5.70 | 24.6 |
+| choke +10 % | tt | -9.94 | 12.67 | 2.10 | 1.191 | 0.909 | 67.0 | -3.64 | 22.7 |
+| choke +10 % | ss_hot | -8.90 | 11.87 | 2.63 | 1.198 | 0.931 | 66.0 | -5.24 | 24.6 |
+| choke -10 % | tt | -8.27 | 12.93 | 2.10 | 1.222 | 0.908 | 66.9 | -4.55 | 22.7 |
+| choke -10 % | ss_hot | -9.27 | 12.49 | 2.63 | 1.235 | 0.931 | 66.0 | -6.24 | 24.6 |
+| Lg +10 % | tt | -10.24 | 12.95 | 2.14 | 1.206 | 0.909 | 66.9 | -3.77 | 22.2 |
+| Lg +10 % | ss_hot | -8.98 | 12.12 | 2.67 | 1.216 | 0.931 | 66.0 | -5.42 | 24.1 |
+| Lg -10 % | tt | -9.67 | 12.95 | 2.07 | 1.203 | 0.908 | 66.9 | -4.33 | 23.2 |
+| Lg -10 % | ss_hot | -8.89 | 12.14 | 2.61 | 1.213 | 0.930 | 66.0 | -5.97 | 25.1 |
+| Ls +20 % | tt | -10.89 | 12.63 | 2.10 | 1.228 | 0.909 | 66.9 | -4.28 | 22.3 |
+| Ls +20 % | ss_hot | -9.96 | 11.81 | 2.63 | 1.241 | 0.931 | 66.0 | -5.92 | 24.2 |
+| Ls -20 % | tt | -9.02 | 13.27 | 2.10 | 1.180 | 0.909 | 66.9 | -3.83 | 23.3 |
+| Ls -20 % | ss_hot | -7.93 | 12.46 | 2.63 | 1.188 | 0.931 | 66.0 | -5.49 | 25.2 |
 
-Every RF row, K above 1 and the stability row hold in every case. The tightest are S11 with Ls 20 % low at ss_hot (-8.05 dB) and S21 with Ls 20 % high at ss_hot (10.77 dB).
+Every RF row, K above 1 and the stability row hold in every case. The tightest are S11 with Ls 20 % low at ss_hot (-7.93 dB) and S21 with Ls 20 % high at ss_hot (11.81 dB).
 
 ### Crossings
 
-Each block's shortest bench ran once at three crossings of the specification's ranges, through a scratch configuration that adds these corners to signoff/lna.toml (`signoff sim CONFIG sparam noise stability startup cal_logic --corner C --samples 0`, lna_core extracted). The four corners are from the same benches (`signoff sim signoff/lna.toml`, this design).
+The RF rows also run in CI at five crossings of the specification's ranges (signoff/lna_crossings.toml): ff at 85 C with 1.71 V and low or high R and C, ff at 85 C and 1.89 V with low R and C, ss at -20 C and 1.71 V with low R and C, and ff at -20 C and 1.89 V with high R and C. There the configuration holds NF, S11, S21, K and |Δ| to the specification's limits, and holds S21 to 10 dB with the code held from a trim at another temperature and supply (below). The stability and start-up benches ran once at the same crossings through a scratch configuration with these corners (`signoff sim CONFIG stability startup`). The table gives the figures of those runs and of `signoff sim signoff/lna_crossings.toml sparam sparam_held noise`, beside the four corners from the same benches on this design.
 
-| Figure | ff, 1.71 V, 85 C, low R and C | ss, 1.71 V, -20 C, low R and C | ff, 1.89 V, -20 C, high R and C | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|---|
-| trim code | 13 | 15 | 40 | 31 | 50 | 50 | 8 |
-| S11 worst in band (dB) | -8.01 | -9.26 | -10.27 | -9.96 | -9.26 | -10.58 | -8.66 |
-| S21 worst in band (dB) | 9.92 | 11.74 | 13.05 | 12.10 | 11.08 | 12.70 | 11.85 |
-| S21 at 1.05 GHz (dB) | 13.89 | 17.40 | 16.84 | 16.40 | 15.97 | 17.44 | 16.40 |
-| K minimum | 1.317 | 1.044 | 1.203 | 1.250 | 1.273 | 1.182 | 1.211 |
-| \|Δ\| maximum | 0.898 | 0.941 | 0.908 | 0.927 | 0.947 | 0.942 | 0.892 |
-| NF worst in band (dB) | 2.86 | 1.89 | 1.73 | 2.23 | 2.79 | 1.84 | 1.74 |
-| worst phase margin (deg) | 64.5 | 64.9 | 61.8 | 67.5 | 64.9 | 70.5 | 58.9 |
-| Rf loop peak / gain margin (dB) | -6.07 / 23.1 | -1.78 / 19.4 | -5.50 / 24.4 | -4.78 / 23.0 | -6.53 / 24.9 | -4.71 / 23.5 | -2.59 / 20.4 |
-| start-up: bias settle_us | 0.099 | 0.229 | 0.261 | 0.098 | 0.014 | 0.216 | 0.063 |
-| start-up: G settled after the ramp (us) | 0.239 | 0.772 | 0.415 | 0.242 | 0.292 | 0.663 | 0.160 |
+| Point | Trim code | S11 worst (dB) | S21 worst (dB) | S21 at 1.05 GHz (dB) | S21 worst, code held (dB) | K min | \|Δ\| max | NF worst (dB) | Worst phase margin (deg) | Rf loop peak / gain margin (dB) | Start-up: bias settle_us | Start-up: G settled after the ramp (us) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff, 1.71 V, 85 C, low R and C | 12 | -8.27 | 10.86 | 14.57 | 10.76 | 1.256 | 0.890 | 2.65 | 66.0 | -4.95 / 22.5 | 0.091 | 0.172 |
+| ff, 1.71 V, 85 C, high R and C | 50 | -8.17 | 10.96 | 14.74 | 10.70 | 1.260 | 0.918 | 2.65 | 67.6 | -7.90 / 26.4 | 0.195 | 0.395 |
+| ff, 1.89 V, 85 C, low R and C | 9 | -8.32 | 11.01 | 14.76 | 11.01 | 1.249 | 0.890 | 2.62 | 61.5 | -4.71 / 22.4 | 0.095 | 0.218 |
+| ss, 1.71 V, -20 C, low R and C | 15 | -9.19 | 12.43 | 17.47 | 12.25 | 1.127 | 0.924 | 1.81 | 65.3 | -1.10 / 19.2 | 0.229 | 0.730 |
+| ff, 1.89 V, -20 C, high R and C | 43 | -10.63 | 14.12 | 17.55 | 14.12 | 1.164 | 0.908 | 1.55 | 64.0 | -4.46 / 23.8 | 0.173 | 0.310 |
+| tt | 31 | -10.13 | 12.97 | 16.70 | 12.92 | 1.205 | 0.909 | 2.10 | 66.9 | -4.05 / 22.7 | 0.093 | 0.225 |
+| ss_hot | 50 | -9.06 | 12.15 | 16.51 | 11.96 | 1.215 | 0.931 | 2.63 | 66.0 | -5.70 / 24.6 | 0.014 | 0.296 |
+| ss_cold | 50 | -10.59 | 13.78 | 17.93 | 13.62 | 1.170 | 0.923 | 1.73 | 69.7 | -3.87 / 23.1 | 0.217 | 0.640 |
+| ff_cold | 10 | -8.76 | 12.54 | 16.79 | 12.51 | 1.176 | 0.896 | 1.60 | 60.9 | -1.68 / 20.0 | 0.058 | 0.110 |
 
-lna_cal alone on transistors (the lna_cal bench) counted right at all three crossings: 34 cycles, code 45 and no miscount with the 8-cycle wait. With the present wait it counts 41 cycles at ff_cold, code 45, with no miscount (Calibration logic and comparator).
+The held-code column is the worst of four sweeps at the point, each with the code that the SAR's order finds on operating points at one end of the temperature range (-20 or 85 C) and of the supply (1.71 or 1.89 V), with the same process, R and C (bench/sparam_held.sp). The chip trims once at start-up and keeps that code while temperature and supply move. At ff, 1.71 V, 85 C with high R and C the codes are 48, 43, 50 and 46 against the point's own 50, and the lowest, from -20 C and 1.89 V, gives the worst S21. At the four corners the held-code column comes from the same deck through a scratch configuration.
 
-Every block works at every crossing. Two figures sit at the edge. At the slow cold low-R crossing K falls to 1.044, below the band, where Rf's loop through the choke is strongest (its peak of -1.78 dB is the highest of all seven points). At the fast hot low-supply crossing S21 falls to 9.92 dB at 1.4 GHz, 0.08 dB under the row's 10 dB, and the mid-band gain is 2.1 dB below ss_hot and 2.5 dB below tt. The crossings are not corners of the specification, so neither is a row's figure, and the datasheet gives both.
+lna_cal alone on transistors (the lna_cal bench) counted right at three crossings with the 8-cycle wait (34 cycles, code 45, no miscount), and with the present wait it counts 41 cycles at ff_cold, code 45, with no miscount (Calibration logic and comparator). The logic does not see the RF path, so those runs stand.
 
-### Gain at the fast hot low-supply crossing
+Every block works at every crossing. The two figures nearest their limits are S21 at the fast hot crossings (10.86 dB at 0.7 GHz with low R and C, 10.70 dB with a held code and high R and C) and K at the slow cold low-R crossing (1.127 near 2.3 GHz). The next section gives the design of the cascode for both.
 
-The core trims to 4.0 mA there as everywhere, so the loss is not the bias. Scratch copies of the crossing's sparam deck, with one condition at a time set back, give V(RFOUT) at 1.05 GHz against the crossing's:
+### Gain at the fast hot crossings
 
-| Change from ff, 1.71 V, 85 C, low R and C | Gain change at 1.05 GHz (dB) |
-|---|---|
-| ss devices | +2.5 |
-| 27 C | +1.3 |
-| 1.80 V | +0.2 |
-| high R | +0.4 |
-| high C | -0.3 |
+The core trims to 4.0 mA at ff, 1.71 V, 85 C as everywhere, so what the fast hot crossings lose is not the bias. It is M1's output conductance. Fast devices when hot give M1's 0.15 um fingers a large output conductance, and M1's drain current divides at X between M2's source (gm2), M1's own output conductance, M2's, and the capacitance at X (CL, M2's source and the wiring, taken here as 7 mS at 1.05 GHz). The share that reaches LD is about gm2 / |gm2 + gds1 + gds2 + jωCX|, so M2 must be wide enough that gm2 stays well above gds1 when fast and hot, and still small enough that CL's Miller branch does its job at the low band edge (CL's share of the match). Schematic operating points after the trim (scratch copy of the sparam deck that prints M1's and M2's small-signal parameters, `signoff sim --schematic`):
 
-So it is fast devices when hot. At the trimmed operating point each 5 um finger of M1 has an output conductance of 39.6 uS (6.3 mS for M1), against 17.6 uS (2.8 mS) at ss_hot, and M2's eight fingers have 2.2 mS against 0.86 mS. M1's drain current divides at X between M2's source (gm2 of 17.7 mS), M1's own output conductance and the capacitance at X (CL and the wiring, about 6.6 mS at 1.05 GHz). The effective transconductance gm1 gm2 / |gm2 + gds1 + gds2 + jωCX| from the operating points is 36.6 mS at the crossing, 46.8 mS at ss_hot and 49.2 mS at tt: -2.57 and -0.43 dB against tt, where the sparam bench gives -2.51 and -0.43 dB. The short M1 (L = 0.15 um) and the small M2, which the second input resonance needs (review row 37), are the cause.
+| Point | gm1 (mS) | gds1 (mS) | gm2 (mS) | gds2 (mS) | X (V) |
+|---|---|---|---|---|---|
+| tt | 66.1 | 3.95 | 27.5 | 1.91 | 0.581 |
+| ss_hot | 60.0 | 2.59 | 23.8 | 1.25 | 0.538 |
+| ff, 1.71 V, 85 C, low R and C | 56.6 | 5.70 | 25.8 | 2.56 | 0.586 |
+| ff, 1.71 V, 85 C, high R and C | 56.0 | 6.51 | 26.1 | 2.42 | 0.506 |
+| ss, 1.71 V, -20 C, low R and C | 75.0 | 3.16 | 28.4 | 1.49 | 0.552 |
 
-A wider M2 raises gm2 and so the share of the current that reaches LD. A scratch copy of the extracted core with M2's fingers 1.5 times as wide (and their parasitics as extracted) gave S21 at the crossing of 10.73 dB worst in band and 14.83 dB at 1.05 GHz, and 0.6 to 1.1 dB more S21 at every corner, but K fell to 1.015 at the slow cold low-R crossing and to 1.21 at tt, and S11 at ss_hot rose from -9.26 to -9.01 dB. Since every row holds at the corners, M2 stays at 42.4 um.
+At the crossing gm1 gm2 / |gm2 + gds1 + gds2 + jωCX| is about 42 mS against 53 mS at tt, which predicts -2.1 dB, and the bench's mid-band gain is 2.14 dB below tt. The wider M2 also runs at a lower current density, so with the same VCAS it puts X 0.09 to 0.10 V higher than an M2 of 8 x 5.3 um did (operating points of the extracted core after the trim), and that lowers gds1 too.
+
+A wider M2 raises the gain at every corner, and above the band it lowers K where the output is nearly lossless. At the slow cold low-R crossing K is least near 2.3 GHz, where |S22| is near 0.97. VCAS's decoupling sets how far M2's gate is an AC ground there. With 1 pF in place of 4 pF the VCAS node is about 70 ohm at 2.3 GHz, which adds enough loss at LD above the band to lift K, and costs 0.1 to 0.3 dB of S21 in band. K is then 1.127 there. The choice, from scratch configurations with the extracted core of each size (sparam and sparam_held decks, M2's parasitics as extracted, MBC at M2's density except in the chosen row, whose MBC of 3.9 um keeps the nominal codes in place):
+
+| M2 | VCAS decoupling | S21 worst, ff, 1.71 V, 85 C, low / high R and C (dB) | S21 worst with a held code, those two points (dB) | K min, ss, 1.71 V, -20 C, low R and C | S21 worst at tt (dB) |
+|---|---|---|---|---|---|
+| 8 x 5.3 um | 4 pF | 9.92 / 9.69 | 9.41 | 1.044 | 12.10 |
+| 8 x 6.63 um | 4 pF | 10.40 / 10.38 | 10.05 | 1.032 | 12.63 |
+| 8 x 7.95 um | 4 pF | 10.74 / 10.91 | 10.64 | 1.009 | 13.02 |
+| 8 x 9.28 um | 4 pF | 10.99 / 11.25 | 10.89 | 0.995 | 13.34 |
+| 8 x 7.95 um | 2 pF | 10.70 / 10.82 | 10.55 | 1.055 | 12.91 |
+| 8 x 9.28 um | 2 pF | 10.94 / 11.15 | 10.84 | 1.047 | 13.21 |
+| 8 x 7.95 um | 1 pF | 10.62 / 10.65 | 10.38 | 1.127 | 12.71 |
+| 8 x 9.3 um, MBC 3.9 um (chosen) | 1 pF | 10.86 / 10.96 | 10.70 | 1.127 | 12.97 |
+
+M2 of 8 x 9.3 um with 1 pF gives the most S21 at the fast hot crossings with K at least as high as the narrower M2 had. A larger VCAS decoupling lowers K further (8 pF with 8 x 7.95 um gave 0.983). The layout keeps M2's eight fingers and lengthens them, and the cascode row gets a tap stripe of its own, because M2's fingers now end more than 15 um from the ring.
 
 ## Linearity and the behavioural model
 
@@ -172,27 +187,27 @@ model/lna.va is a two-port: an input impedance and an output impedance fitted to
 
 With the feedback the input has two resonances in the band, so no series R-L-C follows it. The input is taken as R and one reactance, exact at 1.05 GHz, and the model's S11 is right only there. The band shape is fitted by least squares to the core's S21 over the band, and av then makes |S21| exact at 1.05 GHz. The noise is fitted from the extracted core's noise figure at 1.05 GHz with 50, 200 and 400 ohm sources and compared with the core at 100 ohm. Both noise figures have the form a/Rs + b + c·Rs, so three points fix the curve, and the comparison at 100 ohm shows that the compiled model and ngspice's noise of OSDI sources reproduce it. It cannot show a poor fit. Because the correlation is real, a reactive source would see less noise in the model than in the core.
 
-The third-order coefficient comes from a single-tone run at 1.05 GHz (-36 and -30 dBm) on the schematic core, from the current into the core's LD pin. Its third harmonic leaves M1's channel into the degeneration, the feedback and the output network as they are at 3.15 GHz, not as an in-band product sees them. The tone deck therefore ends with an AC run of a unit current across M1's drain and source, and the measured third harmonic is referred back to the channel with that transfer at 3f and forward with the transfer at f. Holding LD at its DC voltage, the other way to remove the 3f network, also removes the loop that sets the gate's swing: M1's gate-source voltage per volt at the port rose from 1.22 to 1.92 at tt, and the model's IIP3 fell 3.2 dB (tt) and 4.7 dB (ff_cold) below the transistors' two-tone figure. With the correction the phase of the cubic term is within 1 to 15 degrees of 180, as a cubic without memory in the channel gives, against 117 to 140 degrees without it.
+The third-order coefficient comes from a single-tone run at 1.05 GHz (-36 and -30 dBm) on the schematic core, from the current into the core's LD pin. Its third harmonic leaves M1's channel into the degeneration, the feedback and the output network as they are at 3.15 GHz, not as an in-band product sees them. The tone deck therefore ends with an AC run of a unit current across M1's drain and source, and the measured third harmonic is referred back to the channel with that transfer at 3f and forward with the transfer at f. Holding LD at its DC voltage, the other way to remove the 3f network, also removes the loop that sets the gate's swing: M1's gate-source voltage per volt at the port rose from 1.22 to 1.92 at tt, and the model's IIP3 fell 3.2 dB (tt) and 4.7 dB (ff_cold) below the transistors' two-tone figure.
 
-The model's IIP3 was compared once, outside CI, with a two-tone run on the transistors: scratch copies of the tone deck on the schematic core with the whole output network, tones at 1.05 and 1.06 GHz, products at 1.04 and 1.07 GHz, 100 ns kept after 100 ns of settling, at -36, -30 and -24 dBm a tone. The IM3 products grow 2.99 to 3.01 dB a dB from -36 to -30 dBm, and the table uses -30 dBm. Halving the time step moved the tt figure by 0.03 dB.
+The model's IIP3 was compared once, outside CI, with a two-tone run on the transistors: scratch copies of the tone deck on the schematic core with the whole output network, tones at 1.05 and 1.06 GHz, products at 1.04 and 1.07 GHz, 100 ns kept after 100 ns of settling, at -36, -30 and -24 dBm a tone, 128 steps a 1.05 GHz period (`signoff sim` of a scratch configuration, 93 to 97 s a corner). The IM3 products grow 2.97 to 2.99 dB a dB from -36 to -30 dBm, and the table uses -30 dBm and the worse product. Halving the time step moved the tt figure by 0.05 dB (a run with MBC at 4.65 um, whose codes differ by one to four).
 
-| Corner | Model, a3 from the LD current as measured (dBm) | Model, a3 referred to M1's channel (dBm) | Transistors, two tones (dBm) | Model minus transistors, before / now (dB) |
-|---|---|---|---|---|
-| tt | -3.46 | -3.96 | -4.23 | +0.77 / +0.27 |
-| ss_hot | -3.32 | -4.80 | -6.19 | +2.87 / +1.39 |
-| ss_cold | -4.91 | -6.23 | -6.74 | +1.83 / +0.51 |
-| ff_cold | -5.35 | -4.26 | -4.87 | -0.48 / +0.61 |
+| Corner | Model (dBm) | Transistors, two tones (dBm) | Model minus transistors (dB) |
+|---|---|---|---|
+| tt | -4.39 | -4.18 | -0.21 |
+| ss_hot | -5.28 | -5.41 | +0.13 |
+| ss_cold | -6.45 | -6.51 | +0.06 |
+| ff_cold | -5.53 | -4.87 | -0.66 |
 
-The model is now 0.3 to 1.4 dB optimistic at every corner. A single tone cannot see the 10 MHz beat mixing back into the band, nor distortion that starts outside M1's channel. ss_hot has both the largest phase residual (15 degrees) and the largest error.
+The model is within 0.2 dB of the transistors at tt, ss_hot and ss_cold and 0.7 dB pessimistic at ff_cold. The transistors' figure itself depends on where the 100 ns window sits in the 10 MHz beat, by up to 0.4 dB (windows ending 110 to 200 ns gave -4.38 to -3.99 dBm at tt in the same run), and the tones still grew by about 0.05 % a beat after the settling time; a drift that slow explains part of that spread, not all of it. A single tone cannot see the 10 MHz beat mixing back into the band, nor distortion that starts outside M1's channel.
 
-Model bench after the change (`signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, 20 to 24 s a corner, two side by side):
+Model bench on this design (`signoff sim signoff/lna.toml stability startup model`, about 25 s a corner):
 
 | Corner | iip3_dbm | nf_error_db | S21 over the band against the core (dB) | HD3 slope (dB/dB) | Trim code |
 |---|---|---|---|---|---|
-| tt | -3.96 | 9.9e-7 | 0.077 | 1.946 | 36 |
-| ss_hot | -4.80 | 9.0e-7 | 0.052 | 1.953 | 54 |
-| ss_cold | -6.23 | 1.1e-6 | 0.042 | 1.971 | 55 |
-| ff_cold | -4.26 | 1.1e-6 | 0.047 | 1.980 | 12 |
+| tt | -4.39 | 1.0e-6 | 0.166 | 1.956 | 35 |
+| ss_hot | -5.28 | 9.3e-7 | 0.115 | 1.949 | 54 |
+| ss_cold | -6.45 | 1.1e-6 | 0.078 | 1.970 | 54 |
+| ff_cold | -5.53 | 1.1e-6 | 0.022 | 1.987 | 14 |
 
 The trim codes are those of the schematic core, which the tone runs use. `make records` (scripts/model_records.py) runs the fitted model at tt with swept tone levels: IIP3 -4.12 dBm from the line fit (slopes 0.990 and 3.000) and an input P1dB of -18.34 dBm, from the model bench's run above. The datasheet's figures come from the sign-off run's model outputs.
 
@@ -208,7 +223,7 @@ The start-up is a weak pull-up M7 (pfet_01v8, 0.42/20 um) on node start, which M
 
 The DAC's gate lines come from two copies of M1. M3 sinks its current from a diode of four DAC units with their cascodes, so PB carries exactly four LSB of current and the unit mirrors in the DAC see the same VSD as the diode. M4 (half of M1) feeds the long diode M10, which sets PC so that the unit mirrors run at 0.35 to 0.42 V of VSD.
 
-VCAS is a diode-connected nfet_01v8 (M12, 0.6/0.15 um) carrying 9.5 uA on top of R2 (res_high_po, 1 x 166 um). The drop on R2 is I·R2 = VGS(M1)·R2/R1, about 0.48 to 0.50 V at every corner, and M12 adds the VGS of M2 at its own current density (16 uA per um of width at L = 0.15 um). Note that M12 must follow M2's final density. If M2 ends at 80/0.15 um for 4 mA (50 uA/um), M12 needs more current or the same density by a longer L, because the width for 9.5 uA would fall below the kit's minimum.
+VCAS is a diode-connected nfet_01v8 (M12, 0.42/0.18 um) carrying three copies of M6's current (28 uA at tt) on top of R2 (res_high_po, 1 x 50 um), whose drop puts x_copy near 0.45 V in ratio to R1. M12 adds about the VGS of M2 at its own current density (65 uA per um of width). M2 runs at 54 uA/um (74.4/0.15 um at 4 mA), so X sits a little above x_copy, at 0.51 to 0.64 V over the corners and crossings (operating points of the extracted core after the trim). At ss, VCAS comes within 0.16 V of VDD and M11 leaves saturation, which holds X at 0.54 V at ss_hot.
 
 The whole of bias_ref draws 42.5 uA at tt (36 uA at ss_hot, 51 uA at ff_cold).
 
@@ -241,27 +256,27 @@ The untrimmed spread misses its aim of -12% to +16% at the corners (-13.8% to +1
 
 The trimmed current's error is the replica ratio I(M1)/(16 I(MR)) plus the DAC's quantisation, the IREF mirror's error and the comparator. `make trim_mismatch` (scripts/trim_mismatch.py) runs the static trim of the sparam deck (bench/trim.inc on operating points, lna_core extracted, the kit's start-up file, `.option seed` as signoff sets it for a sample) over 200 fixed seeds a corner. After the search it reads the core current, and with REP held at VMID, where the comparator judges it, it splits the error into those terms. Seeds 1 to 8 give the same codes as the whole bench's samples 1 to 8 at tt and ff_cold, so they are the same dies.
 
-| Corner | Mean error (%) | Standard error of the mean (%) | Sigma (%) | Outside 5 % | Worst (seed 160) | Code, mean and sigma | Code range | Nominal code and error |
+| Corner | Mean error (%) | Standard error of the mean (%) | Sigma (%) | Outside 5 % | Worst | Code, mean and sigma | Code range | Nominal code and error |
 |---|---|---|---|---|---|---|---|---|
-| tt | +0.187 | 0.156 | 2.20 | 4 of 200 | +7.27 % | 31.1, 4.29 | 19 to 43 | 31, -0.35 % |
-| ss_hot | +0.139 | 0.143 | 2.03 | 2 of 200 | +6.38 % | 49.8, 4.93 | 36 to 63 | 50, -0.18 % |
-| ss_cold | +0.073 | 0.165 | 2.33 | 8 of 200 | +7.97 % | 49.8, 5.76 | 34 to 63 | 50, -0.30 % |
-| ff_cold | +0.326 | 0.181 | 2.56 | 10 of 200 | +8.44 % | 8.2, 3.46 | 0 to 18 | 8, -0.36 % |
+| tt | +0.214 | 0.137 | 1.93 | 0 of 200 | -4.96 % (seed 106) | 30.5, 4.12 | 21 to 41 | 31, +0.09 % |
+| ss_hot | +0.068 | 0.120 | 1.70 | 0 of 200 | +4.78 % (seed 55) | 49.1, 4.67 | 39 to 61 | 50, +0.18 % |
+| ss_cold | +0.043 | 0.138 | 1.95 | 1 of 200 | -5.13 % (seed 106) | 48.9, 5.45 | 37 to 63 | 50, +0.27 % |
+| ff_cold | +0.223 | 0.155 | 2.19 | 4 of 200 | -6.36 % (seed 106) | 9.7, 3.39 | 2 to 18 | 10, -0.07 % |
 
-The mean is within 0.4 to 1.8 standard errors of zero at every corner, so there is no systematic term to mend. The corners share their seeds, so these are not four independent tests. The split of the error, as means over the 200 seeds (standard error in brackets):
+The mean is within 0.3 to 1.6 standard errors of zero at every corner, so there is no systematic term to mend. The corners share their seeds, so these are not four independent tests. The split of the error, as means over the 200 seeds (standard error in brackets):
 
 | Term | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| replica ratio (%) | +0.040 (0.153), sigma 2.17 | +0.036 (0.138), sigma 1.95 | +0.042 (0.161), sigma 2.27 | +0.048 (0.175), sigma 2.47 |
-| quantisation (LSB) | +0.029 (0.020), sigma 0.286 | +0.013 (0.022) | +0.008 (0.023) | +0.083 (0.025) |
-| HALF's worth (LSB) | 0.532 | 0.510 | 0.518 | 0.546 |
+| replica ratio (%) | +0.010 (0.130), sigma 1.84 | +0.011 (0.117), sigma 1.65 | +0.009 (0.136), sigma 1.93 | +0.012 (0.150), sigma 2.13 |
+| quantisation (LSB) | +0.087 (0.020), sigma 0.290 | -0.041 (0.021) | +0.015 (0.021) | +0.033 (0.020) |
+| HALF's worth (LSB) | 0.528 | 0.511 | 0.510 | 0.546 |
 | IREF mirror, threshold against its input (%) | +0.093 (0.025) | +0.072 (0.024) | +0.009 (0.030) | +0.136 (0.026) |
 
-The ratio carries the whole spread and has no mean. The quantisation is uniform within half an LSB in 189 to 196 of 200 dies, and the search's code was the right one in every die not at an end of the range. The ff_cold quantisation mean includes two dies stuck at code 0 (+2.06 and +2.34 LSB). HALF and the mirror together add +0.05 to +0.3 %, less than a fix could be worth.
+The ratio carries the whole spread and has no mean. The quantisation is uniform within half an LSB in 190 to 197 of 200 dies, and the search's code was the right one in every die not at an end of the range (one die at ss_cold stops at code 63). HALF and the mirror together add +0.02 to +0.2 %, less than a fix could be worth. The same seeds gave a sigma of 2.03 to 2.56 % and 2 to 10 dies outside 5 % a corner with M2 of 8 x 5.3 um. Why the wider M2, with X 0.1 V higher, lowers the spread has not been worked out.
 
 The whole sign-off run's samples averaged 0.6 to 1.1 % high while the nominal runs ended 0.3 to 0.6 % low, and an earlier draw ended low in every sample. Both are draws. Over 25 blocks of 8 seeds at tt the block means run from -1.37 to +1.20 %, and seeds 1 to 8 rank 6th. The nominal dies happen to sit 0.81 to 0.99 LSB above their kept code at all four corners, so after HALF they end 0.30 to 0.46 LSB low. Against the static trim of the same seeds, the whole bench reads 0.12 to 0.41 % lower on average. In 3 of 16 samples at ss_hot and ss_cold its comparator took one code lower (about 1 % each, the open comparator_after_step case), and with an even final code the read 3 cycles after DONE lies 0.11 to 0.23 % below the current just after DONE.
 
-The extracted core spreads more than the schematic. The same static trim on the schematic at tt gives a ratio sigma of 1.81 % and none of 200 outside 5 %, against 2.17 % and 4 of 200 extracted; why the extraction adds spread is not found. `make mismatch` (scripts/replica_mc.py), the ratio alone on the schematic core with REP at VMID and XR held at X, 200 fixed seeds a corner (1 min 34 s on 2 jobs):
+The extracted core now spreads as the schematic does. The same static trim on the schematic at tt (`python3 scripts/trim_mismatch.py --schematic --corners tt`) gives a ratio sigma of 1.81 % and 1 of 200 outside 5 %, against 1.84 % and none extracted. With M2 of 8 x 5.3 um the extraction gave 2.17 % against the same 1.81 %, and why has not been found. `make mismatch` (scripts/replica_mc.py), the ratio alone on the schematic core with REP at VMID and XR held at X, 200 fixed seeds a corner (144 s of CPU on 2 jobs):
 
 | Corner | Mean ratio | Sigma (%) | Min | Max | Outside 5 % |
 |---|---|---|---|---|---|
@@ -270,7 +285,7 @@ The extracted core spreads more than the schematic. The same static trim on the 
 | ss_cold | 0.9995 | 1.89 | 0.9459 | 1.0485 | 1 of 200 |
 | ff_cold | 0.9994 | 1.95 | 0.9445 | 1.0504 | 3 of 200 |
 
-So 1 to 5 % of dies end outside 5 % on the extracted core (2 to 10 of 200 a corner), against an aim of well under 1 %. The trim current row passes on its 8 fixed samples a corner. The ratio's sigma is set by the threshold mismatch of M1's units and MR, whose geometry factor is fixed by the unit of 50/0.15 um that the RF design needs, and by MR's source resistor, now 16 units. The open item is listed as trim_yield in signoff/pending.
+So up to 2 % of dies end outside 5 % on the extracted core (0 to 4 of 200 a corner), against an aim of well under 1 %. The trim current row passes on its 8 fixed samples a corner. The ratio's sigma is set by the threshold mismatch of M1's units and MR, whose geometry factor is fixed by the unit of 50/0.15 um that the RF design needs, and by MR's source resistor, now 16 units. The open item is listed as trim_yield in signoff/pending.
 
 ### DAC range
 
@@ -278,17 +293,19 @@ The nominal codes from the small-signal benches' search (`signoff sim signoff/ln
 
 | Point | Code | Sigma (codes) | Code - 3 sigma | Code + 3 sigma | Dies at an end of 200 |
 |---|---|---|---|---|---|
-| tt | 31 | 4.29 | 18.1 | 43.9 | 0 |
-| ss_hot | 50 | 4.93 | 35.2 | 64.8 | 1 at 63 |
-| ss_cold | 50 | 5.76 | 32.7 | 67.3 | 2 at 63 |
-| ff_cold | 8 | 3.46 | -2.4 | 18.4 | 3 at 0 |
-| ff, 1.71 V, 85 C, low R and C | 13 | 4.0 (scaled) | 1.1 | 24.9 | not run |
-| ss, 1.71 V, -20 C, low R and C | 15 | 4.1 (scaled) | 2.8 | 27.2 | not run |
-| ff, 1.89 V, -20 C, high R and C | 40 | 5.3 (scaled) | 24.2 | 55.8 | not run |
+| tt | 31 | 4.12 | 18.6 | 43.4 | 0 |
+| ss_hot | 50 | 4.67 | 36.0 | 64.0 | 0 |
+| ss_cold | 50 | 5.45 | 33.6 | 66.4 | 1 at 63 |
+| ff_cold | 10 | 3.39 | -0.2 | 20.2 | 0 |
+| ff, 1.71 V, 85 C, low R and C | 12 | 3.7 (scaled) | 0.9 | 23.1 | not run |
+| ff, 1.71 V, 85 C, high R and C | 50 | 5.5 (scaled) | 33.6 | 66.4 | not run |
+| ff, 1.89 V, 85 C, low R and C | 9 | 3.6 (scaled) | -1.7 | 19.7 | not run |
+| ss, 1.71 V, -20 C, low R and C | 15 | 3.8 (scaled) | 3.5 | 26.5 | not run |
+| ff, 1.89 V, -20 C, high R and C | 43 | 5.1 (scaled) | 27.6 | 58.4 | not run |
 
-The crossings' sigma is the corners' worst relative sigma, 4.87 % of (68.5 + code). The range does not hold 3 sigma: the band runs from -2.4 to 67.3, about 70 codes against 63. The code's sigma is about twice what the replica ratio explains (1.9 to 2.7 codes), and the code correlates with that ratio only at 0.45 to 0.53, so much of its spread is the bias chain's scale against IREF. It moves the code, not the trimmed current, except where the code stops at 0 or 63.
+The crossings' sigma is the corners' worst relative sigma, 4.60 % of (68.5 + code). The range does not hold 3 sigma at every point: the band runs from -1.7 (the fast hot high-supply crossing) to 66.4 (ss_cold and the fast hot low-supply crossing with high R and C), about 68 codes against 63. The corners alone run from -0.2 to 66.4. The code's sigma is about twice what the replica ratio explains, so much of its spread is the bias chain's scale against IREF. It moves the code, not the trimmed current, except where the code stops at 0 or 63.
 
-Scratch copies of the static-trim deck with current senses, 120 of the same seeds at tt, ff_cold and ss_cold (every final code the same as above), split the code's variance by device group. The code follows 100.5 times the threshold over I(MR) at code 32, less 68.5, with R² of 0.985 to 0.995.
+Scratch copies of the static-trim deck with current senses, 120 of the same seeds at tt, ff_cold and ss_cold, split the code's variance by device group on the design with M2 of 8 x 5.3 um. The code followed 100.5 times the threshold over I(MR) at code 32, less 68.5, with R² of 0.985 to 0.995.
 
 | Group (term) | Sigma at tt / ff_cold / ss_cold (%) | Share of the code's variance, tt / ff_cold / ss_cold |
 |---|---|---|
@@ -298,7 +315,7 @@ Scratch copies of the static-trim deck with current senses, 120 of the same seed
 | MR, 16 I(MR) against the core current | 2.12 / 2.12 / 2.41 | 0.23 / 0.21 / 0.24 |
 | trim_sense threshold | 0.37 / 0.38 / 0.44 | 0.01 / 0.01 / 0.01 |
 
-No group dominates. bias_ref's share is mostly its M5/M6 mirror, which its loop amplifies by about 1.3, and its M3/M1 copy; R1's own current moves by only 0.6 %. The native follower's offset and VCAS explain almost nothing (R² of 0.03 and below 0.01). From the kit's mismatch coefficients, four times the gate area of bias_ref's mirrors brings the code's sigma at ss_cold from 5.75 to 4.8 codes, and 2.5 codes needs MB and MR 3.4 times larger as well, which at L = 0.15 um means 3.4 times their current. The range can instead be fitted by a larger LSB: 1.15 times today's, with a fixed part of 56.5 new LSB, puts nominal code -3 sigma at 1.4 (ff_cold) and +3 sigma at 62.0 (ss_cold), and every crossing within 0 to 63, at the cost of a half-LSB error of 0.75 % in place of 0.65 %. That change is arithmetic on the study's figures and has not been simulated.
+No group dominates. bias_ref's share is mostly its M5/M6 mirror, which its loop amplifies by about 1.3, and its M3/M1 copy; R1's own current moves by only 0.6 %. The native follower's offset and VCAS explain almost nothing (R² of 0.03 and below 0.01). From the kit's mismatch coefficients, four times the gate area of bias_ref's mirrors brings the code's sigma at ss_cold from 5.75 to 4.8 codes, and 2.5 codes needs MB and MR 3.4 times larger as well, which at L = 0.15 um means 3.4 times their current. The range can instead be fitted by a larger LSB. On the present figures, an LSB 1.12 times today's with a fixed part of 58.5 new LSB puts code - 3 sigma at 1.1 at the fast hot high-supply crossing and code + 3 sigma at 61.9 at ss_cold, at the cost of a half-LSB error 1.12 times today's. That change is arithmetic on these figures and has not been simulated.
 
 The open item is listed as dac_range in signoff/pending.
 
@@ -312,22 +329,23 @@ At power-up LD follows VDD through the board's choke, Cf couples part of the ram
 | g_settle_us | 46 uV of V(G) - V(NB) around its final value | a tenth of the smallest LSB (4.0 mA over 131.5 units) through M1's gm/ID of 16.5 /V at tt |
 | core_settle_us | 0.076 % of the core current through the choke | the same tenth of an LSB |
 
-`signoff sim signoff/lna.toml startup --samples 0`, and the crossing configuration for the crossings (about 50 s a corner alone, against 62 s for the deck that tied LD to VDD):
+`signoff sim signoff/lna.toml startup --samples 0`, and a scratch configuration with the crossings' corners for the crossings (about 50 s a corner alone):
 
 | Corner | settle_us | g_settle, 1 us ramp | g_settle, 1 ms ramp | G - NB at the end | G - NB peak, 1 us / 1 ms ramp (mV) | core_settle, 1 us ramp | Core at code 32 (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.098 | 0.242 | 0 | below 1 nV | -94.9 / -87.6 | 0.207 | 4.004 |
-| ss_hot | 0.014 | 0.292 | 0 | below 2 nV | -93.1 / -80.6 | 0.301 | 3.377 |
-| ss_cold | 0.216 | 0.663 | 0 | below 2 nV | -87.9 / -63.7 | 0.627 | 3.375 |
-| ff_cold | 0.063 | 0.160 | 0 | below 1 nV | -83.0 / -72.4 | 0.146 | 5.192 |
-| ff, 1.71 V, 85 C, low R and C | 0.099 | 0.239 | 0 | below 1 nV | -151.0 / -1.3 | 0.203 | 4.885 |
-| ss, 1.71 V, -20 C, low R and C | 0.229 | 0.772 | 0 | below 3 nV | -93.4 / -46.6 | 0.722 | 4.759 |
-| ff, 1.89 V, -20 C, high R and C | 0.261 | 0.415 | 0 | below 1 nV | -83.5 / -80.2 | 0.457 | 3.695 |
-| ss_cold, 8 mismatch samples | 0.142 to 0.224 | 0.622 to 0.745 | 0 | below 2 nV | -85.5 to -91.4 / -57 to -70 | 0.588 to 0.699 | 3.26 to 3.80 |
+| tt | 0.093 | 0.225 | 0 | below 1 nV | -93.1 / -85.5 | 0.744 | 4.022 |
+| ss_hot | 0.014 | 0.296 | 0 | below 2 nV | -91.8 / -80.0 | 0.287 | 3.391 |
+| ss_cold | 0.217 | 0.640 | 0 | below 2 nV | -87.5 / -60.9 | 0.606 | 3.393 |
+| ff_cold | 0.058 | 0.110 | 0 | below 1 nV | -80.6 / -67.2 | 0.188 | 5.072 |
+| ff, 1.71 V, 85 C, low R and C | 0.091 | 0.172 | 0 | below 1 nV | -146.3 / -1.3 | 0.186 | 4.912 |
+| ff, 1.71 V, 85 C, high R and C | 0.195 | 0.395 | 0 | below 1 nV | -152.3 / -2.2 | 0.368 | 3.429 |
+| ff, 1.89 V, 85 C, low R and C | 0.095 | 0.218 | 0 | below 1 nV | -135.3 / -1.4 | 0.203 | 5.087 |
+| ss, 1.71 V, -20 C, low R and C | 0.229 | 0.730 | 0 | below 3 nV | -92.7 / -46.9 | 0.686 | 4.792 |
+| ff, 1.89 V, -20 C, high R and C | 0.173 | 0.310 | 0 | below 1 nV | -73.1 / -85.3 | 0.370 | 3.595 |
 
-The 1 us ramp is always the slower. Cf moves G by only about 24 mV before MBYP conducts. The large negative peaks are G lagging NB, which jumps from 0.28 to 0.82 V at ss_cold between 1.05 and 1.15 us, when the reference starts as VDD reaches its final value; G follows through MBYP with a time constant of about 77 ns. No DC current flows through Rb or MBYP, so G ends within nanovolts of NB. With the board's parts, settle_us at ss_hot fell from 0.135 to 0.014 us: I(NB) now only overshoots, and no longer dips below the band after it. The samples ran through a scratch configuration that asks for 8 samples at ss_cold.
+The 1 us ramp always settles later. Cf moves G by a few tens of millivolts before MBYP conducts. The large negative peaks are G lagging NB, which jumps when the reference starts as VDD reaches its final value, and G follows through MBYP. No DC current flows through Rb or MBYP, so G ends within nanovolts of NB. With the board's parts, settle_us at ss_hot is 0.014 us because I(NB) only overshoots and does not dip below the band after it. The core current's 0.076 % band is reached last at tt (0.744 us), well inside the wait.
 
-lna_cal's bias wait is set from the slowest G, 0.772 us at the slow cold low-R crossing, with a factor of two: 1.54 us after the end of the ramp. RST_N may be released at the end of the ramp at the earliest (Calibration in the datasheet), and the wait ends WAIT_CYCLES + 1 cycles after the release, so WAIT_CYCLES is 15 (1.6 us), against 8 before, which gave only 1.17 times the slowest settling with a release at the ramp's end. DONE now rises 40 cycles after a release on a CLK edge, as in the whole bench, and 41 after a release between edges, within the 100 that the specification allows.
+lna_cal's bias wait was set at twice the slowest settling of G, 0.772 us at the slow cold low-R crossing, which the present cascode brings to 0.730 us there. RST_N may be released at the end of the ramp at the earliest (Calibration in the datasheet), and the wait ends WAIT_CYCLES + 1 cycles after the release, so with WAIT_CYCLES = 15 (1.6 us) the wait is 2.2 times the slowest settling. DONE rises 40 cycles after a release on a CLK edge, as in the whole bench, and 41 after a release between edges, within the 100 that the specification allows.
 
 The whole bench shows the bias settled when the wait ends, three cycles before the first strobe and before the first precharge: G against NB there and its change over the last cycle of the wait, and the core current's change over that cycle. Two rows of the project's own in signoff/lna.toml guard the wait. gate_settle holds g_settle_us to 0.8 us at the four corners, and bias_settled holds the core current's change over the last cycle of the wait to 0.076 %, a tenth of the smallest LSB, in all 36 whole runs.
 
@@ -516,11 +534,10 @@ signoff/pending holds every item that is not met, each with its figure:
 
 | Item | Figure | What bounds it |
 |---|---|---|
-| comparator_after_step | 4 of 10 slots decided wrongly by 0.1 LSB at ss_cold after a code step or a railed slot (`make trim`) | REP is still 75 to 466 mV from VMID after its precharge at ss_cold, and its swing also reaches NB through MR (Start-up and the bias wait) |
-| vcas_headroom | X at 0.438 V at ss_hot | VCAS cannot come within 0.12 V of a 1.71 V supply |
+| comparator_after_step | 4 of 10 slots decided wrongly by 0.1 LSB at ss_cold and 1 at ff_cold after a code step or a railed slot (`make trim`), 24 of 80 over the four corners and four crossings | REP is still 20 to 440 mV from VMID after its precharge, and its swing also reaches NB through MR (Start-up and the bias wait) |
 | whole_run_time | 517 s alone at tt with the 8-cycle wait, about a fifth more now, against 214 s | device evaluation of about 2300 transistors at a charge tolerance of 1e-16 C (Simulator settings of the whole bench) |
-| trim_yield | 2 to 10 of 200 dies a corner outside 5 % on the extracted core | the threshold mismatch of M1's units and MR, whose unit the RF design fixes at 50/0.15 um |
-| dac_range | nominal code +- 3 sigma from -2.4 to 67.3 | the bias chain's mismatch against the 6-bit range; a 1.15 times larger LSB, not yet simulated |
+| trim_yield | 0 to 4 of 200 dies a corner outside 5 % on the extracted core | the threshold mismatch of M1's units and MR, whose unit the RF design fixes at 50/0.15 um |
+| dac_range | code +- 3 sigma from -0.2 to 66.4 at the corners, -1.7 at the fast hot high-supply crossing | the bias chain's mismatch against the 6-bit range; a 1.12 times larger LSB, not yet simulated |
 | lna:faults:rb_short_length | NF at tt 2.34 dB with the slip against 2.23 dB | the shunt feedback lowers the impedance at G, so Rb's noise hardly shows |
 
 ### Release status
@@ -533,6 +550,9 @@ Each row is a failure met while building the design, with its cause and the fix.
 
 | Failure | Cause | Fix |
 |---|---|---|
+| At ff, 1.71 V, 85 C, S21 fell to 9.69 dB with high R and C and 9.92 dB with low, and to 9.41 dB with the code held from a trim at -20 C and 1.89 V. The crossing had been run once outside CI and kept as neither a row nor a pending item. | Fast hot devices give the short M1 and an M2 of 8 x 5.3 um a high output conductance, so M1's current divided at X away from M2's source (gm2 17.7 mS against gds1 of 6.5 mS on the schematic). | The crossings became rows (signoff/lna_crossings.toml, with the held-code sweep), and M2 went to 8 x 9.3 um (Gain at the fast hot crossings). |
+| A wider M2 alone took K at the slow cold low-R crossing from 1.044 to 1.009 (8 x 7.95 um) and 0.995 (8 x 9.28 um). | More gain above the band, near 2.3 GHz, where the output is nearly lossless (\|S22\| near 0.97). | VCAS's decoupling went from 4 to 1 pF, which makes M2's gate less of an AC ground there; K is then 1.127. |
+| With MBC at M2's new density (4.65 um) the nominal codes rose to 51 at ss_cold and 13 at ff_cold, and in `make trim_mismatch` 7 of 200 dies stopped at code 63 at ss_cold against 2. | XB, and so MB's drain, moved up with the wider MBC, so the DAC needed more current for the same core current. | MBC of 3.9 um, which puts the nominal codes back at 50 at ss_hot and ss_cold and gives 10 at ff_cold. |
 | With Cf in place the whole bench read the core 2.8 % low at ss_cold without mismatch (3.86 mA at DONE, 3.89 mA at the read), where the code equalled the small-signal search's. | The 1 um Rb bypass switch is about 72 kohm at ss_cold (NB at 0.84 V on its source, and the narrow device's threshold), so it did not hold G at NB. G settled through Rb and Cin + Cf + Cgs, now 22 pF, with a time constant near 1.6 us, and was still rising at the read (3.985 mA in a copy of the bench run on to 9.6 us). | MBYP is 10 um in two fingers (2.65 kohm at ss_cold). The same run then reads 3.995 mA at DONE and an error of 0.37 %, and the four corners without mismatch end 0.30 to 0.58 % from 4.0 mA. The follower's loop with the bypass closed drops to 58.9 degrees at ff_cold. |
 | The stability bench's first cut of the Rf loop, with Cf's plates as the probe's input side, gave -T/(1 + 2T) in place of T. | The loop's signal returns to G through Cf, so Cf's side of the cut is the loop's output. | Cf's plates move to a node of their own on the probe's output side. A toy loop in tests/test_stability.py holds both directions. |
 | The model bench failed at every corner with the feedback: the input's reactance fitted a negative L, and the gain fitted no resonator and pole. | With Rf the input has two resonances in the band, so no series R-L-C follows it, and the voltage gain peaks within the band with no pole above it. | The input is taken as R and one reactance exact at 1.05 GHz. The band shape may peak up to an octave outside the band, and where no pole fits it falls back to a resonator alone, which may be overdamped. `signoff sim signoff/lna.toml model` then fits a resonator alone at tt and ff_cold (Q 0.61 and 0.77) and a resonator at 1.65 GHz with a pole at 0.33 to 0.37 GHz at ss_hot and ss_cold, and gives NF errors near 1e-6 dB and S21 within 0.077 dB of the core over the band. The model's S11 is right only at 1.05 GHz. |
