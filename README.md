@@ -19,33 +19,33 @@ tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for
 
 ## Results
 
-The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit 6bd11c4 on 2026-12-24 (66 min 19 s on 8 cores, with an empty HOME). signoff/lna_core.toml ended SIGNOFF PASS and signoff/lna.toml SIGNOFF OPEN, with every row met and one planted fault listed as not caught. lna_core is extracted from its drawn layout (capacitance only) in every bench that holds it, and lna_cal from its routed layout in the whole and lna_cal benches. The other blocks are schematics. signoff's own table labels a row "on the schematic" whenever its bench holds any schematic cell, even where lna_core in it is extracted. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
+The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit 27d17da on 2026-12-25 (89 min 49 s on 8 cores, with an empty HOME). signoff/lna_core.toml and signoff/lna_crossings.toml ended SIGNOFF PASS and signoff/lna.toml SIGNOFF OPEN, with every row met and one planted fault listed as not caught. lna_core is extracted from its drawn layout (capacitance only) in every bench that holds it, and lna_cal from its routed layout in the whole and lna_cal benches. The other blocks are schematics. signoff's own table labels a row "on the schematic" whenever its bench holds any schematic cell, even where lna_core in it is extracted. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| nf_corners | at most 4 dB | 2.23 | 2.79 | 1.84 | 1.74 | extracted core | met |
-| nf_typical | at most 3.5 dB | 2.23 |  |  |  | extracted core | met |
-| s11 | at most -7 dB | -9.96 | -9.26 | -10.58 | -8.66 | extracted core | met |
-| s21 | at least 10 dB | 12.10 | 11.08 | 12.70 | 11.85 | extracted core | met |
-| rollett_k | at least 1 | 1.250 | 1.273 | 1.182 | 1.211 | extracted core | met |
-| delta | at most 1 | 0.927 | 0.947 | 0.942 | 0.892 | extracted core | met |
-| trim_current | at most 5 % | 4.15 (worst of 8) | 3.60 (worst of 8) | 4.28 (worst of 8) | 4.92 (worst of 8) | extracted core and logic, transistors | met |
+| nf_corners | at most 4 dB | 2.10 | 2.63 | 1.73 | 1.60 | extracted core | met |
+| nf_typical | at most 3.5 dB | 2.10 |  |  |  | extracted core | met |
+| s11 | at most -7 dB | -10.13 | -9.06 | -10.59 | -8.76 | extracted core | met |
+| s21 | at least 10 dB | 12.97 | 12.15 | 13.78 | 12.54 | extracted core | met |
+| rollett_k | at least 1 | 1.205 | 1.215 | 1.170 | 1.176 | extracted core | met |
+| delta | at most 1 | 0.909 | 0.931 | 0.923 | 0.896 | extracted core | met |
+| trim_current | at most 5 % | 2.06 (worst of 8) | 1.86 (worst of 8) | 2.14 (worst of 8) | 2.61 (worst of 8) | extracted core and logic, transistors | met |
 | cal_cycles | at most 100 cycles | 40 | 40 | 40 | 40 | same runs | met |
-| power | at most 18 mW | 8.76 |  |  |  | same runs | met |
-| nf_typical_stretch (stretch) | at most 3 dB | 2.23 |  |  |  | extracted core | met |
-| iip3 (stretch) | at least -12 dBm | -3.96 | -4.80 | -6.23 | -4.26 | model | met |
-| function_typical | at least 10 dB | 16.34 |  |  |  | extracted core and logic, transistors | met |
-| function | at least 10 dB | 16.34 | 15.91 | 17.38 | 16.35 | extracted core and logic, transistors | met |
-| startup | at most 2 us | 0.098 | 0.014 | 0.216 | 0.063 | extracted core, schematic bias | met |
-| stability | at least 45 deg | 67.5 | 64.9 | 70.5 | 58.9 | extracted core, schematic bias | met |
-| model_nf | at most 0.3 dB | 9.9e-07 | 9.0e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
+| power | at most 18 mW | 8.78 |  |  |  | same runs | met |
+| nf_typical_stretch (stretch) | at most 3 dB | 2.10 |  |  |  | extracted core | met |
+| iip3 (stretch) | at least -12 dBm | -4.39 | -5.28 | -6.45 | -5.53 | model | met |
+| function_typical | at least 10 dB | 16.65 |  |  |  | extracted core and logic, transistors | met |
+| function | at least 10 dB | 16.65 | 16.45 | 17.87 | 16.74 | extracted core and logic, transistors | met |
+| startup | at most 2 us | 0.093 | 0.014 | 0.217 | 0.058 | extracted core, schematic bias | met |
+| stability | at least 45 deg | 66.9 | 66.0 | 69.7 | 60.9 | extracted core, schematic bias | met |
+| model_nf | at most 0.3 dB | 1.0e-06 | 9.3e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
 | logic_bench | 0 | 0 |  |  |  | Icarus | met |
 | logic_reset | 0 | 0 |  |  |  | Icarus | met |
 | flow_violations | 0 | 0 |  |  |  | routed lna_cal | met |
 | flow_setup | at least 0 ns | 19.912 |  |  |  | routed lna_cal | met |
 | flow_hold | at least 0 ns | 0.094 |  |  |  | routed lna_cal | met |
 
-The drawn core alone (signoff/lna_core.toml) gives core_s21 of 12.34, 11.55, 13.24 and 12.88 dB at tt, ss_hot, ss_cold and ff_cold, and passes DRC and LVS for lna_core and the routed lna_cal. All 36 whole-circuit runs counted 40 cycles from the release on a CLK edge, and at the end of the bias wait the core current was steady to 0.0003 % in every run. The trim row passes on these fixed draws, but its worst sample (ff_cold sample 2, 4.92 %) is close to the limit, and 200 static trims a corner on the extracted core put 2 to 10 dies outside 5 % (Design notes, Trim accuracy). signoff/pending lists the rows of the project's own that still miss and the planted Rb fault, which the shunt feedback has made harmless to its row. `signoff run --release` fails while anything is open (Design notes, Release status).
+The drawn core alone (signoff/lna_core.toml) gives core_s21 of 13.65, 12.96, 14.66 and 13.57 dB at tt, ss_hot, ss_cold and ff_cold, and passes DRC and LVS for lna_core and the routed lna_cal. signoff/lna_crossings.toml holds NF, S11, S21, K and Delta at five crossings of the process, supply, temperature and passive ranges, and S21 with the code held from a trim at either end of the temperature and supply ranges: the least S21 there is 10.86 dB, and 10.70 dB with a held code, both at ff, 1.71 V, 85 C. All 36 whole-circuit runs counted 40 cycles from the release on a CLK edge, and at the end of the bias wait the core current was steady to 0.003 % in every run. The trim row passes on these fixed draws (worst 2.61 %, ff_cold), and 200 static trims a corner on the extracted core put 0 to 4 dies outside 5 % (Design notes, Trim accuracy). signoff/pending lists the rows of the project's own that still miss and the planted Rb fault, which the shunt feedback has made harmless to its row. `signoff run --release` fails while anything is open (Design notes, Release status).
 
 ## Set-up and use
 

@@ -53,7 +53,7 @@ tenor-lband is a low-noise amplifier macro for 0.7 to 1.4 GHz on SKY130. It take
 | IREF, sunk from the pin | | 250 | | uA |
 | CLK frequency during calibration | | 10 | | MHz |
 | Core current after calibration | | 4.0 | | mA |
-| Supply power after calibration, tt | | 8.76 | | mW |
+| Supply power after calibration, tt | | 8.78 | | mW |
 
 The trimmed current is a ratio of IREF, so its accuracy is IREF's accuracy plus the trim error below. The IREF pin sits at 0.4 to 0.8 V over the corners.
 
@@ -72,32 +72,32 @@ DONE      ______________________ ... _____________________ ... ___|‾‾‾‾�
 BYPASS    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾|____
 ```
 
-DONE rises 41 CLK cycles after a release between two edges (40 from a release on an edge, as in the whole-circuit runs). The wait is more than twice the slowest settling of M1's gate to the bias node after a 1 us VDD ramp, 0.73 us at ss, 1.71 V, -20 C with low resistors (the start-up bench, which holds the board's choke), so when the wait ends the gate is within 0.1 uV of the bias node and the core current is steady to 0.0003 % (the whole-circuit runs of the sign-off run below). The bias reference itself is within 2 % of its final current 0.23 us after the ramp at the slowest corner or crossing.
+DONE rises 41 CLK cycles after a release between two edges (40 from a release on an edge, as in the whole-circuit runs). The wait is more than twice the slowest settling of M1's gate to the bias node after a 1 us VDD ramp, 0.73 us at ss, 1.71 V, -20 C with low resistors (the start-up bench, which holds the board's choke), so when the wait ends the gate is within 0.11 uV of the bias node and the core current is steady to 0.003 % (the whole-circuit runs of the sign-off run below). The bias reference itself is within 2 % of its final current 0.23 us after the ramp at the slowest corner or crossing.
 
 ![Calibration at tt](lna_calibration.png)
 
 ## Performance
 
-The table gives every row of the specification with its limit, from one whole sign-off run (`bash .ci/run` in a fresh clone of commit 6bd11c4 on 2026-12-24, 66 min 19 s). lna_core is extracted from its layout (capacitance only) in the RF, whole-circuit and model benches, lna_cal from its routed layout in the whole-circuit runs, and the other blocks are schematics. The trim rows run the whole circuit on transistors, logic included, with 8 fixed-seed mismatch samples a corner (worst shown). Every row is met.
+The table gives every row of the specification with its limit, from one whole sign-off run (`bash .ci/run` in a fresh clone of commit 27d17da on 2026-12-25, 89 min 49 s). lna_core is extracted from its layout (capacitance only) in the RF, whole-circuit and model benches, lna_cal from its routed layout in the whole-circuit runs, and the other blocks are schematics. The trim rows run the whole circuit on transistors, logic included, with 8 fixed-seed mismatch samples a corner (worst shown). Every row is met.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| nf_corners | at most 4 dB | 2.23 | 2.79 | 1.84 | 1.74 | extracted core | met |
-| nf_typical | at most 3.5 dB | 2.23 |  |  |  | extracted core | met |
-| s11 | at most -7 dB | -9.96 | -9.26 | -10.58 | -8.66 | extracted core | met |
-| s21 | at least 10 dB | 12.10 | 11.08 | 12.70 | 11.85 | extracted core | met |
-| rollett_k | at least 1 | 1.250 | 1.273 | 1.182 | 1.211 | extracted core | met |
-| delta | at most 1 | 0.927 | 0.947 | 0.942 | 0.892 | extracted core | met |
-| trim_current | at most 5 % | 4.15 (worst of 8) | 3.60 (worst of 8) | 4.28 (worst of 8) | 4.92 (worst of 8) | extracted core and logic, transistors | met |
+| nf_corners | at most 4 dB | 2.10 | 2.63 | 1.73 | 1.60 | extracted core | met |
+| nf_typical | at most 3.5 dB | 2.10 |  |  |  | extracted core | met |
+| s11 | at most -7 dB | -10.13 | -9.06 | -10.59 | -8.76 | extracted core | met |
+| s21 | at least 10 dB | 12.97 | 12.15 | 13.78 | 12.54 | extracted core | met |
+| rollett_k | at least 1 | 1.205 | 1.215 | 1.170 | 1.176 | extracted core | met |
+| delta | at most 1 | 0.909 | 0.931 | 0.923 | 0.896 | extracted core | met |
+| trim_current | at most 5 % | 2.06 (worst of 8) | 1.86 (worst of 8) | 2.14 (worst of 8) | 2.61 (worst of 8) | extracted core and logic, transistors | met |
 | cal_cycles | at most 100 cycles | 40 | 40 | 40 | 40 | same runs | met |
-| power | at most 18 mW | 8.76 |  |  |  | same runs | met |
-| nf_typical_stretch (stretch) | at most 3 dB | 2.23 |  |  |  | extracted core | met |
-| iip3 (stretch) | at least -12 dBm | -3.96 | -4.80 | -6.23 | -4.26 | model | met |
-| function_typical | at least 10 dB | 16.34 |  |  |  | extracted core and logic, transistors | met |
-| function | at least 10 dB | 16.34 | 15.91 | 17.38 | 16.35 | extracted core and logic, transistors | met |
-| startup | at most 2 us | 0.098 | 0.014 | 0.216 | 0.063 | extracted core, schematic bias | met |
-| stability | at least 45 deg | 67.5 | 64.9 | 70.5 | 58.9 | extracted core, schematic bias | met |
-| model_nf | at most 0.3 dB | 9.9e-07 | 9.0e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
+| power | at most 18 mW | 8.78 |  |  |  | same runs | met |
+| nf_typical_stretch (stretch) | at most 3 dB | 2.10 |  |  |  | extracted core | met |
+| iip3 (stretch) | at least -12 dBm | -4.39 | -5.28 | -6.45 | -5.53 | model | met |
+| function_typical | at least 10 dB | 16.65 |  |  |  | extracted core and logic, transistors | met |
+| function | at least 10 dB | 16.65 | 16.45 | 17.87 | 16.74 | extracted core and logic, transistors | met |
+| startup | at most 2 us | 0.093 | 0.014 | 0.217 | 0.058 | extracted core, schematic bias | met |
+| stability | at least 45 deg | 66.9 | 66.0 | 69.7 | 60.9 | extracted core, schematic bias | met |
+| model_nf | at most 0.3 dB | 1.0e-06 | 9.3e-07 | 1.1e-06 | 1.1e-06 | model against extracted core | met |
 | logic_bench | 0 | 0 |  |  |  | Icarus | met |
 | logic_reset | 0 | 0 |  |  |  | Icarus | met |
 | flow_violations | 0 | 0 |  |  |  | routed lna_cal | met |
@@ -108,7 +108,7 @@ The table gives every row of the specification with its limit, from one whole si
 
 ![Noise figure over the band](lna_noise.png)
 
-The noise figure is the extracted core's from a 100 ohm source at 290 K. The two-tone run of the behavioural model at tt gives 16.39 dB of gain, an input P1dB of -18.3 dBm with both tones on and an IIP3 of -4.1 dBm (`make records` on that run's fitted parameters). Its cubic term is referred to M1's channel, and a two-tone run on the transistors with the schematic core at 1.05 and 1.06 GHz gives an IIP3 0.2 dB above the model's at tt, 0.7 dB above at ff_cold and 0.1 dB below at ss_hot and ss_cold (design notes).
+The noise figure is the extracted core's from a 100 ohm source at 290 K. The two-tone run of the behavioural model at tt gives 16.69 dB of gain, an input P1dB of -18.8 dBm with both tones on and an IIP3 of -4.6 dBm (`make records` on that run's fitted parameters). Its cubic term is referred to M1's channel, and a two-tone run on the transistors with the schematic core at 1.05 and 1.06 GHz gives an IIP3 0.2 dB above the model's at tt, 0.7 dB above at ff_cold and 0.1 dB below at ss_hot and ss_cold (design notes).
 
 ![Two-tone compression of the model at tt](lna_compression.png)
 
@@ -134,11 +134,11 @@ Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, 
 
 ## Known limits
 
-- Every row of the specification is met at the four corners, some with little margin: S11 reaches -8.66 dB at ff_cold and S21 falls to 11.08 dB at 1.4 GHz at ss_hot. K is 1.18 to 1.27, least below the band.
+- Every row of the specification is met at the four corners, some with little margin: S11 reaches -8.76 dB at ff_cold and S21 falls to 12.15 dB at ss_hot. K is 1.17 to 1.22.
 - The RF rows are also held at five crossings of the ranges (signoff/lna_crossings.toml). There the figures nearest their limits are at ff, 1.71 V, 85 C, where fast hot devices lower the gain: S21 falls to 10.86 dB at 0.7 GHz with low resistors and capacitors, and to 10.70 dB with high ones and the code held from a trim at -20 C and 1.89 V, and S11 reaches -8.17 dB. At ss, 1.71 V, -20 C with low resistors K falls to 1.127 near 2.3 GHz.
-- The trim is limited by the replica's mismatch. In static trims on the extracted core, 1 to 5 % of dies end outside 5 % of 4.0 mA (2 to 10 of 200 a corner, sigma 2.0 to 2.6 %), although the whole-circuit samples of the sign-off all end within it. The mean error is zero within its uncertainty.
-- The trim code spreads by 3.5 to 5.8 codes with mismatch, through the bias chain (bias_ref, the DAC, MB and MR) against IREF, and the 6-bit range does not hold 3 sigma at the process extremes: in 200 dies 3 stop at code 0 at ff_cold and 2 at code 63 at ss_cold.
-- After a large code step the comparator can decide a tenth of an LSB wrongly at ss_cold, where REP is still far from VMID after its precharge. This costs at most about one LSB (0.8 to 1.2 %).
+- The trim is limited by the replica's mismatch. In static trims on the extracted core, up to 2 % of dies end outside 5 % of 4.0 mA (0 to 4 of 200 a corner, sigma 1.7 to 2.2 %), although the whole-circuit samples of the sign-off all end within it. The mean error is zero within its uncertainty.
+- The trim code spreads by 3.4 to 5.5 codes with mismatch, through the bias chain (bias_ref, the DAC, MB and MR) against IREF, and the 6-bit range does not hold 3 sigma at the process extremes: in 200 dies a corner 1 stops at code 63 at ss_cold, and at ff, 1.89 V, 85 C code - 3 sigma falls to -1.7 (scaled from the corners).
+- After a large code step or a railed slot the comparator can decide a tenth of an LSB wrongly, because REP is still far from VMID after its precharge (24 of 80 such slots over the four corners and four crossings). This costs at most about one LSB (0.8 to 1.3 %), and in the sign-off run it cost one code in 3 of the 32 samples.
 - The trim is made once, at start-up, and the code is held while temperature and supply move. With the code of a trim at either end of the temperature and supply ranges, S21 stays at 10.70 dB or more at every crossing and 11.96 dB or more at the four corners. The core current's own drift after the trim is not given as a figure.
 - RST_N must be released at the end of the VDD ramp or later, with IREF flowing; the bias wait counts from the release. While VDD ramps and RST_N is held low, DONE can follow VDD up until the reset takes hold near 1 V, so DONE is valid once VDD is up.
 - The behavioural model's IIP3 is within 0.13 dB above and 0.66 dB below a two-tone run on the transistors with the schematic core (the design notes), and its noise is white and fitted at 1.05 GHz with a real correlation, so it holds for resistive sources near mid-band. Its S11 is right only at 1.05 GHz.

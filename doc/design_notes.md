@@ -77,7 +77,7 @@ Removing CL from the sweep's netlist costs 1.96, 2.34, 2.64 and 1.32 dB of S11 a
 
 ### CL's share of the match
 
-CL's Miller branch must still give the specification's second resonance near the lower band edge. At 0.84 pF, ωCL is about 3.7 mS at 0.7 GHz, and Rf supplies the rest of the low-edge match. The table is from scratch copies of the sign-off decks with the extracted core in which only CL's device is changed or removed (a scratch configuration that includes the edited extraction as a netlist; the unedited copy gives the sign-off benches' files byte for byte). S11 at 0.7 GHz is the figure that CL moves.
+CL's Miller branch must still give the specification's second resonance near the lower band edge. At 0.84 pF, ωCL is about 3.7 mS at 0.7 GHz, and Rf supplies the rest of the low-edge match. The table is from scratch copies of the sign-off decks with the extracted core in which only CL's device is changed or removed (a scratch configuration that includes the edited extraction as a netlist; the unedited copy gave the sign-off benches' files byte for byte). The runs had MBC at 4.65 um, which moves only the trim codes, and their chosen row agrees with the present design's sign-off benches within 0.03 dB. S11 at 0.7 GHz is the figure that CL moves.
 
 | CL | tt: S11 worst / at 0.7 GHz | ss_hot: S11 / at 0.7 | ff_cold: S11 / at 0.7 | ff, 1.71 V, 85 C, low R and C: S11 / at 0.7 | S21 worst (dB) | NF worst (dB) | K min |
 |---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ S21, NF and K are the worst over the four points. Removing CL costs 1.95 dB of S
 
 ### Rf's noise
 
-Rf's current enters at G and leaves LD in phase, so it costs more than Rs/Rf. At 1.4 GHz and ss_hot, the device contributions of .noise on the extracted core (scratch copy of the noise deck with one point at 1.4 GHz and a print of every contribution, trim code 51) give F = 1.834 (2.63 dB): the source 1.00, M1 0.423, M2 0.225, Rf 0.087, M1's gate resistance 0.042, Lg 0.028, the transistors outside lna_core 0.006, Ls and the choke 0.005 each, the source resistors, MB, MBC, MR and MRC and Rb 0.004 each. Rf therefore costs about 0.21 dB at the band's worst point, more than the 0.06 to 0.10 of the plan's budget, because Rf is 2.5 kohm rather than 3.2 kohm. Of M2's 0.225, flicker noise is 0.047. With CL removed, M2's share falls to 0.116 and F to 1.729 (2.38 dB), so M2's noise reaches the output mostly through CL.
+Rf's current enters at G and leaves LD in phase, so it costs more than Rs/Rf. At 1.4 GHz and ss_hot, the device contributions of .noise on the extracted core (scratch copy of the noise deck with one point at 1.4 GHz and a print of every contribution, with MBC at 4.65 um and trim code 51) give F = 1.834 (2.63 dB): the source 1.00, M1 0.423, M2 0.225, Rf 0.087, M1's gate resistance 0.042, Lg 0.028, the transistors outside lna_core 0.006, Ls and the choke 0.005 each, the source resistors, MB, MBC, MR and MRC and Rb 0.004 each. Rf therefore costs about 0.21 dB at the band's worst point, more than the 0.06 to 0.10 of the plan's budget, because Rf is 2.5 kohm rather than 3.2 kohm. Of M2's 0.225, flicker noise is 0.047. With CL removed, M2's share falls to 0.116 and F to 1.729 (2.38 dB), so M2's noise reaches the output mostly through CL.
 
 ### Stability of the feedback
 
@@ -158,13 +158,13 @@ The core trims to 4.0 mA at ff, 1.71 V, 85 C as everywhere, so what the fast hot
 
 | Point | gm1 (mS) | gds1 (mS) | gm2 (mS) | gds2 (mS) | X (V) |
 |---|---|---|---|---|---|
-| tt | 66.1 | 3.95 | 27.5 | 1.91 | 0.581 |
-| ss_hot | 60.0 | 2.59 | 23.8 | 1.25 | 0.538 |
-| ff, 1.71 V, 85 C, low R and C | 56.6 | 5.70 | 25.8 | 2.56 | 0.586 |
+| tt | 66.0 | 3.94 | 27.5 | 1.91 | 0.581 |
+| ss_hot | 60.2 | 2.60 | 23.8 | 1.26 | 0.538 |
+| ff, 1.71 V, 85 C, low R and C | 56.7 | 5.71 | 25.8 | 2.56 | 0.586 |
 | ff, 1.71 V, 85 C, high R and C | 56.0 | 6.51 | 26.1 | 2.42 | 0.506 |
-| ss, 1.71 V, -20 C, low R and C | 75.0 | 3.16 | 28.4 | 1.49 | 0.552 |
+| ss, 1.71 V, -20 C, low R and C | 74.4 | 3.13 | 28.3 | 1.48 | 0.553 |
 
-At the crossing gm1 gm2 / |gm2 + gds1 + gds2 + jωCX| is about 42 mS against 53 mS at tt, which predicts -2.1 dB, and the bench's mid-band gain is 2.14 dB below tt. The wider M2 also runs at a lower current density, so with the same VCAS it puts X 0.09 to 0.10 V higher than an M2 of 8 x 5.3 um did (operating points of the extracted core after the trim), and that lowers gds1 too.
+At the crossing gm1 gm2 / |gm2 + gds1 + gds2 + jωCX| is about 42 mS against 53 mS at tt, which predicts -2.1 dB, and the bench's mid-band gain is 2.13 dB below tt. The wider M2 also runs at a lower current density, so with the same VCAS it puts X 0.09 to 0.10 V higher than an M2 of 8 x 5.3 um did (operating points of the extracted core after the trim), and that lowers gds1 too.
 
 A wider M2 raises the gain at every corner, and above the band it lowers K where the output is nearly lossless. At the slow cold low-R crossing K is least near 2.3 GHz, where |S22| is near 0.97. VCAS's decoupling sets how far M2's gate is an AC ground there. With 1 pF in place of 4 pF the VCAS node is about 70 ohm at 2.3 GHz, which adds enough loss at LD above the band to lift K, and costs 0.1 to 0.3 dB of S21 in band. K is then 1.127 there. The choice, from scratch configurations with the extracted core of each size (sparam and sparam_held decks, M2's parasitics as extracted, MBC at M2's density except in the chosen row, whose MBC of 3.9 um keeps the nominal codes in place):
 
@@ -179,7 +179,7 @@ A wider M2 raises the gain at every corner, and above the band it lowers K where
 | 8 x 7.95 um | 1 pF | 10.62 / 10.65 | 10.38 | 1.127 | 12.71 |
 | 8 x 9.3 um, MBC 3.9 um (chosen) | 1 pF | 10.86 / 10.96 | 10.70 | 1.127 | 12.97 |
 
-M2 of 8 x 9.3 um with 1 pF gives the most S21 at the fast hot crossings with K at least as high as the narrower M2 had. A larger VCAS decoupling lowers K further (8 pF with 8 x 7.95 um gave 0.983). The layout keeps M2's eight fingers and lengthens them, and the cascode row gets a tap stripe of its own, because M2's fingers now end more than 15 um from the ring.
+M2 of 8 x 9.3 um with 1 pF keeps K well above the 1.044 that the narrower M2 had, for about 0.1 dB less S21 than with 2 pF. A larger VCAS decoupling lowers K further (8 pF with 8 x 7.95 um gave 0.983). The layout keeps M2's eight fingers and lengthens them, and the cascode row gets a tap stripe of its own, because M2's fingers now end more than 15 um from the ring.
 
 ## Linearity and the behavioural model
 
@@ -209,7 +209,7 @@ Model bench on this design (`signoff sim signoff/lna.toml stability startup mode
 | ss_cold | -6.45 | 1.1e-6 | 0.078 | 1.970 | 54 |
 | ff_cold | -5.53 | 1.1e-6 | 0.022 | 1.987 | 14 |
 
-The trim codes are those of the schematic core, which the tone runs use. `make records` (scripts/model_records.py) runs the fitted model at tt with swept tone levels: IIP3 -4.12 dBm from the line fit (slopes 0.990 and 3.000) and an input P1dB of -18.34 dBm, from the model bench's run above. The datasheet's figures come from the sign-off run's model outputs.
+The trim codes are those of the schematic core, which the tone runs use. `make records` (scripts/model_records.py) runs the fitted model at tt with swept tone levels: IIP3 -4.56 dBm from the line fit (slopes 0.989 and 3.000) and an input P1dB of -18.76 dBm, from the sign-off run's model outputs, which the datasheet's figures also use.
 
 ## Bias and trim
 
@@ -274,7 +274,7 @@ The mean is within 0.3 to 1.6 standard errors of zero at every corner, so there 
 
 The ratio carries the whole spread and has no mean. The quantisation is uniform within half an LSB in 190 to 197 of 200 dies, and the search's code was the right one in every die not at an end of the range (one die at ss_cold stops at code 63). HALF and the mirror together add +0.02 to +0.2 %, less than a fix could be worth. The same seeds gave a sigma of 2.03 to 2.56 % and 2 to 10 dies outside 5 % a corner with M2 of 8 x 5.3 um. Why the wider M2, with X 0.1 V higher, lowers the spread has not been worked out.
 
-The whole sign-off run's samples averaged 0.6 to 1.1 % high while the nominal runs ended 0.3 to 0.6 % low, and an earlier draw ended low in every sample. Both are draws. Over 25 blocks of 8 seeds at tt the block means run from -1.37 to +1.20 %, and seeds 1 to 8 rank 6th. The nominal dies happen to sit 0.81 to 0.99 LSB above their kept code at all four corners, so after HALF they end 0.30 to 0.46 LSB low. Against the static trim of the same seeds, the whole bench reads 0.12 to 0.41 % lower on average. In 3 of 16 samples at ss_hot and ss_cold its comparator took one code lower (about 1 % each, the open comparator_after_step case), and with an even final code the read 3 cycles after DONE lies 0.11 to 0.23 % below the current just after DONE.
+The whole sign-off run's samples 1 to 8 are the static trim's seeds 1 to 8. They average 0.2 to 0.7 % low, where the static trim of those seeds averages 0.1 to 0.5 % low. Where the codes agree, the whole bench reads at most 0.25 % lower than the static trim of the same seed, and at most 0.03 % higher. In 3 of 16 samples at ss_hot and ss_cold its comparator took one code lower (about 1 % each, the open comparator_after_step case).
 
 The extracted core now spreads as the schematic does. The same static trim on the schematic at tt (`python3 scripts/trim_mismatch.py --schematic --corners tt`) gives a ratio sigma of 1.81 % and 1 of 200 outside 5 %, against 1.84 % and none extracted. With M2 of 8 x 5.3 um the extraction gave 2.17 % against the same 1.81 %, and why has not been found. `make mismatch` (scripts/replica_mc.py), the ratio alone on the schematic core with REP at VMID and XR held at X, 200 fixed seeds a corner (144 s of CPU on 2 jobs):
 
@@ -349,14 +349,14 @@ lna_cal's bias wait was set at twice the slowest settling of G, 0.772 us at the 
 
 The whole bench shows the bias settled when the wait ends, three cycles before the first strobe and before the first precharge: G against NB there and its change over the last cycle of the wait, and the core current's change over that cycle. Two rows of the project's own in signoff/lna.toml guard the wait. gate_settle holds g_settle_us to 0.8 us at the four corners, and bias_settled holds the core current's change over the last cycle of the wait to 0.076 %, a tenth of the smallest LSB, in all 36 whole runs.
 
-In the sign-off run of commit 6bd11c4 (Sign-off run):
+In the sign-off run of commit 27d17da (Sign-off run):
 
 | Corner | G - NB at the end of the wait (uV) | G's change over its last cycle (uV) | Core current's change over that cycle (%) | Same, worst of 8 samples (%) | Core's move during the first slot, nominal / samples (%) |
 |---|---|---|---|---|---|
-| tt | 0.05 | 0.007 | 0 | 0.00028 | 0.000 / -0.280 to 0.000 |
-| ss_hot | 0.06 | 0.011 | 0.00003 | 0.00003 | 0.000 / 0.000 |
-| ss_cold | 0.10 | 0.010 | 0.00003 | 0.00003 | 0.000 / 0.000 |
-| ff_cold | 0.03 | 0.002 | 0 | 0.00002 | -0.002 / -0.003 to -0.002 |
+| tt | -0.11 | 0.095 | 0.0022 | 0.00002 | 0.009 / -0.252 to 0.000 |
+| ss_hot | 0.06 | 0.012 | 0 | 0.00003 | 0.000 / 0.000 |
+| ss_cold | 0.11 | 0.011 | 0.00003 | 0.00006 | 0.000 / 0.000 |
+| ff_cold | 0.03 | 0.001 | 0 | 0.00002 | -0.002 / -0.003 to -0.001 |
 
 A first form of bias_settled took the cycle just before the first strobe, and failed in four of the eight tt samples of a clean-clone sign-off run of commit d69cbde (0.26 to 0.64 %), which was stopped there. Those samples trim to codes 29 to 31, so at code 32 the replica is stronger than IREF, and after the first precharge REP falls away from VMID. Its swing reaches NB through MR, and the core current moves by up to 0.6 % from one cycle of the slot to the next, while it had been steady to 0.0004 % at the end of the wait. That is the slot's own disturbance, not the bias's settling, and it belongs to the open comparator_after_step case. The bench now prints it as core_slot_pct.
 
@@ -432,7 +432,7 @@ During the tone a repeated triangle on a resistor of its own puts breakpoints ev
 
 Those runs predate the feedback, so their gain is not today's; the 25 ps marks read 0.04 dB below the finest.
 
-One whole run at tt takes 517 s alone with the 8-cycle wait (`signoff sim signoff/lna.toml whole --corner tt --samples 0`, two other simulations on the machine), against 643 s for the first cut; the aim of a third of that (214 s) is not met. ngspice's own accounting puts 72 % of the time in device evaluation. The routed logic has 1277 transistors and 4433 wire capacitors, lna_core 493 transistors of which 120 are dummy fingers with all four terminals on VSS, and 47 % of the accepted time points lie within 2 ns of a clock edge. Three attempts were made: chgtol = 1e-17 C at the default reltol (fast, but DONE never rose in 2 of 36 runs), the DAC's multipliers with shorter time marks, and the logic extracted from its routed layout with fewer dummies (498 s). The longer bias wait adds 0.7 us of clocked time, so a run is now about a fifth longer (Sign-off run).
+One whole run at tt takes 517 s alone with the 8-cycle wait (`signoff sim signoff/lna.toml whole --corner tt --samples 0`, two other simulations on the machine), against 643 s for the first cut; the aim of a third of that (214 s) is not met. ngspice's own accounting puts 72 % of the time in device evaluation. The routed logic has 1277 transistors and 4433 wire capacitors, lna_core 493 transistors of which 120 are dummy fingers with all four terminals on VSS, and 47 % of the accepted time points lie within 2 ns of a clock edge. Three attempts were made: chgtol = 1e-17 C at the default reltol (fast, but DONE never rose in 2 of 36 runs), the DAC's multipliers with shorter time marks, and the logic extracted from its routed layout with fewer dummies (498 s). The longer bias wait adds 0.7 us of clocked time, so a run is now about a fifth longer. On the day of the sign-off run of commit 27d17da the bench took 884 s at tt beside one other whole run, against 886 s for the design with M2 of 8 x 5.3 um beside it (Sign-off run).
 
 ### Comparator
 
@@ -490,9 +490,9 @@ Figures from `make cal` with WAIT_CYCLES = 15 (build/flow/figures.log); the coun
 | Fault | Patch | Caught by | Figures |
 |---|---|---|---|
 | MR's source strapped to S1 in the layout script | tests/faults/mr_source_on_s1.patch | LVS of lna_core | |
-| rep_reg's Miller capacitor on VSS instead of the first stage's output | tests/faults/rep_reg_cc_on_vss.patch | stability row | phase margin 2.2 to 7.9 degrees over the four corners with the feedback in place (`signoff run signoff/lna.toml --only faults`) |
-| Rb drawn with L = 5 instead of 50 um (about 5 kohm) | tests/faults/rb_short_length.patch | not caught since the shunt feedback, listed in signoff/pending | NF 2.34 dB at tt (2.23 without it) in a scratch copy of the noise deck. Before the feedback it gave 3.59 dB against 3.34 dB, and moved the model's NF at 1.05 GHz from 1.76 to 1.98 dB |
-| M1's gate resistance divided among the 16 units instead of the 160 fingers (43 ohm in place of 4.3 ohm) | tests/faults/gate_resistance_per_unit.patch | nf_corners row | NF 4.30 dB at ss_hot (2.79 without it) and 3.60 dB at tt; the model's NF at 1.05 GHz moves from 2.24 to 3.73 dB at ss_hot and from 1.81 to 3.18 dB at tt (`signoff sim` of noise and model on a patched copy, before a3 was referred to M1's channel) |
+| rep_reg's Miller capacitor on VSS instead of the first stage's output | tests/faults/rep_reg_cc_on_vss.patch | stability row | phase margin 0.2 to 7.6 degrees over the four corners (the fault check of the sign-off run) |
+| Rb drawn with L = 5 instead of 50 um (about 5 kohm) | tests/faults/rb_short_length.patch | not caught since the shunt feedback, listed in signoff/pending | NF 2.21 dB at tt (2.10 without it) in the fault check of the sign-off run. Before the feedback it gave 3.59 dB against 3.34 dB, and moved the model's NF at 1.05 GHz from 1.76 to 1.98 dB |
+| M1's gate resistance divided among the 16 units instead of the 160 fingers (43 ohm in place of 4.3 ohm) | tests/faults/gate_resistance_per_unit.patch | nf_corners row | NF 4.14 dB at ss_hot (2.63 without it) and 3.46 dB at tt (the fault check of the sign-off run). On the design with M2 of 8 x 5.3 um the model's NF at 1.05 GHz moved from 2.24 to 3.73 dB at ss_hot and from 1.81 to 3.18 dB at tt (`signoff sim` of noise and model on a patched copy) |
 | the SAR clears the next trial bit instead of the decided one | tests/faults/sar_clears_next_bit.patch | logic bench | 5238 failed checks, every search ends at code 63 |
 | the routed lna_cal's pin labels left on the flow's pin shapes | tests/faults/cal_labels_on_pins.patch | LVS of lna_cal | 605 nets in the layout against 594, every signal port short of its buffer's transistors (the same layout in a scratch configuration that runs only LVS) |
 
@@ -500,33 +500,31 @@ Leaving rep_reg's Miller capacitor out entirely is not caught, because the loop 
 
 ## Sign-off run
 
-`bash .ci/run` in a fresh clone of commit 6bd11c4 with an empty HOME took 66 min 19 s on 8 cores. signoff/lna_core.toml ended SIGNOFF PASS (core_s21 12.34, 11.55, 13.24 and 12.88 dB). signoff/lna.toml ended SIGNOFF OPEN: its spec check passed 22 of 22 rows in 3770 s, and the faults passed 3 of 4 in 32 s, rb_short_length being the listed open item. All 36 whole runs counted 40 cycles. The RF, start-up and model rows gave the figures of the sections above.
+`bash .ci/run` in a fresh clone of commit 27d17da with an empty HOME took 89 min 49 s on 8 cores. signoff/lna_core.toml ended SIGNOFF PASS (core_s21 13.65, 12.96, 14.66 and 13.57 dB) and signoff/lna_crossings.toml SIGNOFF PASS (6 of 6 rows in 33 s). signoff/lna.toml ended SIGNOFF OPEN: its spec check passed 22 of 22 rows in 5131 s, and the faults passed 3 of 4 in 36 s, rb_short_length being the listed open item. All 36 whole runs counted 40 cycles. The RF, start-up and model rows gave the figures of the sections above.
 
 | Corner | Code | Core current (mA) | Error (%) | Power (mW) | Gain at 1.05 GHz (dB) | Trim error of samples 1 to 8 (%) |
 |---|---|---|---|---|---|---|
-| tt | 31 | 3.985 | 0.38 | 8.76 | 16.34 | 0.87, 4.15, 0.51, 0.40, 1.47, 0.59, 1.16, 1.46 |
-| ss_hot | 50 | 3.987 | 0.32 | 8.29 | 15.91 | 1.62, 3.60, 1.26, 0.37, 0.74, 0.78, 0.60, 1.38 |
-| ss_cold | 50 | 3.988 | 0.30 | 8.30 | 17.38 | 1.25, 4.28, 1.62, 0.46, 0.58, 0.39, 1.13, 1.97 |
-| ff_cold | 8 | 3.977 | 0.58 | 9.20 | 16.35 | 1.44, 4.92, 0.90, 0.96, 2.16, 0.80, 1.23, 1.68 |
+| tt | 31 | 4.002 | +0.05 | 8.78 | 16.65 | -1.41, +0.25, -1.51, -1.20, -0.45, +1.01, -0.65, +2.06 |
+| ss_hot | 50 | 4.001 | +0.02 | 8.31 | 16.45 | -1.30, +0.55, -1.86, -1.73, +0.17, +0.44, -1.55, +1.41 |
+| ss_cold | 50 | 4.008 | +0.19 | 8.32 | 17.87 | -1.79, +0.02, -2.14, -1.44, -0.50, +0.86, -1.64, +1.42 |
+| ff_cold | 10 | 3.989 | -0.29 | 9.23 | 16.74 | -2.20, +0.25, -2.61, -1.37, +0.09, +1.35, -1.04, +1.61 |
 
-Against the 8-cycle wait's sign-off (commit 3642a26) the trim errors moved by at most 0.001 percentage points and the gains by 0.0002 dB, since at these corners the bias had settled there too. The samples average 0.6 to 1.1 % high, seeds 1 to 8 being a high draw (Trim accuracy). The codes of the samples run from 7 to 59.
-
-Wall time of each run, read from the run folders, with up to 8 runs side by side:
+The codes of the samples run from 5 to 56. Wall time of each run, read from the run folders, with up to 8 runs side by side:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| whole, nominal | 4 | 670 to 750 s |
-| whole, samples | 32 | 669 to 823 s |
-| cal_logic | 1 | 436 s |
-| flow | 1 | 84 s |
-| startup | 4 | 46 to 56 s |
-| stability | 4 | 11 to 17 s |
-| model | 4 | 23 to 28 s |
-| sparam | 4 | 5 to 6 s |
-| noise | 4 | 5 to 7 s |
+| whole, nominal | 4 | 902 to 1027 s |
+| whole, samples | 32 | 898 to 1126 s |
+| cal_logic | 1 | 644 s |
+| flow | 1 | 92 s |
+| startup | 4 | 51 to 77 s |
+| stability | 4 | 8 to 18 s |
+| model | 4 | 19 to 30 s |
+| sparam | 4 | 6 to 8 s |
+| noise | 4 | 5 to 8 s |
 | logic | 1 | 1 s |
 
-The whole runs, in five rounds of up to eight, are nearly all of the spec check, and CI stays above its aim of 30 minutes. With the 8-cycle wait the same sign-off took 52 min 1 s (whole runs of 535 to 646 s).
+The whole runs, in five rounds of up to eight, are nearly all of the spec check, and CI stays above its aim of 30 minutes and above half its limit of 120. Every bench ran slower than in the sign-off run of commit 6bd11c4 (66 min 19 s, whole runs of 669 to 823 s), the lna_cal bench too (644 s against 436 s), which holds no part of the RF path. After the sign-off run, a whole run at tt of this design and one of the design with M2 of 8 x 5.3 um, side by side, took 884 and 886 s, so the machine and not the design made the runs longer.
 
 ## Open items
 
@@ -535,10 +533,10 @@ signoff/pending holds every item that is not met, each with its figure:
 | Item | Figure | What bounds it |
 |---|---|---|
 | comparator_after_step | 4 of 10 slots decided wrongly by 0.1 LSB at ss_cold and 1 at ff_cold after a code step or a railed slot (`make trim`), 24 of 80 over the four corners and four crossings | REP is still 20 to 440 mV from VMID after its precharge, and its swing also reaches NB through MR (Start-up and the bias wait) |
-| whole_run_time | 517 s alone at tt with the 8-cycle wait, about a fifth more now, against 214 s | device evaluation of about 2300 transistors at a charge tolerance of 1e-16 C (Simulator settings of the whole bench) |
+| whole_run_time | 517 s alone at tt with the 8-cycle wait, about a fifth more with the present wait, against 214 s; 884 s beside one other run on a slower day | device evaluation of about 2300 transistors at a charge tolerance of 1e-16 C (Simulator settings of the whole bench) |
 | trim_yield | 0 to 4 of 200 dies a corner outside 5 % on the extracted core | the threshold mismatch of M1's units and MR, whose unit the RF design fixes at 50/0.15 um |
 | dac_range | code +- 3 sigma from -0.2 to 66.4 at the corners, -1.7 at the fast hot high-supply crossing | the bias chain's mismatch against the 6-bit range; a 1.12 times larger LSB, not yet simulated |
-| lna:faults:rb_short_length | NF at tt 2.34 dB with the slip against 2.23 dB | the shunt feedback lowers the impedance at G, so Rb's noise hardly shows |
+| lna:faults:rb_short_length | NF at tt 2.21 dB with the slip against 2.10 dB | the shunt feedback lowers the impedance at G, so Rb's noise hardly shows |
 
 ### Release status
 
