@@ -319,7 +319,7 @@ limit, and rows 37 to 41 from one fresh reading of the plan as that review chang
        takes M1's current from M2's source. M2 is 8 x 9.3 um, so gm2 stays well above it,
        and VCAS's decoupling is 1 pF, which keeps K above 1 at the slow cold low-R crossing.
      - signoff/lna_crossings.toml in CI: the RF rows at five crossings and S21 with a held
-       code (10.86 and 10.76 dB worst). Design notes, Gain at the fast hot crossings.
+       code (10.86 and 10.70 dB worst). Design notes, Gain at the fast hot crossings.
    * - 36
      - The trimmed current sits low on average with mismatch (the same eight seeds 1.1 to
        1.6 % low at every corner, a second draw 2.7 to 4.4 % low).

@@ -19,7 +19,7 @@ tenor-lband is a self-calibrating L-band low-noise amplifier macro on SKY130 for
 
 ## Results
 
-The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit 27d17da on 2026-12-25 (89 min 49 s on 8 cores, with an empty HOME). signoff/lna_core.toml and signoff/lna_crossings.toml ended SIGNOFF PASS and signoff/lna.toml SIGNOFF OPEN, with every row met and one planted fault listed as not caught. lna_core is extracted from its drawn layout (capacitance only) in every bench that holds it, and lna_cal from its routed layout in the whole and lna_cal benches. The other blocks are schematics. signoff's own table labels a row "on the schematic" whenever its bench holds any schematic cell, even where lna_core in it is extracted. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
+The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of commit 27d17da on 2026-12-25 (89 min 49 s on 8 cores, with an empty HOME). signoff/lna_core.toml and signoff/lna_crossings.toml ended SIGNOFF PASS and signoff/lna.toml SIGNOFF OPEN, with every row met except trim_current, which up to 2 % of dies miss, and one planted fault listed as not caught. lna_core is extracted from its drawn layout (capacitance only) in every bench that holds it, and lna_cal from its routed layout in the whole and lna_cal benches. The other blocks are schematics. signoff's own table labels a row "on the schematic" whenever its bench holds any schematic cell, even where lna_core in it is extracted. Each figure is the worst over the band (S11, S21, NF), over 0.1 to 10 GHz (K, Delta), and over the 8 fixed-seed mismatch samples where a row has them. The tone's gain is the transducer gain at 1.05 GHz, with the same definition as S21. The noise figure holds the 100 ohm source at 290 K and excludes the 50 ohm receiver's own noise.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of 
 | s21 | at least 10 dB | 12.97 | 12.15 | 13.78 | 12.54 | extracted core | met |
 | rollett_k | at least 1 | 1.205 | 1.215 | 1.170 | 1.176 | extracted core | met |
 | delta | at most 1 | 0.909 | 0.931 | 0.923 | 0.896 | extracted core | met |
-| trim_current | at most 5 % | 2.06 (worst of 8) | 1.86 (worst of 8) | 2.14 (worst of 8) | 2.61 (worst of 8) | extracted core and logic, transistors | met |
+| trim_current | at most 5 % | 2.06 (worst of 8) | 1.86 (worst of 8) | 2.14 (worst of 8) | 2.61 (worst of 8) | extracted core and logic, transistors | missed on up to 2 % of dies |
 | cal_cycles | at most 100 cycles | 40 | 40 | 40 | 40 | same runs | met |
 | power | at most 18 mW | 8.78 |  |  |  | same runs | met |
 | nf_typical_stretch (stretch) | at most 3 dB | 2.10 |  |  |  | extracted core | met |
@@ -45,7 +45,7 @@ The figures are from one whole sign-off run, `bash .ci/run` in a fresh clone of 
 | flow_setup | at least 0 ns | 19.912 |  |  |  | routed lna_cal | met |
 | flow_hold | at least 0 ns | 0.094 |  |  |  | routed lna_cal | met |
 
-The drawn core alone (signoff/lna_core.toml) gives core_s21 of 13.65, 12.96, 14.66 and 13.57 dB at tt, ss_hot, ss_cold and ff_cold, and passes DRC and LVS for lna_core and the routed lna_cal. signoff/lna_crossings.toml holds NF, S11, S21, K and Delta at five crossings of the process, supply, temperature and passive ranges, and S21 with the code held from a trim at either end of the temperature and supply ranges: the least S21 there is 10.86 dB, and 10.70 dB with a held code, both at ff, 1.71 V, 85 C. All 36 whole-circuit runs counted 40 cycles from the release on a CLK edge, and at the end of the bias wait the core current was steady to 0.003 % in every run. The trim row passes on these fixed draws (worst 2.61 %, ff_cold), and 200 static trims a corner on the extracted core put 0 to 4 dies outside 5 % (Design notes, Trim accuracy). signoff/pending lists the rows of the project's own that still miss and the planted Rb fault, which the shunt feedback has made harmless to its row. `signoff run --release` fails while anything is open (Design notes, Release status).
+The drawn core alone (signoff/lna_core.toml) gives core_s21 of 13.65, 12.96, 14.66 and 13.57 dB at tt, ss_hot, ss_cold and ff_cold, and passes DRC and LVS for lna_core and the routed lna_cal. signoff/lna_crossings.toml holds NF, S11, S21, K and Delta at five crossings of the process, supply, temperature and passive ranges, and S21 with the code held from a trim at either end of the temperature and supply ranges: the least S21 there is 10.86 dB, and 10.70 dB with a held code, both at ff, 1.71 V, 85 C. All 36 whole-circuit runs counted 40 cycles from the release on a CLK edge, and at the end of the bias wait the core current was steady to 0.003 % in every run. The trim row passes on these fixed draws (worst 2.61 %, ff_cold), but 200 static trims a corner on the extracted core put 0 to 4 dies outside 5 %, so the row is missed on up to 2 % of dies (Design notes, Trim accuracy). signoff/pending lists the rows of the project's own that still miss and the planted Rb fault, which the shunt feedback has made harmless to its row. `signoff run --release` fails while anything is open (Design notes, Release status).
 
 ## Set-up and use
 
@@ -70,7 +70,7 @@ Lg, Ls and the load choke are not part of the IP. The benches model each as an i
 
 Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, one at a time, at tt and ss_hot (`make tolerance` on the extracted core; the table is in the design notes, Board tolerance).
 
-Every fixture also puts 150 fF of bond pad from each of RFIN, LS and LD to ground (bench/board.inc).
+Every fixture also puts 150 fF of bond pad from each of RFIN, LS and LD to ground (bench/board.inc), and ties VSS directly to the board's ground. Every figure holds with VSS tied so. Inductance in that connection, as from bond wires, takes K below 1, so the macro's VSS must reach the board's ground through a connection of negligible inductance.
 
 ## Ports of lna_top
 

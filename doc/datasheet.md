@@ -54,8 +54,11 @@ tenor-lband is a low-noise amplifier macro for 0.7 to 1.4 GHz on SKY130. It take
 | CLK frequency during calibration | | 10 | | MHz |
 | Core current after calibration | | 4.0 | | mA |
 | Supply power after calibration, tt | | 8.78 | | mW |
+| RF input power | | | below the input P1dB | |
 
 The trimmed current is a ratio of IREF, so its accuracy is IREF's accuracy plus the trim error below. The IREF pin sits at 0.4 to 0.8 V over the corners.
+
+The RF input must stay below the input P1dB. Stronger inputs drive M2's drain-source voltage past the 1.8 V devices' rating, and no survival level is rated.
 
 ## Calibration
 
@@ -78,7 +81,7 @@ DONE rises 41 CLK cycles after a release between two edges (40 from a release on
 
 ## Performance
 
-The table gives every row of the specification with its limit, from one whole sign-off run (`bash .ci/run` in a fresh clone of commit 27d17da on 2026-12-25, 89 min 49 s). lna_core is extracted from its layout (capacitance only) in the RF, whole-circuit and model benches, lna_cal from its routed layout in the whole-circuit runs, and the other blocks are schematics. The trim rows run the whole circuit on transistors, logic included, with 8 fixed-seed mismatch samples a corner (worst shown). Every row is met.
+The table gives every row of the specification with its limit, from one whole sign-off run (`bash .ci/run` in a fresh clone of commit 27d17da on 2026-12-25, 89 min 49 s). lna_core is extracted from its layout (capacitance only) in the RF, whole-circuit and model benches, lna_cal from its routed layout in the whole-circuit runs, and the other blocks are schematics. The trim rows run the whole circuit on transistors, logic included, with 8 fixed-seed mismatch samples a corner (worst shown). Every row is met except trim_current, which up to 2 % of dies miss.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +91,7 @@ The table gives every row of the specification with its limit, from one whole si
 | s21 | at least 10 dB | 12.97 | 12.15 | 13.78 | 12.54 | extracted core | met |
 | rollett_k | at least 1 | 1.205 | 1.215 | 1.170 | 1.176 | extracted core | met |
 | delta | at most 1 | 0.909 | 0.931 | 0.923 | 0.896 | extracted core | met |
-| trim_current | at most 5 % | 2.06 (worst of 8) | 1.86 (worst of 8) | 2.14 (worst of 8) | 2.61 (worst of 8) | extracted core and logic, transistors | met |
+| trim_current | at most 5 % | 2.06 (worst of 8) | 1.86 (worst of 8) | 2.14 (worst of 8) | 2.61 (worst of 8) | extracted core and logic, transistors | missed on up to 2 % of dies |
 | cal_cycles | at most 100 cycles | 40 | 40 | 40 | 40 | same runs | met |
 | power | at most 18 mW | 8.78 |  |  |  | same runs | met |
 | nf_typical_stretch (stretch) | at most 3 dB | 2.10 |  |  |  | extracted core | met |
@@ -108,7 +111,7 @@ The table gives every row of the specification with its limit, from one whole si
 
 ![Noise figure over the band](lna_noise.png)
 
-The noise figure is the extracted core's from a 100 ohm source at 290 K. The two-tone run of the behavioural model at tt gives 16.69 dB of gain, an input P1dB of -18.8 dBm with both tones on and an IIP3 of -4.6 dBm (`make records` on that run's fitted parameters). Its cubic term is referred to M1's channel, and a two-tone run on the transistors with the schematic core at 1.05 and 1.06 GHz gives an IIP3 0.2 dB above the model's at tt, 0.7 dB above at ff_cold and 0.1 dB below at ss_hot and ss_cold (design notes).
+The noise figure is the extracted core's from a 100 ohm source at 290 K. The two-tone run of the behavioural model at tt gives 16.69 dB of gain, an input P1dB of -18.8 dBm with both tones on and an IIP3 of -4.6 dBm (`make records` on that run's fitted parameters). Its cubic term is referred to M1's channel, and a two-tone run on the transistors with the schematic core at 1.05 and 1.06 GHz gives an IIP3 0.2 dB above the model's at tt, 0.7 dB above at ff_cold and 0.1 dB below at ss_hot and ss_cold (design notes). With the extracted core the IIP3 is lower still, by 0.7 dB at tt.
 
 ![Two-tone compression of the model at tt](lna_compression.png)
 
@@ -124,6 +127,8 @@ The plots are made by scripts/datasheet_plots.py from the outputs of that sign-o
 
 Lg, Ls and the load choke sit on the board. The figures above were simulated with each as an ideal inductor in series with R = 2 pi f L / Q at 1 GHz, and with 150 fF of bond pad from each of RFIN, LS and LD to ground.
 
+Every figure holds with VSS tied directly to the board's ground. Inductance in that connection, as from bond wires, takes K below 1, so the macro's VSS must reach the board's ground through a connection of negligible inductance.
+
 | Part | Value | Q at 1 GHz | Purpose |
 |---|---|---|---|
 | Lg | 10.7 nH | 30 | resonates the input with Cin and M1's Cgs |
@@ -134,12 +139,12 @@ Every RF row holds with the choke and Lg 10 % off their values and Ls 20 % off, 
 
 ## Known limits
 
-- Every row of the specification is met at the four corners, some with little margin: S11 reaches -8.76 dB at ff_cold and S21 falls to 12.15 dB at ss_hot. K is 1.17 to 1.22.
+- Every row of the specification except trim_current is met at the four corners, some with little margin: S11 reaches -8.76 dB at ff_cold and S21 falls to 12.15 dB at ss_hot. K is 1.17 to 1.22.
 - The RF rows are also held at five crossings of the ranges (signoff/lna_crossings.toml). There the figures nearest their limits are at ff, 1.71 V, 85 C, where fast hot devices lower the gain: S21 falls to 10.86 dB at 0.7 GHz with low resistors and capacitors, and to 10.70 dB with high ones and the code held from a trim at -20 C and 1.89 V, and S11 reaches -8.17 dB. At ss, 1.71 V, -20 C with low resistors K falls to 1.127 near 2.3 GHz.
-- The trim is limited by the replica's mismatch. In static trims on the extracted core, up to 2 % of dies end outside 5 % of 4.0 mA (0 to 4 of 200 a corner, sigma 1.7 to 2.2 %), although the whole-circuit samples of the sign-off all end within it. The mean error is zero within its uncertainty.
+- The trim is limited by the replica's mismatch. In static trims on the extracted core, up to 2 % of dies end outside 5 % of 4.0 mA (0 to 4 of 200 a corner, sigma 1.7 to 2.2 %), so the trim current row is missed on those dies. A die outside 5 % in the static trim also ends outside it in a whole-circuit run with the logic acting, and the sign-off's 8 fixed samples all end within it. The mean error is zero within its uncertainty.
 - The trim code spreads by 3.4 to 5.5 codes with mismatch, through the bias chain (bias_ref, the DAC, MB and MR) against IREF, and the 6-bit range does not hold 3 sigma at the process extremes: in 200 dies a corner 1 stops at code 63 at ss_cold, and at ff, 1.89 V, 85 C code - 3 sigma falls to -1.7 (scaled from the corners).
 - After a large code step or a railed slot the comparator can decide a tenth of an LSB wrongly, because REP is still far from VMID after its precharge (24 of 80 such slots over the four corners and four crossings). This costs at most about one LSB (0.8 to 1.3 %), and in the sign-off run it cost one code in 3 of the 32 samples.
 - The trim is made once, at start-up, and the code is held while temperature and supply move. With the code of a trim at either end of the temperature and supply ranges, S21 stays at 10.70 dB or more at every crossing and 11.96 dB or more at the four corners. The core current's own drift after the trim is not given as a figure.
 - RST_N must be released at the end of the VDD ramp or later, with IREF flowing; the bias wait counts from the release. While VDD ramps and RST_N is held low, DONE can follow VDD up until the reset takes hold near 1 V, so DONE is valid once VDD is up.
-- The behavioural model's IIP3 is within 0.13 dB above and 0.66 dB below a two-tone run on the transistors with the schematic core (the design notes), and its noise is white and fitted at 1.05 GHz with a real correlation, so it holds for resistive sources near mid-band. Its S11 is right only at 1.05 GHz.
+- The behavioural model's IIP3 is within 0.13 dB above and 0.66 dB below a two-tone run on the transistors with the schematic core (the design notes), and with the extracted core the transistors' IIP3 is lower still, and its noise is white and fitted at 1.05 GHz with a real correlation, so it holds for resistive sources near mid-band. Its S11 is right only at 1.05 GHz.
 - Extraction is capacitance only. M1's gate resistance is an explicit resistor computed from the finger geometry.

@@ -128,7 +128,7 @@ The Rf loop peaks near the choke's tank (0.7 to 0.8 GHz) with |T| of 0.82 at mos
 | Ls -20 % | tt | -9.02 | 13.27 | 2.10 | 1.180 | 0.909 | 66.9 | -3.83 | 23.3 |
 | Ls -20 % | ss_hot | -7.93 | 12.46 | 2.63 | 1.188 | 0.931 | 66.0 | -5.49 | 25.2 |
 
-Every RF row, K above 1 and the stability row hold in every case. The tightest are S11 with Ls 20 % low at ss_hot (-7.93 dB) and S21 with Ls 20 % high at ss_hot (11.81 dB).
+Every RF row, K above 1 and the stability row hold in every case. The tightest are S11 with Ls 20 % low at ss_hot (-7.93 dB) and S21 with Ls 20 % high at ss_hot (11.81 dB). Every fixture ties VSS directly to ground. With an inductor from VSS to ground in a scratch copy of the sparam deck, K falls to 0.959 at ss_cold with 0.3 nH, and to 0.04 to 0.21 at the four corners with 1 nH, so the macro's VSS needs a connection to the board's ground of negligible inductance.
 
 ### Crossings
 
@@ -191,14 +191,14 @@ The third-order coefficient comes from a single-tone run at 1.05 GHz (-36 and -3
 
 The model's IIP3 was compared once, outside CI, with a two-tone run on the transistors: scratch copies of the tone deck on the schematic core with the whole output network, tones at 1.05 and 1.06 GHz, products at 1.04 and 1.07 GHz, 100 ns kept after 100 ns of settling, at -36, -30 and -24 dBm a tone, 128 steps a 1.05 GHz period (`signoff sim` of a scratch configuration, 93 to 97 s a corner). The IM3 products grow 2.97 to 2.99 dB a dB from -36 to -30 dBm, and the table uses -30 dBm and the worse product. Halving the time step moved the tt figure by 0.05 dB (a run with MBC at 4.65 um, whose codes differ by one to four).
 
-| Corner | Model (dBm) | Transistors, two tones (dBm) | Model minus transistors (dB) |
+| Corner | Model (dBm) | Transistors with the schematic core, two tones (dBm) | Model minus transistors (dB) |
 |---|---|---|---|
 | tt | -4.39 | -4.18 | -0.21 |
 | ss_hot | -5.28 | -5.41 | +0.13 |
 | ss_cold | -6.45 | -6.51 | +0.06 |
 | ff_cold | -5.53 | -4.87 | -0.66 |
 
-The model is within 0.2 dB of the transistors at tt, ss_hot and ss_cold and 0.7 dB pessimistic at ff_cold. The transistors' figure itself depends on where the 100 ns window sits in the 10 MHz beat, by up to 0.4 dB (windows ending 110 to 200 ns gave -4.38 to -3.99 dBm at tt in the same run), and the tones still grew by about 0.05 % a beat after the settling time; a drift that slow explains part of that spread, not all of it. A single tone cannot see the 10 MHz beat mixing back into the band, nor distortion that starts outside M1's channel.
+The model is within 0.2 dB of the transistors with the schematic core at tt, ss_hot and ss_cold and 0.7 dB pessimistic at ff_cold. With the extracted core the IIP3 is lower still: the same run at tt gives -4.90 dBm, 0.72 dB below the schematic core (a copy of the scratch deck that keeps the extraction, 298 s). The transistors' figure itself depends on where the 100 ns window sits in the 10 MHz beat, by up to 0.4 dB (windows ending 110 to 200 ns gave -4.38 to -3.99 dBm at tt in the same run), and the tones still grew by about 0.05 % a beat after the settling time; a drift that slow explains part of that spread, not all of it. A single tone cannot see the 10 MHz beat mixing back into the band, nor distortion that starts outside M1's channel.
 
 Model bench on this design (`signoff sim signoff/lna.toml stability startup model`, about 25 s a corner):
 
@@ -285,7 +285,7 @@ The extracted core now spreads as the schematic does. The same static trim on th
 | ss_cold | 0.9995 | 1.89 | 0.9459 | 1.0485 | 1 of 200 |
 | ff_cold | 0.9994 | 1.95 | 0.9445 | 1.0504 | 3 of 200 |
 
-So up to 2 % of dies end outside 5 % on the extracted core (0 to 4 of 200 a corner), against an aim of well under 1 %. The trim current row passes on its 8 fixed samples a corner. The ratio's sigma is set by the threshold mismatch of M1's units and MR, whose geometry factor is fixed by the unit of 50/0.15 um that the RF design needs, and by MR's source resistor, now 16 units. The open item is listed as trim_yield in signoff/pending.
+So up to 2 % of dies end outside 5 % on the extracted core (0 to 4 of 200 a corner), and the specification's trim current row is missed on those dies, although it passes on its 8 fixed samples a corner. A whole run with the logic acting does not save such a die: copies of the sign-off run's whole deck at ff_cold with seeds 106 and 55, which the static trim puts at -6.36 and +5.77 %, ended on the same codes (4 and 18) at 6.59 and 5.57 % from 4.0 mA. The ratio's sigma is set by the threshold mismatch of M1's units and MR, whose geometry factor is fixed by the unit of 50/0.15 um that the RF design needs, and by MR's source resistor, now 16 units. The open item is listed as trim_yield in signoff/pending.
 
 ### DAC range
 
